@@ -1,0 +1,35 @@
+phase shifter testbench: reference from 50 ohm, controls through 1 kohm, 50 ohm load
+.include "$ROOT/spice/phase_shifter.spice"
+
+* supply and reference current ramp together
+vsupply vdd 0 pwl(0 0 1n {vdd})
+iref vdd iref pwl(0 0 1n 100u)
+riref vdd iref 1meg
+
+* 8 GHz reference, -5 dBm available from 50 ohm
+vreference refsource 0 sin(0 {ref_emf} 8g)
+rreference refsource ref_in 50
+
+* controls
+vphase phasesource 0 @VPHASE@
+rphase phasesource vphase 1k
+vcoarse coarsesource 0 {vcoarse}
+rcoarse coarsesource vcoarse 1k
+
+xdut ref_in out vphase vcoarse iref vdd 0 phase_shifter
+rload out 0 50
+
+.control
+save v(ref_in) v(out) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) i(vsupply)
+tran 1p @STOP@ 0 1p
+let ref = v(ref_in)
+let core1 = v(xdut.p1) - v(xdut.n1)
+let core2 = v(xdut.p2) - v(xdut.n2)
+let core3 = v(xdut.p3) - v(xdut.n3)
+let out = v(out)
+let isupply = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ ref core1 core2 core3 out isupply
+.endc
+.end

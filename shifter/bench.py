@@ -1,0 +1,228 @@
+"""Command benches: write the run deck from a bench deck, run ngspice, print the figures."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM = ROOT / "signoff" / "trim.toml"
+DECK = ROOT / "benches" / "phase_shifter_tb.sp"
+
+MID = 0.55
+STEP = 0.075
+FIRST_SETTLE = 40e-9
+SETTLE = 25e-9
+WINDOW = 5e-9
+EDGE = 100e-12
+NGSPICE_ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*simulation interrupted.*|.*aborted.*)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    wanted = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
+    return {name: os.environ[name] for name in wanted}
+
+
+def trim(corner, path=TRIM):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no trim table") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if corner not in table:
+        raise BenchError(f"{path}: no entry for corner {corner!r} (it has {', '.join(table) or 'none'})")
+    entry = table[corner]
+    for key in ("vcoarse", "vphase_plus", "vphase_minus"):
+        if not isinstance(entry.get(key), (int, float)):
+            raise BenchError(f"{path}: corner {corner} lacks a number for {key}")
+    return entry
+
+
+def staircase(levels, first_settle=FIRST_SETTLE, settle=SETTLE, window=WINDOW, edge=EDGE):
+    """PWL points for vphase and the measurement window of each level."""
+    points, windows, time = [(0.0, levels[0])], [], 0.0
+    for index, level in enumerate(levels):
+        if index:
+            points += [(time, levels[index - 1]), (time + edge, level)]
+        time += first_settle if index == 0 else settle
+        windows.append((time, time + window))
+        time += window
+    points.append((time, levels[-1]))
+    return points, windows, time
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def run_deck(name, folder, params, vphase, stop, settings):
+    """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms."""
+    folder = Path(folder)
+    text = DECK.read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    for key, value in (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}")):
+        if key not in body:
+            raise BenchError(f"{DECK} has no {key}")
+        body = body.replace(key, value)
+    lines = [title,
+             f'.include "{settings["SIGNOFF_HEADER"]}"',
+             f'.include "{settings["SIGNOFF_NETLIST"]}"',
+             *(f".param {key}={value:.6g}" for key, value in params.items()),
+             body]
+    (folder / f"{name}.sp").write_text("\n".join(lines))
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = NGSPICE_ERRORS.findall(text)
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {errors[0] if errors else 'see ' + str(log)}")
+    wave = measure.read_waveforms(folder / f"{name}.txt")
+    if wave["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name}: the run stopped at {wave['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+    return wave
+
+
+def mean_in(wave, column, start, stop):
+    time, values = wave["time"], wave[column]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise BenchError(f"no {column} samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def settings_of(entry, emf):
+    return {"vcoarse": entry["vcoarse"], "ref_emf": emf}
+
+
+def reference_emf(dbm=-5.0, ohm=50.0):
+    """Open-circuit amplitude of a source of ohm that offers dbm to a matched load."""
+    return 2 * math.sqrt(2 * ohm * 10 ** (dbm / 10) * 1e-3)
+
+
+def corner_vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+
+
+# benches
+
+def lock(settings):
+    entry, vdd = trim(settings["SIGNOFF_CORNER"]), corner_vdd()
+    points, windows, stop = staircase([MID], window=2 * WINDOW)
+    start, end = windows[0]
+    wave = run_deck("lock", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
+    figures = measure.window_figures(wave, start, end)
+    swing = {f"swing{core}_v": figures["amplitude"][f"core{core}"] / 2 for core in (1, 2, 3)}
+    report({"frequency_error_mhz": measure.frequency_error_mhz(wave, start, end),
+            "supply_mw": 1e3 * vdd * mean_in(wave, "isupply", start, end),
+            "drift_deg": measure.drift_deg(wave, start, end),
+            "pout_dbm": figures["pout_dbm"],
+            "spacing_error_deg": figures["spacing_error_deg"],
+            **swing})
+
+
+def half_sweep(settings, entry, direction):
+    end = 0.10 if direction == "down" else 1.00
+    count = round(abs(end - MID) / STEP)
+    levels = [MID + (end - MID) * step / count for step in range(count + 1)]
+    points, windows, stop = staircase(levels)
+    folder = Path(settings["SIGNOFF_DIR"]) / direction
+    folder.mkdir(exist_ok=True)
+    wave = run_deck(f"phase_{direction}", folder, settings_of(entry, reference_emf()), points, stop, settings)
+    swept = []
+    for level, (start, finish) in zip(levels, windows):
+        figures = measure.window_figures(wave, start, finish)
+        swept.append(figures | {"vphase": level, "locked": measure.is_locked(wave, start, finish)})
+    return swept
+
+
+def phase(settings):
+    entry = trim(settings["SIGNOFF_CORNER"])
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        down, up = pool.map(lambda direction: half_sweep(settings, entry, direction), ("down", "up"))
+    span, used = measure.locked_range_deg(down, up)
+    for point in down + up:
+        print(f"# vphase {point['vphase']:.3f} V: locked {point['locked']}, out phase {point['out_phase_deg']:.1f} deg, "
+              f"{point['pout_dbm']:.2f} dBm, 8 GHz {point['reject_8g_db']:.1f} dB, 16 GHz {point['reject_16g_db']:.1f} dB")
+    # with no locked point the mid-range point stands for every figure, so that each fails plainly
+    judged = used or [down[0]]
+    powers = [point["pout_dbm"] for point in judged]
+    report({"range_deg": span,
+            "pout_min_dbm": min(powers),
+            "pout_ripple_db": max(powers) - min(powers),
+            "reject_8g_db": min(point["reject_8g_db"] for point in judged) if used else 0.0,
+            "reject_16g_db": min(point["reject_16g_db"] for point in judged) if used else 0.0,
+            "locked_points": len(used)})
+
+
+def mismatch(settings):
+    entry = trim(settings["SIGNOFF_CORNER"])
+    levels = [MID, entry["vphase_plus"], MID, entry["vphase_minus"]]
+    points, windows, stop = staircase(levels)
+    wave = run_deck("mismatch", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
+    judged = [window for index, window in enumerate(windows) if index != 2]
+    results = [(measure.is_locked(wave, *window), measure.window_figures(wave, *window)) for window in judged]
+    for (locked, figures), name in zip(results, ("mid", "plus", "minus")):
+        print(f"# {name}: locked {locked}, out phase {figures['out_phase_deg']:.1f} deg, spacing error "
+              f"{figures['spacing_error_deg']:.2f} deg, 8 GHz {figures['reject_8g_db']:.1f} dB, 16 GHz {figures['reject_16g_db']:.1f} dB")
+    # an unlocked point prints a failing value, never a flattering one
+    spacing = results[0][1]["spacing_error_deg"] if results[0][0] else 180.0
+    report({"spacing_error_deg": spacing,
+            "reject_8g_db": min(figures["reject_8g_db"] if locked else 0.0 for locked, figures in results),
+            "reject_16g_db": min(figures["reject_16g_db"] if locked else 0.0 for locked, figures in results),
+            "locked_points": sum(locked for locked, _ in results),
+            "plus_deg": measure.wrap_deg(results[1][1]["out_phase_deg"] - results[0][1]["out_phase_deg"]),
+            "minus_deg": measure.wrap_deg(results[2][1]["out_phase_deg"] - results[0][1]["out_phase_deg"])})
+
+
+def startup(settings):
+    entry, stop = trim(settings["SIGNOFF_CORNER"]), 40e-9
+    wave = run_deck("startup", settings["SIGNOFF_DIR"], settings_of(entry, 0.0), [(0.0, MID), (stop, MID)], stop, settings)
+    settled = measure.settle_time_ns(wave)
+    if settled["never"]:
+        print(f"# the cores never settled into the 120 degree mode in {stop * 1e9:.0f} ns; settle_ns is the run length, a lower bound")
+    report({"settle_ns": settled["settle_ns"]})
+
+
+BENCHES = {"lock": lock, "phase": phase, "mismatch": mismatch, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m shifter.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](environment())
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+import pytest
+
+from shifter import bench
+
+
+def test_staircase_windows_follow_the_schedule():
+    points, windows, stop = bench.staircase([0.55, 0.475, 0.40])
+    assert windows[0] == pytest.approx((40e-9, 45e-9))
+    assert windows[1] == pytest.approx((70e-9, 75e-9))
+    assert windows[2] == pytest.approx((100e-9, 105e-9))
+    assert stop == pytest.approx(105e-9)
+    # each step starts exactly at the end of the previous window, with a 100 ps edge
+    assert points[1:3] == [(45e-9, 0.55), (pytest.approx(45.1e-9), 0.475)]
+    assert [level for _, level in points][-1] == 0.40
+
+
+def test_reference_emf_offers_minus_5_dbm():
+    emf = bench.reference_emf()
+    delivered = (emf / 2) ** 2 / (2 * 50)
+    assert 10 * __import__("math").log10(delivered / 1e-3) == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_unknown_corner_is_refused(tmp_path):
+    table = tmp_path / "trim.toml"
+    table.write_text("[tt]\nvcoarse = 0.6\nvphase_plus = 0.4\nvphase_minus = 0.7\n")
+    assert bench.trim("tt", table)["vcoarse"] == 0.6
+    with pytest.raises(bench.BenchError, match="nokit_corner"):
+        bench.trim("nokit_corner", table)
+
+
+def test_missing_and_garbled_trim_tables_are_refused(tmp_path):
+    with pytest.raises(bench.BenchError, match="no trim table"):
+        bench.trim("tt", tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[tt\nvcoarse = ")
+    with pytest.raises(bench.BenchError):
+        bench.trim("tt", garbled)
+    partial = tmp_path / "partial.toml"
+    partial.write_text("[tt]\nvcoarse = 0.6\n")
+    with pytest.raises(bench.BenchError, match="vphase_plus"):
+        bench.trim("tt", partial)
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["lock"]) == 1
+    assert "run this bench through signoff" in capsys.readouterr().err
