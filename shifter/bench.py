@@ -20,7 +20,7 @@ DECK = ROOT / "benches" / "phase_shifter_tb.sp"
 
 MID = 0.55
 STEP = 0.075
-FIRST_SETTLE = 40e-9
+FIRST_SETTLE = 70e-9
 SETTLE = 25e-9
 WINDOW = 5e-9
 EDGE = 100e-12

@@ -100,11 +100,18 @@ def main():
     try:
         settings = bench.environment()
         corner = settings["SIGNOFF_CORNER"]
-        start = float(os.environ.get("TRIM_START", "0.6"))
+        try:
+            start = float(os.environ.get("TRIM_START", "0.6"))
+        except ValueError:
+            raise bench.BenchError(f"TRIM_START is {os.environ['TRIM_START']!r}, not a voltage") from None
+        only = os.environ.get("TRIM_ONLY", "")
+        if only not in ("", "coarse"):
+            raise bench.BenchError(f"TRIM_ONLY is {only!r}; it takes coarse or nothing")
         vcoarse, low, high = search_coarse(settings, start)
         entry = {"vcoarse": vcoarse, "vphase_plus": 0.55, "vphase_minus": 0.55}
-        entry |= {f"vphase_{key}": value for key, value in control_points(settings, entry).items()}
-        entry |= {"free_low_ghz": low / 1e9, "free_high_ghz": high / 1e9, "estimate": False}
+        if only != "coarse":
+            entry |= {f"vphase_{key}": value for key, value in control_points(settings, entry).items()}
+        entry |= {"free_low_ghz": low / 1e9, "free_high_ghz": high / 1e9, "estimate": only == "coarse"}
         write(corner, entry)
     except (bench.BenchError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)

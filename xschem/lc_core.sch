@@ -10,7 +10,8 @@ C {iopin.sym} -400 -280 0 1 {name=p3 lab=vtail}
 C {iopin.sym} -400 -240 0 1 {name=p4 lab=vphase}
 C {iopin.sym} -400 -200 0 1 {name=p5 lab=vcoarse}
 C {iopin.sym} -400 -160 0 1 {name=p6 lab=vvar}
-C {iopin.sym} -400 -120 0 1 {name=p7 lab=vss}
+C {iopin.sym} -400 -120 0 1 {name=p7 lab=vbank}
+C {iopin.sym} -400 -80 0 1 {name=p8 lab=vss}
 T {pair and tail} -20 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=p}
@@ -24,12 +25,12 @@ C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=p}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=source}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {as M1, own instance for mismatch} 450 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M3 l=0.5u w=352u ng=176 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M3 l=0.25u w=176u ng=176 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l9 sig_type=std_logic lab=source}
 C {lab_pin.sym} 180 300 0 1 {name=l10 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 220 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {44x the master, 176 fingers of 2 um for 4.4 mA} 250 240 0 0 0.2 0.2 {}
+T {44x the master, 176 unit fingers (1u/0.25u) for 4.4 mA} 250 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=p}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=n}
@@ -70,7 +71,7 @@ C {lab_pin.sym} 0 1130 0 0 {name=l32 sig_type=std_logic lab=coarse_gate_p}
 T {1.1 pF, 3x the varactor} 50 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=R3 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1070 0 0 {name=l33 sig_type=std_logic lab=coarse_gate_p}
-C {lab_pin.sym} 200 1130 0 0 {name=l34 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 200 1130 0 0 {name=l34 sig_type=std_logic lab=vbank}
 T {2 k so the gate recovers from the supply step in 3 ns, 0.3 mS at the tank} 250 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=M6 l=0.25u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 0 {name=l35 sig_type=std_logic lab=vcoarse}
@@ -84,7 +85,7 @@ C {lab_pin.sym} 800 1130 0 0 {name=l40 sig_type=std_logic lab=coarse_gate_n}
 T {as C4} 850 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 1100 0 0 {name=R4 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1070 0 0 {name=l41 sig_type=std_logic lab=coarse_gate_n}
-C {lab_pin.sym} 1000 1130 0 0 {name=l42 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1000 1130 0 0 {name=l42 sig_type=std_logic lab=vbank}
 T {as R3} 1050 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=M7 l=0.25u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l43 sig_type=std_logic lab=vcoarse}

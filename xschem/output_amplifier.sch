@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 600 -170 0 0 {name=l20 sig_type=std_logic lab=dum}
 T {33 ohm, not a 100 ohm copy: this drain
 must stay as quiet at 8 GHz as sum,
 so inp and inn load the tank alike} 640 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.5u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.25u w=120u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l21 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l23 sig_type=std_logic lab=vss}
