@@ -31,10 +31,22 @@ Output path
 -----------
 
 24 GHz output far below the hand budget
-   The first amplifier (20 um pair, 0.2 pF coupling, 4-emitter follower) gave -29 dBm. At 0.3 V per side the 0.13 um pair only half limits (0.25 mA of 24 GHz current against 0.57 mA for a square wave), the tail's capacitance at 16 GHz takes more, and the pair drains put 24.5 fF each on the sum node, so only 0.11 mA per amplifier reaches the 100 ohm load. The follower's emitter resistance leaves a gain of 0.62. With 0.94 pF coupling, a 40 um pair and a 10-emitter follower the block bench gives -23.0 dBm at tt and -26.5 dBm at slow_hot. The floor of -20 dBm is not met; the next step is a 24 GHz resonant sum load (a 0.46 nH lumped inductor gave -18.6 dBm at tt on the block bench) together with more tank swing.
+   The first amplifier (20 um NMOS pair, 0.2 pF coupling, 4-emitter follower) gave -29 dBm. At 0.3 V per side the 0.13 um pair only half limits (0.25 mA of 24 GHz current against 0.57 mA for a square wave), the tail's capacitance at 16 GHz takes more, and the pair drains put 24.5 fF each on the sum node, so only 0.11 mA per amplifier reached the 100 ohm load. Widening the pair to 40 um and the follower to 10 emitters reached -23.0 dBm at tt and -26.5 dBm at slow_hot, short of the -20 dBm floor. The pair is now an npn13G2 pair (4 emitters each side, 4 mA tail) with its bases biased from vdd, which switches fully at 0.27 V per side and puts 13 fF on the sum node. The sum load is 57 ohm so that the pair's base-collector junction stays below 0.62 V forward, and the follower's emitter is pulled down by an NMOS sink in place of a 60 ohm resistor. The output block bench gives -13.5 dBm at tt and -15.6 dBm at slow_hot with 0.27 V per side.
 
 Dummy load of the amplifier unbalanced the tank
-   A 100 ohm copy of the sum load on the unused drain swings 0.19 V at 8 GHz while the sum node carries none, so the Miller capacitance differed by 11 fF between the two tank nodes. The dummy is 33 ohm, which balances them within 1 fF.
+   The unused collector's load swings at 8 GHz while the sum node carries none, so its Miller capacitance differed from the summing side. A 100 ohm dummy gave 11 fF of imbalance with the NMOS pair, and 33 ohm gave 2.2 fF with the npn pair at slow_cold. A 14 ohm rsil dummy balances the two inputs within 0.6 fF.
+
+Capacitor on the pair's common emitter
+   A 0.3 to 2 pF capacitor on the npn pair's emitters raised the 24 GHz current by 1.5 dB, but turned the pair into a pulser with three times more 16 GHz in its collectors, so 16 GHz rejection with one core 3 degrees off fell from 29 to 19 dB. It was left out.
+
+Block bench drove the amplifier from 100 ohm
+   The tank holds each node at about 18 ohm at 24 GHz, but the first amplifier bench drove the bases through 100 ohm, where 24 GHz from the sum node coupled back through the base-collector capacitance and made the emitter capacitor above read as a loss. The block bench now drives through 20 ohm.
+
+Pair saturated with a large sum drop
+   With more than 0.45 V across the sum load the npn pair saturates, the inputs split 30 to 24 fF and current is lost. The 57 ohm load keeps the drop at 0.33 V.
 
 8 GHz rejection is sensitive to spacing error
-   With one core 3 degrees off, the block bench reads 10 to 12 dB of 8 GHz rejection and 20 to 21 dB at 16 GHz, because a half-limiting pair carries far more fundamental than third harmonic, and the sum node's pole favours 8 GHz over 24 GHz. The plan's budget assumed a third harmonic of a quarter of the fundamental.
+   With one core 3 degrees off, the NMOS amplifiers gave 10 to 12 dB of 8 GHz rejection and 20 to 21 dB at 16 GHz, because a half-limiting pair carries far more fundamental than third harmonic and the sum node's pole favours 8 GHz over 24 GHz. The plan's budget assumed a third harmonic of a quarter of the fundamental. The fully switching npn pair and a 0.25 pF output DC block (a 13 GHz high-pass into 50 ohm, 2.7 dB more 8 GHz rejection for 0.8 dB of 24 GHz) give 23.6 dB at 8 GHz and 28.5 dB at 16 GHz in the same test at the worst corner.
+
+Fine tuning far stronger than the lock range
+   The core's fine bank reached +-53 MHz on the whole circuit at tt against a lock range of about +-20 MHz, so each 0.075 V step of the phase sweep moved the output by 92 degrees and only two steps either side of mid-range stayed locked. The fine varactors and their coupling capacitors were halved (4 um varactor, 49 fF) for a reach of about 1.2 lock ranges.

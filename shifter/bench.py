@@ -19,8 +19,10 @@ TRIM = ROOT / "signoff" / "trim.toml"
 DECK = ROOT / "benches" / "phase_shifter_tb.sp"
 
 MID = 0.55
+LOW, HIGH = 0.10, 1.00
+F_REF = 8e9
 STEP = 0.075
-FIRST_SETTLE = 70e-9
+FIRST_SETTLE = 60e-9
 SETTLE = 25e-9
 WINDOW = 5e-9
 EDGE = 100e-12
@@ -129,7 +131,32 @@ def corner_vdd():
         raise BenchError("SIGNOFF_VDD is not set to a number") from None
 
 
+def window(wave, start, stop):
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    return measure.Waveforms({name: values[inside] for name, values in wave.items()}, wave.source)
+
+
+def free_running(settings, vcoarse, name, settle_low=25e-9, settle_high=12e-9, span=5e-9):
+    """Free-running core frequency at vphase = LOW and then HIGH, with the reference at zero amplitude."""
+    switch = settle_low + span
+    stop = switch + settle_high + span
+    points = [(0.0, LOW), (switch, LOW), (switch + EDGE, HIGH), (stop, HIGH)]
+    wave = run_deck(name, settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings)
+    return (measure.free_running_frequency(window(wave, settle_low, switch), tail_fraction=1.0),
+            measure.free_running_frequency(window(wave, stop - span, stop), tail_fraction=1.0))
+
+
 # benches
+
+def centre(settings):
+    low, high = free_running(settings, trim(settings["SIGNOFF_CORNER"])["vcoarse"], "centre")
+    below, above = F_REF - low, high - F_REF
+    report({"centre_error_mhz": abs((low + high) / 2 - F_REF) / 1e6,
+            "reach_low_mhz": below / 1e6,
+            "reach_high_mhz": above / 1e6,
+            "reach_balance": min(below, above) / max(below, above) if min(below, above) > 0 else 0.0})
+
+
 
 def lock(settings):
     entry, vdd = trim(settings["SIGNOFF_CORNER"]), corner_vdd()
@@ -209,7 +236,7 @@ def startup(settings):
     report({"settle_ns": settled["settle_ns"]})
 
 
-BENCHES = {"lock": lock, "phase": phase, "mismatch": mismatch, "startup": startup}
+BENCHES = {"centre": centre, "lock": lock, "phase": phase, "mismatch": mismatch, "startup": startup}
 
 
 def main(argv=None):

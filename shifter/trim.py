@@ -1,5 +1,7 @@
 """Trim search: the coarse-tune value that centres the fine range on 8 GHz, and the +-120 degree control points."""
 
+import concurrent.futures
+import fcntl
 import os
 import sys
 import tomllib
@@ -10,26 +12,9 @@ import numpy as np
 from . import bench, measure
 
 F_TARGET = 8e9
-LOW, HIGH = 0.10, 1.00
 SECANT_STEPS = 5
 TOLERANCE_HZ = 2e6
-SETTLE_LOW, SETTLE_HIGH, WINDOW = 25e-9, 12e-9, 5e-9
 TARGET_DEG = 120.0
-
-
-def window(wave, start, stop):
-    inside = (wave["time"] >= start) & (wave["time"] <= stop)
-    return measure.Waveforms({name: values[inside] for name, values in wave.items()}, wave.source)
-
-
-def free_running(settings, vcoarse, name):
-    """Free-running core frequency at vphase = LOW and HIGH for one coarse-tune value."""
-    switch = SETTLE_LOW + WINDOW
-    stop = switch + SETTLE_HIGH + WINDOW
-    points = [(0.0, LOW), (switch, LOW), (switch + bench.EDGE, HIGH), (stop, HIGH)]
-    wave = bench.run_deck(name, settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings)
-    return (measure.free_running_frequency(window(wave, SETTLE_LOW, switch), tail_fraction=1.0),
-            measure.free_running_frequency(window(wave, stop - WINDOW, stop), tail_fraction=1.0))
 
 
 def search_coarse(settings, start):
@@ -37,9 +22,9 @@ def search_coarse(settings, start):
     tried = []
 
     def centre_error(vcoarse):
-        low, high = free_running(settings, vcoarse, f"free{len(tried)}")
+        low, high = bench.free_running(settings, vcoarse, f"free{len(tried)}")
         tried.append((vcoarse, low, high))
-        print(f"# vcoarse {vcoarse:.4f} V: {low / 1e9:.4f} GHz at {LOW} V, {high / 1e9:.4f} GHz at {HIGH} V")
+        print(f"# vcoarse {vcoarse:.4f} V: {low / 1e9:.4f} GHz at {bench.LOW} V, {high / 1e9:.4f} GHz at {bench.HIGH} V")
         return (low + high) / 2 - F_TARGET
 
     guesses = [start, start + 0.1]
@@ -61,8 +46,9 @@ def search_coarse(settings, start):
 def control_points(settings, entry):
     """vphase values whose output phase lies 120 degrees either side of mid-range, from the two half-sweeps."""
     found = {}
-    for direction in ("down", "up"):
-        swept = bench.half_sweep(settings, entry, direction)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        sweeps = dict(zip(("down", "up"), pool.map(lambda way: bench.half_sweep(settings, entry, way), ("down", "up"))))
+    for direction, swept in sweeps.items():
         if not swept[0]["locked"]:
             raise bench.BenchError(f"mid-range is not locked in the {direction} sweep")
         locked = [swept[0]]
@@ -73,19 +59,26 @@ def control_points(settings, entry):
         relative = np.unwrap(np.radians([point["out_phase_deg"] for point in locked]))
         relative = np.degrees(relative - relative[0])
         levels = [point["vphase"] for point in locked]
+        print(f"# {direction}: {', '.join(f'{level:.3f} V {phase:.0f} deg' for level, phase in zip(levels, relative))}")
         sign = 1 if relative[-1] > 0 else -1
         if abs(relative[-1]) < TARGET_DEG:
             raise bench.BenchError(f"the {direction} sweep reaches only {relative[-1]:.0f} deg while locked")
         found["plus" if sign > 0 else "minus"] = float(np.interp(TARGET_DEG, sign * relative, levels))
-        print(f"# {direction}: {', '.join(f'{level:.3f} V {phase:.0f} deg' for level, phase in zip(levels, relative))}")
     if set(found) != {"plus", "minus"}:
         raise bench.BenchError("both half-sweeps turn the output phase the same way")
     return found
 
 
 def write(corner, entry):
-    table = tomllib.loads(bench.TRIM.read_text()) if bench.TRIM.exists() else {}
-    table[corner] = entry
+    # corners searched side by side update the one table in turn
+    with open(bench.TRIM.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        table = tomllib.loads(bench.TRIM.read_text()) if bench.TRIM.exists() else {}
+        table[corner] = entry
+        bench.TRIM.write_text(table_text(table))
+
+
+def table_text(table):
     lines = ["# Coarse tune and the +-120 degree control points for each corner.",
              "# Written by `make trim` (python3 -m shifter.trim through signoff sim); entries marked",
              "# estimate = true were not searched at their corner.", ""]
@@ -93,7 +86,7 @@ def write(corner, entry):
         lines.append(f"[{name}]")
         lines += [f"{key} = {str(value).lower() if isinstance(value, bool) else round(value, 4)}" for key, value in values.items()]
         lines.append("")
-    bench.TRIM.write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 def main():
@@ -105,13 +98,17 @@ def main():
         except ValueError:
             raise bench.BenchError(f"TRIM_START is {os.environ['TRIM_START']!r}, not a voltage") from None
         only = os.environ.get("TRIM_ONLY", "")
-        if only not in ("", "coarse"):
-            raise bench.BenchError(f"TRIM_ONLY is {only!r}; it takes coarse or nothing")
-        vcoarse, low, high = search_coarse(settings, start)
-        entry = {"vcoarse": vcoarse, "vphase_plus": 0.55, "vphase_minus": 0.55}
+        if only not in ("", "coarse", "points"):
+            raise bench.BenchError(f"TRIM_ONLY is {only!r}; it takes coarse, points or nothing")
+        if only == "points":
+            entry = dict(bench.trim(corner))
+        else:
+            vcoarse, low, high = search_coarse(settings, start)
+            entry = {"vcoarse": vcoarse, "vphase_plus": 0.55, "vphase_minus": 0.55,
+                     "free_low_ghz": low / 1e9, "free_high_ghz": high / 1e9}
         if only != "coarse":
             entry |= {f"vphase_{key}": value for key, value in control_points(settings, entry).items()}
-        entry |= {"free_low_ghz": low / 1e9, "free_high_ghz": high / 1e9, "estimate": only == "coarse"}
+        entry["estimate"] = only == "coarse"
         write(corner, entry)
     except (bench.BenchError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -3,15 +3,15 @@
 .include "tank_inductor.spice"
 
 .subckt phase_shifter ref_in out vphase vcoarse iref vdd vss
-xbias iref vtail_core vtail_inj vtail_amp vinj vgate vvar vbank vdd vss bias_mirror
+xbias iref vtail_core vtail_inj vtail_amp vinj vvar vbank vdd vss bias_mirror
 xcore p1 n1 p2 n2 p3 n3 vtail_core vphase vcoarse vvar vbank vss oscillator_core
 xtank1 p1 n1 vdd vss tank_inductor
 xtank2 p2 n2 vdd vss tank_inductor
 xtank3 p3 n3 vdd vss tank_inductor
 xinject ref_in p1 n1 p2 n2 p3 n3 vtail_inj vinj vss injection_stage
-xamp1 p1 n1 sum vtail_amp vgate vdd vss output_amplifier
-xamp2 p2 n2 sum vtail_amp vgate vdd vss output_amplifier
-xamp3 p3 n3 sum vtail_amp vgate vdd vss output_amplifier
+xamp1 p1 n1 sum vtail_amp vdd vss output_amplifier
+xamp2 p2 n2 sum vtail_amp vdd vss output_amplifier
+xamp3 p3 n3 sum vtail_amp vdd vss output_amplifier
 xoutput sum out vdd vss output_stage
 
 * estimated wire loads, removed net by net once drawn

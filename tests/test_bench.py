@@ -4,7 +4,7 @@ from shifter import bench
 
 
 def test_staircase_windows_follow_the_schedule():
-    points, windows, stop = bench.staircase([0.55, 0.475, 0.40])
+    points, windows, stop = bench.staircase([0.55, 0.475, 0.40], first_settle=40e-9, settle=25e-9, window=5e-9)
     assert windows[0] == pytest.approx((40e-9, 45e-9))
     assert windows[1] == pytest.approx((70e-9, 75e-9))
     assert windows[2] == pytest.approx((100e-9, 105e-9))

@@ -61,21 +61,6 @@ C {lab_pin.sym} 100 130 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 180 100 0 0 {name=Cvinj model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 70 0 0 {name=l35 sig_type=std_logic lab=vinj}
 C {lab_pin.sym} 180 130 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {amplifier gate bias, 0.92 V from a 1 kohm feed, so the amplifier coupling capacitors settle in a few ns} -120 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 280 0 0 {name=Rgatetop w=4e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 250 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100 310 0 0 {name=l38 sig_type=std_logic lab=vgate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mgatediode l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 250 0 0 {name=l39 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} -20 280 0 0 {name=l40 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} 20 310 0 0 {name=l41 sig_type=std_logic lab=gatefoot}
-C {lab_pin.sym} 20 280 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 100 280 0 0 {name=Rgatefoot w=4e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 250 0 0 {name=l43 sig_type=std_logic lab=gatefoot}
-C {lab_pin.sym} 100 310 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 180 280 0 0 {name=Cvgate model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 180 250 0 0 {name=l45 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} 180 310 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {fine varactor gate bias: iref through 4.2 kohm lifts the master gate by 0.42 V, so vvar follows the threshold} -120 380 0 0 0.25 0.25 {}
 T {and the fine C-V step sits near vphase = 0.55 V at every corner. The iref pin sits at vvar.} -120 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -100 480 0 0 {name=Rshift w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -103,7 +88,6 @@ C {iopin.sym} -400 -340 0 0 {name=p2 lab=vtail_core}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vtail_inj}
 C {iopin.sym} -400 -300 0 0 {name=p4 lab=vtail_amp}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=vinj}
-C {iopin.sym} -400 -260 0 0 {name=p6 lab=vgate}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=vvar}
 C {iopin.sym} -400 -220 0 0 {name=p8 lab=vbank}
 C {iopin.sym} -400 -180 0 0 {name=p10 lab=vdd}
