@@ -105,7 +105,9 @@ def main():
         else:
             vcoarse, low, high = search_coarse(settings, start)
             entry = {"vcoarse": vcoarse, "vphase_plus": 0.55, "vphase_minus": 0.55,
-                     "free_low_ghz": low / 1e9, "free_high_ghz": high / 1e9}
+                     "free_low_ghz": low / 1e9, "free_high_ghz": high / 1e9, "estimate": True}
+            # the coarse value stands even when the control points are not found
+            write(corner, entry)
         if only != "coarse":
             entry |= {f"vphase_{key}": value for key, value in control_points(settings, entry).items()}
         entry["estimate"] = only == "coarse"

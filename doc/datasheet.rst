@@ -1,0 +1,73 @@
+LESTRA 24 GHz LO phase shifter
+==============================
+
+LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz reference, whose phase is set by one analog voltage (``vphase``). It is hard IP in IHP SG13G2 for the receive channels of a radar array. This edition describes the schematic: every figure is from ngspice on the leaf schematics with estimated wire loads, and none is from an extracted layout yet.
+
+Operation
+---------
+
+The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair that injects about 0.16 mA per node into the first of three LC oscillators. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair. The three collector currents are summed in one 57 ohm load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. An npn13G2 emitter follower drives ``out`` through a 0.25 pF DC block.
+
+``vcoarse`` sets the free-running frequency once for each corner. Its value, and the values of ``vphase`` that turn the output by plus and minus 120 degrees, are found by ``make trim`` and kept in ``signoff/trim.toml``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - value
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+   * - ``ref_in``
+     - input
+     - 8.000 GHz, -5 dBm available from 50 ohm
+   * - ``out``
+     - output
+     - 24.000 GHz into 50 ohm, AC-coupled
+   * - ``vphase``
+     - input
+     - 0.10 to 1.00 V, mid-range 0.55 V
+   * - ``vcoarse``
+     - input
+     - static, from the trim table
+   * - ``iref``
+     - input
+     - 100 uA; the pin sits at the fine varactor bias, 0.87 to 1.09 V
+
+Note that at slow_cold the ``iref`` pin sits about 10 mV above ``vdd``, so the reference current source needs that compliance.
+
+Changes from the published design
+---------------------------------
+
+The architecture is carried from *Analysis and Design of a New 24 GHz Active Phase Shifter, Integrated in a BiCMOS SiGe:C 0.25 um Technology for Beamforming Applications* (doctoral thesis, University of Poitiers, 2019, French title translated), chapters II and III.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - published design
+     - this design, and why
+   * - supply
+     - 3 V
+     - 1.2 V (1.08 to 1.32 V), the core supply of SG13G2's thin-oxide devices, so every branch is designed for headroom at 1.08 V and -20 C
+   * - injection
+     - three phases from a passive polyphase network
+     - one oscillator injected, which removes the polyphase network; the ring alone holds the spacing
+   * - oscillator devices
+     - bipolar core, junction varactors coupled to the neighbours
+     - sg13_lv NMOS cross-coupled pairs and AC-coupled sg13_lv NMOS varactors, which the layout extraction handles
+   * - tank swing
+     - several hundred mV per side at 3 V
+     - 0.26 to 0.28 V per side at 4.3 mA per core, held below the 1.32 V stress limit of the varactors and pairs
+   * - output stage
+     - emitter followers into one node
+     - collector currents summed in one load, then one follower, because followers on one emitter node select the highest base instead of adding
+
+Results
+-------
+
+The results table, with the run that made each figure, is kept in the README.
