@@ -21,7 +21,7 @@ rload out 0 50
 
 .control
 save v(ref_in) v(out) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) i(vsupply)
-tran 1p @STOP@ 0 1p
+tran 1p @STOP@ 0 @STEP@
 let ref = v(ref_in)
 let core1 = v(xdut.p1) - v(xdut.n1)
 let core2 = v(xdut.p2) - v(xdut.n2)

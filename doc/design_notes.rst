@@ -48,5 +48,14 @@ Pair saturated with a large sum drop
 8 GHz rejection is sensitive to spacing error
    With one core 3 degrees off, the NMOS amplifiers gave 10 to 12 dB of 8 GHz rejection and 20 to 21 dB at 16 GHz, because a half-limiting pair carries far more fundamental than third harmonic and the sum node's pole favours 8 GHz over 24 GHz. The plan's budget assumed a third harmonic of a quarter of the fundamental. The fully switching npn pair and a 0.25 pF output DC block (a 13 GHz high-pass into 50 ohm, 2.7 dB more 8 GHz rejection for 0.8 dB of 24 GHz) give 23.6 dB at 8 GHz and 28.5 dB at 16 GHz in the same test at the worst corner.
 
-Fine tuning far stronger than the lock range
-   The core's fine bank reached +-53 MHz on the whole circuit at tt against a lock range of about +-20 MHz, so each 0.075 V step of the phase sweep moved the output by 92 degrees and only two steps either side of mid-range stayed locked. The fine varactors and their coupling capacitors were halved (4 um varactor, 49 fF) for a reach of about 1.2 lock ranges.
+Fine tuning against the lock range
+   The core's fine bank reached +-53 MHz on the whole circuit at tt, so each 0.075 V step of the phase sweep moved the output by 92 degrees and only two steps either side of mid-range stayed locked. Halving the bank (4 um varactors) overshot: the MOS varactor's C-V step is only about 0.3 V wide, so the reach saturated at +-25 MHz and the output phase flattened at +-115 to 130 degrees, 244 degrees in all at tt. A 6 um bank (+-40 MHz) gave 465 degrees at tt, 450 at slow_cold, 334 at slow_hot and 444 at fast_hot (trim search sweeps).
+
+8 GHz rejection fell at the ends of the sweep
+   With 0.5 mA in the injection tail the phase bench at tt read 24.8 dB of 8 GHz rejection at mid-range, 21 dB at plus and minus 130 degrees and 18.8 dB at 235 degrees, where the row asks 20 dB. The spacing error comes from the injection, which lifts core 1 to 0.274 V per side against 0.255 V on the others and turns the ring currents (4.6 degrees at mid-range), and it grows with the detuning. It scales with I_inj R / A, so the injection tail was halved to 0.25 mA and the fine bank halved with it (3 um varactors, 40 fF) to keep the same phase per step. The lock time constant doubles, so each step of the phase sweep now settles for 35 ns in place of 25 ns.
+
+Benches
+-------
+
+Planted ring fault stopped ngspice instead of failing the start-up row
+   With the ring wired straight the in-phase mode wins and swings about 0.9 V per side, which drives the amplifier bases from 0.25 to 1.92 V while their collectors fall to 0.21 V. At a 1 ps maximum step ngspice stopped at 26 ns with 'timestep too small' in an npn13G2 of the amplifier, and a run that stops is no catch. Tighter iteration limits, a shunt resistance and trapezoidal integration did not help; reltol 1e-3 or a 0.5 ps maximum step did. The start-up bench now runs at 0.5 ps, and the other benches stay at 1 ps, because the trim table holds only for the step that it was searched with.

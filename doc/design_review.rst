@@ -25,8 +25,8 @@ The plan was read against the specification for failures in normal operation, at
    * - R3
      - Points 7 ns apart, entered from an unlocked end, drift more than 1 degree, so a 292 degree span reads 236 degrees.
      - high
-     - Two half-sweeps outward from 0.55 V, steps of 0.075 V, 25 ns of settling per step.
-     - ``tests/test_measure.py::test_adler_sweep_locked_range`` (a listed miss: 25 ns leaves the outermost locked steps short and the span reads 2.5 degrees low), then ``phase.range_deg``.
+     - Two half-sweeps outward from 0.55 V, steps of 0.075 V, 35 ns of settling per step (the injection was halved later, which doubles the lock time constant).
+     - ``tests/test_measure.py::test_adler_sweep_locked_range`` (a listed miss: with a 9 ns lock time constant the outermost locked steps are still short and the span reads 7.8 degrees low), then ``phase.range_deg``.
    * - R4
      - Rejection in the mismatch run was measured at 0.10 and 1.00 V, at or past the lock edge, where every sample reads 6 to 16 dB.
      - high

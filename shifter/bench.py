@@ -23,7 +23,7 @@ LOW, HIGH = 0.10, 1.00
 F_REF = 8e9
 STEP = 0.075
 FIRST_SETTLE = 60e-9
-SETTLE = 25e-9
+SETTLE = 35e-9
 WINDOW = 5e-9
 EDGE = 100e-12
 NGSPICE_ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*simulation interrupted.*|.*aborted.*)$")
@@ -74,12 +74,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def run_deck(name, folder, params, vphase, stop, settings):
+def run_deck(name, folder, params, vphase, stop, settings, step=1e-12):
     """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms."""
     folder = Path(folder)
     text = DECK.read_text().replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
-    for key, value in (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}")):
+    for key, value in (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}"), ("@STEP@", f"{step:.6g}")):
         if key not in body:
             raise BenchError(f"{DECK} has no {key}")
         body = body.replace(key, value)
@@ -229,7 +229,10 @@ def mismatch(settings):
 
 def startup(settings):
     entry, stop = trim(settings["SIGNOFF_CORNER"]), 40e-9
-    wave = run_deck("startup", settings["SIGNOFF_DIR"], settings_of(entry, 0.0), [(0.0, MID), (stop, MID)], stop, settings)
+    # 0.5 ps, because a start-up that ends in the wrong mode drives the amplifier bases 0.9 V past vdd,
+    # where ngspice stops with 'timestep too small' at 1 ps
+    wave = run_deck("startup", settings["SIGNOFF_DIR"], settings_of(entry, 0.0), [(0.0, MID), (stop, MID)], stop, settings,
+                    step=0.5e-12)
     settled = measure.settle_time_ns(wave)
     if settled["never"]:
         print(f"# the cores never settled into the 120 degree mode in {stop * 1e9:.0f} ns; settle_ns is the run length, a lower bound")

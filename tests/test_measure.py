@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from shifter import bench
 from shifter.measure import (
     MeasurementError,
     cycle_dft,
@@ -402,13 +403,15 @@ def test_range_needs_points():
         locked_range_deg([], points([0.0], [True], 1))
 
 
-LOCK_TAU = 4.5e-9
+# the phase bench's own schedule, with a lock time constant of 9 ns at mid-range
+# (the plan's 4.5 ns, doubled with the injection tail halved)
+LOCK_TAU = 9e-9
 REACH = 1.22
-MID_V = 0.55
-STEP_V = 0.075
+MID_V = bench.MID
+STEP_V = bench.STEP
 STEPS = 6
-SETTLE = 25e-9
-WINDOW = 5e-9
+SETTLE = bench.SETTLE
+WINDOW = bench.WINDOW
 
 
 def adler_half_sweep(direction, seed):
@@ -459,8 +462,8 @@ def adler_sweep():
     return adler_half_sweep(-1, 100), adler_half_sweep(1, 200)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 25 ns of settling leaves the outermost locked steps about "
-                   "0.4 degree short of their Adler phase, so the span reads 2.5 degrees under the true one")
+@pytest.mark.xfail(strict=True, reason="listed miss: with a 9 ns lock time constant, 35 ns of settling leaves the "
+                   "outermost locked steps short of their Adler phase, so the span reads 7.8 degrees under the true one")
 def test_adler_sweep_locked_range():
     (down, down_x, _), (up, up_x, _) = adler_sweep()
 
@@ -474,8 +477,8 @@ def test_adler_sweep_locked_range():
     outer_down = math.degrees(math.asin(down_x[locked_down[-1]]))
     known = 3.0 * (outer_up - outer_down)
 
-    # 25 ns of settling leaves the step at x = 0.81 about 0.4 degree short of arcsin(x) on
-    # each side, and the output triples it, so the span reads about 2.5 degrees short here
+    # the step at x = 0.81 has not reached arcsin(x) by the end of its settling on either
+    # side, and the output triples the shortfall
     assert span == pytest.approx(known, abs=1.0)
 
 
