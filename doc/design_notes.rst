@@ -59,3 +59,20 @@ Benches
 
 Planted ring fault stopped ngspice instead of failing the start-up row
    With the ring wired straight the in-phase mode wins and swings about 0.9 V per side, which drives the amplifier bases from 0.25 to 1.92 V while their collectors fall to 0.21 V. At a 1 ps maximum step ngspice stopped at 26 ns with 'timestep too small' in an npn13G2 of the amplifier, and a run that stops is no catch. Tighter iteration limits, a shunt resistance and trapezoidal integration did not help; reltol 1e-3 or a 0.5 ps maximum step did. The start-up bench now runs at 0.5 ps, and the other benches stay at 1 ps, because the trim table holds only for the step that it was searched with.
+
+Control points of the mismatch run were not settled
+   The mismatch run jumps from mid-range straight to the plus and minus 120 degree points. With 35 ns of settling, as a sweep step, 7 of 10 samples read one point as unlocked, because the core phase was still approaching its lock point with a time constant of 8 to 10 ns (sample 1 moved from -167 to -121 degrees over the 35 ns and was still 1.5 degrees short). The jumps now settle for 60 ns, which leaves 3 of 10 samples unlocked (next note).
+
+Open misses
+-----------
+
+Spacing error sigma
+   The row asks for a sigma of at most 2 degrees at mid-range over 10 samples. Attempt 1 (0.5 mA injection tail) gave a systematic error of -4.6 degrees at tt (lock bench). Attempt 2 (0.25 mA) gives -3.0 degrees at tt and a sigma of 2.34 degrees (run B in the README). The injection lifts core 1 by about 5 % in amplitude at mid-range, the ring spreads that into a pattern of about -1.5, +3 and -1.5 degrees, and mismatch of about 1 degree changes which spacing is furthest from 120, so the signed figure changes sign from sample to sample and its sigma is close to the systematic error. The fix to try next is to take the amplitude step out of core 1 (a smaller core 1 tail, or dummy pairs that add the same in-phase current to cores 2 and 3), which needs a parameter on lc_core.
+
+Rejection at the control points with mismatch
+   With the jumps settled, 3 of 10 samples at tt do not lock at one of the two control points: mismatch moves the point that gives 120 degrees on nominal devices to 190 to 257 degrees, at the lock edge. The locked points give at least 21.2 dB of 8 GHz and 22.6 dB of 16 GHz rejection. The lock range (about plus and minus 20 MHz after the injection was halved) is small against the frequency spread that mismatch causes, so more lock range is needed without more spacing error, which again points at removing the injection's amplitude step from core 1.
+
+CPU rate and run times
+----------------------
+
+The whole-circuit testbench runs at 1.2 to 1.4 s of CPU per simulated ns at a 1 ps maximum step, on one thread (lock bench: 70 ns in 85 s; phase half-sweep: 305 ns in about 7 minutes). A whole ``signoff run`` took 15 minutes of wall time and 110 minutes of CPU on 8 cores (run A), before the mismatch jumps were lengthened.

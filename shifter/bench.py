@@ -24,6 +24,7 @@ F_REF = 8e9
 STEP = 0.075
 FIRST_SETTLE = 60e-9
 SETTLE = 35e-9
+JUMP_SETTLE = 60e-9
 WINDOW = 5e-9
 EDGE = 100e-12
 NGSPICE_ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*simulation interrupted.*|.*aborted.*)$")
@@ -210,7 +211,8 @@ def phase(settings):
 def mismatch(settings):
     entry = trim(settings["SIGNOFF_CORNER"])
     levels = [MID, entry["vphase_plus"], MID, entry["vphase_minus"]]
-    points, windows, stop = staircase(levels)
+    # each jump turns the output by 120 degrees at once, so it settles longer than a sweep step
+    points, windows, stop = staircase(levels, settle=JUMP_SETTLE)
     wave = run_deck("mismatch", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
     judged = [window for index, window in enumerate(windows) if index != 2]
     results = [(measure.is_locked(wave, *window), measure.window_figures(wave, *window)) for window in judged]

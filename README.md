@@ -27,7 +27,26 @@ The architecture is carried from a published 0.25 um SiGe:C BiCMOS design at 3 V
 
 Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads in `spice/phase_shifter.spice`). None is from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/phase_shifter.toml` on 2026-12-19 (run A), except the three mismatch rows, which are from `signoff sim signoff/phase_shifter.toml mismatch --corner tt` on the same day (run B) after the control-point jumps were given 60 ns to settle. Both runs are on the schematic.
+
+| row | limit | tt | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|
+| lock frequency error (MHz) | at most 1 | 0.25 | 0.31 | 0.38 | 0.17 | met (run A) |
+| output phase range (deg) | at least 240 (stretch 300) | 304 | 289 | 363 | 311 | met; stretch missed at slow_cold (run A) |
+| lowest 24 GHz output (dBm) | at least -20 | -14.0 | -15.6 | -15.9 | -13.5 | met (run A) |
+| output ripple over the range (dB) | at most 3 | 0.02 | 0.04 | 0.03 | 0.02 | met (run A) |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 23.9 | 23.5 | 20.7 | 24.3 | met; stretch missed (run A) |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 28.8 | 26.3 | 25.0 | 29.9 | met; stretch missed (run A) |
+| start-up into the 120 degree mode (ns) | at most 30 | 13.0 | 16.7 | 17.0 | 9.5 | met (run A) |
+| supply power (mW) | at most 50 at tt | 38.3 | 28.4 | 30.1 | 50.5 | met (run A) |
+| trim centre error (MHz), project row | at most 5 | 0.72 | 0.97 | 0.23 | 0.55 | met (run A) |
+| fine reach balance, project row | at least 0.7 | 0.93 | 0.91 | 0.98 | 0.94 | met (run A) |
+| spacing error sigma, 10 samples (deg) | at most 2 | 2.34 | | | | missed, pending (run B) |
+| 8 GHz rejection, 10 samples (dB) | at least 20 | 0 (3 samples unlocked at a control point; locked points 21.2) | | | | missed, pending (run B) |
+| 16 GHz rejection, 10 samples (dB) | at least 20 | 0 (same samples; locked points 22.6) | | | | missed, pending (run B) |
+| model agreement (deg) | at most 10 | | | | | model not built, pending |
+
+The start-up bench catches the planted fault that wires the ring straight (run A). Supply power is bounded at tt only; the other corners are shown for reference.
 
 ## Tools
 
