@@ -176,14 +176,6 @@ def test_last_row_cut(tmp_path):
         read_waveforms(path)
 
 
-def test_last_row_cut_inside_a_number(tmp_path):
-    path = tmp_path / "cut.txt"
-    path.write_text(" time ref\n 0.0e+00 1.0e-01\n 1.0e-12 2.0e-01\n 2.0e-12 3.0e-0")
-
-    with pytest.raises(MeasurementError, match=r"cut\.txt: last row \(line 4\) is not terminated"):
-        read_waveforms(path)
-
-
 def test_missing_file(tmp_path):
     path = tmp_path / "absent.txt"
 
@@ -191,56 +183,23 @@ def test_missing_file(tmp_path):
         read_waveforms(path)
 
 
-def test_empty_file(tmp_path):
-    path = tmp_path / "empty.txt"
-    path.write_text("\n\n")
-
-    with pytest.raises(MeasurementError, match=r"empty\.txt: empty file"):
-        read_waveforms(path)
-
-
 @pytest.mark.parametrize("content, message", [
     (b" time ref\n 0.0 1.0\n 1e-12 x7\n", r"line 3 holds the non-numeric value 'x7'"),
     (b"\x89PNG\r\n\x1a\n\x00\x00\x00\rIHDR\xff\xfe", r"cannot be read as text"),
     (b" time ref\n 0.0 1.0\n 1e-12 2.0 3.0\n", r"line 3 has 3 fields, the header has 2"),
+    (b" time ref\n 0.0e+00 1.0e-01\n 1.0e-12 2.0e-01\n 2.0e-12 3.0e-0", r"last row \(line 4\) is not terminated"),
+    (b"\n\n", r"empty file"),
+    (b" time ref out\n 0.0 0.1 0.2\n 1e-12 0.1 nan\n 2e-12 0.1 0.2\n", r"line 3 holds nan in column 'out'"),
+    (b" v(ref) core1\n 0.0 0.1\n 1e-12 0.2\n", r"header on line 1 has no 'time' column"),
+    (b" 0.0 0.1\n 1e-12 0.2\n", r".*no 'time' column"),
+    (b" time ref time core1\n 0.0 0.1 0.0 0.2\n 1e-12 0.2 1e-12 0.3\n", r".*repeated column time"),
+    (b" time ref\n 0.0 0.1\n 2e-12 0.2\n 1e-12 0.3\n 3e-12 0.4\n", r"time goes backwards on line 4"),
 ])
 def test_garbled_file(tmp_path, content, message):
     path = tmp_path / "garbled.txt"
     path.write_bytes(content)
 
     with pytest.raises(MeasurementError, match=r"garbled\.txt: " + message):
-        read_waveforms(path)
-
-
-def test_nan_in_file(tmp_path):
-    path = tmp_path / "nan.txt"
-    path.write_text(" time ref out\n 0.0 0.1 0.2\n 1e-12 0.1 nan\n 2e-12 0.1 0.2\n")
-
-    with pytest.raises(MeasurementError, match=r"nan\.txt: line 3 holds nan in column 'out'"):
-        read_waveforms(path)
-
-
-def test_header_without_time(tmp_path):
-    path = tmp_path / "notime.txt"
-    path.write_text(" v(ref) core1\n 0.0 0.1\n 1e-12 0.2\n")
-
-    with pytest.raises(MeasurementError, match=r"notime\.txt: header on line 1 has no 'time' column"):
-        read_waveforms(path)
-
-
-def test_header_missing_entirely(tmp_path):
-    path = tmp_path / "noheader.txt"
-    path.write_text(" 0.0 0.1\n 1e-12 0.2\n")
-
-    with pytest.raises(MeasurementError, match="no 'time' column"):
-        read_waveforms(path)
-
-
-def test_repeated_columns_without_singlescale(tmp_path):
-    path = tmp_path / "pairs.txt"
-    path.write_text(" time ref time core1\n 0.0 0.1 0.0 0.2\n 1e-12 0.2 1e-12 0.3\n")
-
-    with pytest.raises(MeasurementError, match="repeated column time"):
         read_waveforms(path)
 
 
@@ -254,14 +213,6 @@ def test_fewer_than_two_points(tmp_path, rows):
     path.write_text(" time ref\n" + rows)
 
     with pytest.raises(MeasurementError, match=r"short\.txt: fewer than two time points"):
-        read_waveforms(path)
-
-
-def test_time_going_backwards(tmp_path):
-    path = tmp_path / "back.txt"
-    path.write_text(" time ref\n 0.0 0.1\n 2e-12 0.2\n 1e-12 0.3\n 3e-12 0.4\n")
-
-    with pytest.raises(MeasurementError, match=r"back\.txt: time goes backwards on line 4"):
         read_waveforms(path)
 
 
