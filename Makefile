@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem-home
 CORNER ?= tt
 
-.PHONY: all netlists test unit signoff typical trim clean
+.PHONY: all netlists test unit signoff typical trim plot clean
 
 all: netlists
 
@@ -37,6 +37,10 @@ typical: netlists
 # coarse tune and the plus and minus 120 degree control points, written to signoff/trim.toml
 trim: netlists
 	signoff sim signoff/phase_shifter.toml trim --corner $(CORNER)
+
+# phase curve of the last signoff run, for the README (needs matplotlib)
+plot:
+	python3 -m shifter.plot build/signoff/phase_shifter doc/phase_curve.png
 
 clean:
 	rm -rf build

@@ -63,11 +63,17 @@ Planted ring fault stopped ngspice instead of failing the start-up row
 Control points of the mismatch run were not settled
    The mismatch run jumps from mid-range straight to the plus and minus 120 degree points. With 35 ns of settling, as a sweep step, 7 of 10 samples read one point as unlocked, because the core phase was still approaching its lock point with a time constant of 8 to 10 ns (sample 1 moved from -167 to -121 degrees over the 35 ns and was still 1.5 degrees short). The jumps now settle for 60 ns, which leaves 3 of 10 samples unlocked (next note).
 
+Half-sweeps run to the end of their staircase
+   Each half-sweep of the phase bench is one ngspice run with a vphase staircase out to 0.10 V or 1.00 V, rather than a run that stops one step past the first unlocked point. The figures are taken over the contiguous locked points either side of mid-range, so they are the same. In the README's run every point from 0.10 to 1.00 V read as locked at all four corners on nominal devices.
+
+Coarse bank bias follows the supply
+   The coarse varactor gates sit at 0.82 vdd, so the free-running frequency moves with the supply through the coarse bank at about 3 GHz/V, and a locked output turns with supply ripple inside the lock range. No row of the specification covers supply pushing, and it has not been simulated. The fine bank is biased from iref and does not share this path.
+
 Open misses
 -----------
 
 Spacing error sigma
-   The row asks for a sigma of at most 2 degrees at mid-range over 10 samples. Attempt 1 (0.5 mA injection tail) gave a systematic error of -4.6 degrees at tt (lock bench). Attempt 2 (0.25 mA) gives -3.0 degrees at tt and a sigma of 2.34 degrees (run B in the README). The injection lifts core 1 by about 5 % in amplitude at mid-range, the ring spreads that into a pattern of about -1.5, +3 and -1.5 degrees, and mismatch of about 1 degree changes which spacing is furthest from 120, so the signed figure changes sign from sample to sample and its sigma is close to the systematic error. The fix to try next is to take the amplitude step out of core 1 (a smaller core 1 tail, or dummy pairs that add the same in-phase current to cores 2 and 3), which needs a parameter on lc_core.
+   The row asks for a sigma of at most 2 degrees at mid-range over 10 samples. Attempt 1 (0.5 mA injection tail) gave a systematic error of -4.6 degrees at tt (lock bench). Attempt 2 (0.25 mA) gives -3.0 degrees at tt and a sigma of 2.34 degrees (the README's run). The injection lifts core 1 by about 5 % in amplitude at mid-range, the ring spreads that into a pattern of about -1.5, +3 and -1.5 degrees, and mismatch of about 1 degree changes which spacing is furthest from 120, so the signed figure changes sign from sample to sample and its sigma is close to the systematic error. The fix to try next is to take the amplitude step out of core 1 (a smaller core 1 tail, or dummy pairs that add the same in-phase current to cores 2 and 3), which needs a parameter on lc_core.
 
 Rejection at the control points with mismatch
    With the jumps settled, 3 of 10 samples at tt do not lock at one of the two control points: mismatch moves the point that gives 120 degrees on nominal devices to 190 to 257 degrees, at the lock edge. The locked points give at least 21.2 dB of 8 GHz and 22.6 dB of 16 GHz rejection. The lock range (about plus and minus 20 MHz after the injection was halved) is small against the frequency spread that mismatch causes, so more lock range is needed without more spacing error, which again points at removing the injection's amplitude step from core 1.
@@ -75,4 +81,4 @@ Rejection at the control points with mismatch
 CPU rate and run times
 ----------------------
 
-The whole-circuit testbench runs at 1.2 to 1.4 s of CPU per simulated ns at a 1 ps maximum step, on one thread (lock bench: 70 ns in 85 s; phase half-sweep: 305 ns in about 7 minutes). A whole ``signoff run`` took 15 minutes of wall time and 110 minutes of CPU on 8 cores (run A), before the mismatch jumps were lengthened.
+The whole-circuit testbench runs at 1.2 to 1.4 s of CPU per simulated ns at a 1 ps maximum step, on one thread (lock bench: 70 ns in 85 s; phase half-sweep: 305 ns in about 7 minutes). A whole ``signoff run`` took 15 minutes of wall time and 110 minutes of CPU on 8 cores before the mismatch jumps were lengthened. ``bash .ci/run`` in a fresh clone with an empty HOME then took 979 s (16.3 minutes) on 8 cores, ending SIGNOFF OPEN.

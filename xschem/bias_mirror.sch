@@ -10,8 +10,8 @@ C {lab_pin.sym} -80 -310 0 0 {name=l1 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -120 -280 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -80 -250 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -280 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {start-up: the tail gates hold about 6 pF, which iref alone charges in 30 ns} 80 -380 0 0 0.25 0.25 {}
-T {pull-up, weak so that it lets go once the master conducts} 80 -360 0 0 0.25 0.25 {}
+T {start-up: iref alone would charge the tail gates and their lines in tens of ns} 80 -380 0 0 0.25 0.25 {}
+T {pull-up onto the master gate while kick is high} 80 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mstart l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -280 0 0 {name=l6 sig_type=std_logic lab=kick}
@@ -21,7 +21,7 @@ T {47 kohm, 25 uA at most} 200 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 220 -280 0 0 {name=Rkick w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -310 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -250 0 0 {name=l10 sig_type=std_logic lab=kick}
-T {sense, pulls kick low once iref is near its final gate voltage} 300 -340 0 0 0.25 0.25 {}
+T {sense, weak so that kick stays high until the master gate is close to its final value} 300 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -280 0 0 {name=Msense l=0.25u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -310 0 0 {name=l11 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 300 -280 0 0 {name=l12 sig_type=std_logic lab=bias}
