@@ -6,7 +6,7 @@ LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz refer
 Operation
 ---------
 
-The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair that injects about 0.16 mA per node into the first of three LC oscillators. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair. The three collector currents are summed in one 57 ohm load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. An npn13G2 emitter follower drives ``out`` through a 0.25 pF DC block.
+The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.25 mA tail that injects current into the first of three LC oscillators. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair. The three collector currents are summed in one 57 ohm load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. An npn13G2 emitter follower drives ``out`` through a 0.25 pF DC block.
 
 ``vcoarse`` sets the free-running frequency once for each corner. Its value, and the values of ``vphase`` that turn the output by plus and minus 120 degrees, are found by ``make trim`` and kept in ``signoff/trim.toml``.
 
@@ -62,7 +62,7 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
      - sg13_lv NMOS cross-coupled pairs and AC-coupled sg13_lv NMOS varactors, which the layout extraction handles
    * - tank swing
      - several hundred mV per side at 3 V
-     - 0.26 to 0.28 V per side at 4.3 mA per core, held below the 1.32 V stress limit of the varactors and pairs
+     - 0.23 to 0.31 V per side over the corners at about 4.2 mA per core, which keeps the varactors and pairs below the 1.32 V stress limit
    * - output stage
      - emitter followers into one node
      - collector currents summed in one load, then one follower, because followers on one emitter node select the highest base instead of adding
