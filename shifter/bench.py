@@ -132,7 +132,7 @@ def corner_vdd():
         raise BenchError("SIGNOFF_VDD is not set to a number") from None
 
 
-def window(wave, start, stop):
+def between(wave, start, stop):
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     return measure.Waveforms({name: values[inside] for name, values in wave.items()}, wave.source)
 
@@ -143,8 +143,8 @@ def free_running(settings, vcoarse, name, settle_low=25e-9, settle_high=12e-9, s
     stop = switch + settle_high + span
     points = [(0.0, LOW), (switch, LOW), (switch + EDGE, HIGH), (stop, HIGH)]
     wave = run_deck(name, settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings)
-    return (measure.free_running_frequency(window(wave, settle_low, switch), tail_fraction=1.0),
-            measure.free_running_frequency(window(wave, stop - span, stop), tail_fraction=1.0))
+    return (measure.free_running_frequency(between(wave, settle_low, switch), tail_fraction=1.0),
+            measure.free_running_frequency(between(wave, stop - span, stop), tail_fraction=1.0))
 
 
 # benches
@@ -156,7 +156,6 @@ def centre(settings):
             "reach_low_mhz": below / 1e6,
             "reach_high_mhz": above / 1e6,
             "reach_balance": min(below, above) / max(below, above) if min(below, above) > 0 else 0.0})
-
 
 
 def lock(settings):

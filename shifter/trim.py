@@ -11,7 +11,6 @@ import numpy as np
 
 from . import bench, measure
 
-F_TARGET = 8e9
 SECANT_STEPS = 5
 TOLERANCE_HZ = 2e6
 TARGET_DEG = 120.0
@@ -25,7 +24,7 @@ def search_coarse(settings, start):
         low, high = bench.free_running(settings, vcoarse, f"free{len(tried)}")
         tried.append((vcoarse, low, high))
         print(f"# vcoarse {vcoarse:.4f} V: {low / 1e9:.4f} GHz at {bench.LOW} V, {high / 1e9:.4f} GHz at {bench.HIGH} V")
-        return (low + high) / 2 - F_TARGET
+        return (low + high) / 2 - bench.F_REF
 
     guesses = [start, start + 0.1]
     errors = [centre_error(guess) for guess in guesses]
