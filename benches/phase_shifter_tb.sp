@@ -2,7 +2,7 @@ phase shifter testbench: reference from 50 ohm, controls through 1 kohm, 50 ohm 
 .include "$ROOT/spice/phase_shifter.spice"
 
 * supply and reference current ramp together
-vsupply vdd 0 pwl(0 0 1n {vdd})
+vsupply vdd 0 @SUPPLY@
 iref vdd iref pwl(0 0 1n 100u)
 riref vdd iref 1meg
 
@@ -20,7 +20,7 @@ xdut ref_in out vphase vcoarse iref vdd 0 phase_shifter
 rload out 0 50
 
 .control
-save v(ref_in) v(out) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) i(vsupply)
+save v(vdd) v(iref) v(ref_in) v(out) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) i(vsupply)
 tran 1p @STOP@ 0 @STEP@
 let ref = v(ref_in)
 let core1 = v(xdut.p1) - v(xdut.n1)
@@ -28,8 +28,10 @@ let core2 = v(xdut.p2) - v(xdut.n2)
 let core3 = v(xdut.p3) - v(xdut.n3)
 let out = v(out)
 let isupply = -i(vsupply)
+let supply = v(vdd)
+let irefpin = v(iref)
 set wr_singlescale
 set wr_vecnames
-wrdata @DATA@ ref core1 core2 core3 out isupply
+wrdata @DATA@ ref core1 core2 core3 out isupply supply irefpin
 .endc
 .end

@@ -18,16 +18,20 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM = ROOT / "signoff" / "trim.toml"
 DECK = ROOT / "benches" / "phase_shifter_tb.sp"
 
-MID = 0.55
 LOW, HIGH = 0.10, 1.00
 F_REF = 8e9
 STEP = 0.075
 FIRST_SETTLE = 60e-9
 SETTLE = 35e-9
 JUMP_SETTLE = 60e-9
+PUSH_SETTLE = 25e-9
+PUSH_STEP_V = 0.010
 WINDOW = 5e-9
 EDGE = 100e-12
 NGSPICE_ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*simulation interrupted.*|.*aborted.*)$")
+
+
+TRIM_KEYS = ("vcoarse", "vphase_mid", "vphase_low", "vphase_high")
 
 
 class BenchError(RuntimeError):
@@ -52,7 +56,7 @@ def trim(corner, path=TRIM):
     if corner not in table:
         raise BenchError(f"{path}: no entry for corner {corner!r} (it has {', '.join(table) or 'none'})")
     entry = table[corner]
-    for key in ("vcoarse", "vphase_plus", "vphase_minus"):
+    for key in TRIM_KEYS:
         if not isinstance(entry.get(key), (int, float)):
             raise BenchError(f"{path}: corner {corner} lacks a number for {key}")
     return entry
@@ -75,12 +79,22 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def run_deck(name, folder, params, vphase, stop, settings, step=1e-12):
+def supply_pwl(step_at=None, step_v=PUSH_STEP_V, ramp=1e-9):
+    """vdd ramped up in 1 ns, and stepped by step_v over 1 ns at step_at where given."""
+    points = ["0 0", f"{ramp:.6g} {{vdd}}"]
+    if step_at is not None:
+        points += [f"{step_at:.6g} {{vdd}}", f"{step_at + ramp:.6g} {{vdd+{step_v:.6g}}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def run_deck(name, folder, params, vphase, stop, settings, step=1e-12, supply=None):
     """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms."""
     folder = Path(folder)
     text = DECK.read_text().replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
-    for key, value in (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}"), ("@STEP@", f"{step:.6g}")):
+    substitutions = (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}"),
+                     ("@STEP@", f"{step:.6g}"), ("@SUPPLY@", supply or supply_pwl()))
+    for key, value in substitutions:
         if key not in body:
             raise BenchError(f"{DECK} has no {key}")
         body = body.replace(key, value)
@@ -160,23 +174,26 @@ def centre(settings):
 
 def lock(settings):
     entry, vdd = trim(settings["SIGNOFF_CORNER"]), corner_vdd()
-    points, windows, stop = staircase([MID], window=2 * WINDOW)
+    points, windows, stop = staircase([entry["vphase_mid"]], window=2 * WINDOW)
     start, end = windows[0]
     wave = run_deck("lock", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
     figures = measure.window_figures(wave, start, end)
     swing = {f"swing{core}_v": figures["amplitude"][f"core{core}"] / 2 for core in (1, 2, 3)}
     report({"frequency_error_mhz": measure.frequency_error_mhz(wave, start, end),
             "supply_mw": 1e3 * vdd * mean_in(wave, "isupply", start, end),
+            "iref_headroom_v": mean_in(wave, "supply", start, end) - mean_in(wave, "irefpin", start, end),
             "drift_deg": measure.drift_deg(wave, start, end),
             "pout_dbm": figures["pout_dbm"],
             "spacing_error_deg": figures["spacing_error_deg"],
+            "spacing_offset_deg": abs(figures["spacing_error_deg"]),
             **swing})
 
 
-def half_sweep(settings, entry, direction):
-    end = 0.10 if direction == "down" else 1.00
-    count = round(abs(end - MID) / STEP)
-    levels = [MID + (end - MID) * step / count for step in range(count + 1)]
+def half_sweep(settings, entry, direction, step=STEP):
+    mid = entry["vphase_mid"]
+    end = LOW if direction == "down" else HIGH
+    count = math.ceil(round(abs(end - mid) / step, 6))
+    levels = [mid + (end - mid) * index / count for index in range(count + 1)]
     points, windows, stop = staircase(levels)
     folder = Path(settings["SIGNOFF_DIR"]) / direction
     folder.mkdir(exist_ok=True)
@@ -209,30 +226,50 @@ def phase(settings):
 
 def mismatch(settings):
     entry = trim(settings["SIGNOFF_CORNER"])
-    levels = [MID, entry["vphase_plus"], MID, entry["vphase_minus"]]
-    # each jump turns the output by 120 degrees at once, so it settles longer than a sweep step
+    levels = [entry["vphase_mid"], entry["vphase_high"], entry["vphase_low"]]
+    # the second jump crosses the whole published range, so it settles longest
     points, windows, stop = staircase(levels, settle=JUMP_SETTLE)
+    names = ("mid", "high", "low")
     wave = run_deck("mismatch", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
-    judged = [window for index, window in enumerate(windows) if index != 2]
-    results = [(measure.is_locked(wave, *window), measure.window_figures(wave, *window)) for window in judged]
-    for (locked, figures), name in zip(results, ("mid", "plus", "minus")):
-        print(f"# {name}: locked {locked}, out phase {figures['out_phase_deg']:.1f} deg, spacing error "
+    results = [(measure.is_locked(wave, *window), measure.window_figures(wave, *window)) for window in windows]
+    track = measure.phase_track(wave, windows[0][0], windows[-1][1])
+    phases = [measure.track_mean_deg(track, *window) for window in windows]
+    for (locked, figures), name, phase_deg in zip(results, names, phases):
+        print(f"# {name}: locked {locked}, out phase {phase_deg - phases[0]:.1f} deg from mid, spacing error "
               f"{figures['spacing_error_deg']:.2f} deg, 8 GHz {figures['reject_8g_db']:.1f} dB, 16 GHz {figures['reject_16g_db']:.1f} dB")
+    every = all(locked for locked, _ in results)
     # an unlocked point prints a failing value, never a flattering one
-    spacing = results[0][1]["spacing_error_deg"] if results[0][0] else 180.0
-    report({"spacing_error_deg": spacing,
+    report({"spacing_error_deg": results[0][1]["spacing_error_deg"] if results[0][0] else 180.0,
             "reject_8g_db": min(figures["reject_8g_db"] if locked else 0.0 for locked, figures in results),
             "reject_16g_db": min(figures["reject_16g_db"] if locked else 0.0 for locked, figures in results),
             "locked_points": sum(locked for locked, _ in results),
-            "plus_deg": measure.wrap_deg(results[1][1]["out_phase_deg"] - results[0][1]["out_phase_deg"]),
-            "minus_deg": measure.wrap_deg(results[2][1]["out_phase_deg"] - results[0][1]["out_phase_deg"])})
+            "span_deg": abs(phases[1] - phases[2]) if every else 0.0,
+            "high_deg": phases[1] - phases[0],
+            "low_deg": phases[2] - phases[0]})
+
+
+def pushing(settings):
+    entry = trim(settings["SIGNOFF_CORNER"])
+    mid = entry["vphase_mid"]
+    before = (FIRST_SETTLE, FIRST_SETTLE + WINDOW)
+    after = (before[1] + PUSH_SETTLE, before[1] + PUSH_SETTLE + WINDOW)
+    wave = run_deck("pushing", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), [(0.0, mid), (after[1], mid)],
+                    after[1], settings, supply=supply_pwl(step_at=before[1]))
+    locked = [measure.is_locked(wave, *window) for window in (before, after)]
+    track = measure.phase_track(wave, before[0], after[1])
+    change = measure.track_mean_deg(track, *after) - measure.track_mean_deg(track, *before)
+    print(f"# vdd up {PUSH_STEP_V * 1e3:.0f} mV at {before[1] * 1e9:.0f} ns: locked before {locked[0]}, after {locked[1]}, "
+          f"output turned {change:.2f} deg")
+    report({"phase_change_deg": abs(change) if all(locked) else 180.0,
+            "locked_after": float(locked[1])})
 
 
 def startup(settings):
     entry, stop = trim(settings["SIGNOFF_CORNER"]), 40e-9
+    mid = entry["vphase_mid"]
     # 0.5 ps, because a start-up that ends in the wrong mode drives the amplifier bases 0.9 V past vdd,
     # where ngspice stops with 'timestep too small' at 1 ps
-    wave = run_deck("startup", settings["SIGNOFF_DIR"], settings_of(entry, 0.0), [(0.0, MID), (stop, MID)], stop, settings,
+    wave = run_deck("startup", settings["SIGNOFF_DIR"], settings_of(entry, 0.0), [(0.0, mid), (stop, mid)], stop, settings,
                     step=0.5e-12)
     settled = measure.settle_time_ns(wave)
     if settled["never"]:
@@ -240,7 +277,7 @@ def startup(settings):
     report({"settle_ns": settled["settle_ns"]})
 
 
-BENCHES = {"centre": centre, "lock": lock, "phase": phase, "mismatch": mismatch, "startup": startup}
+BENCHES = {"centre": centre, "lock": lock, "phase": phase, "mismatch": mismatch, "pushing": pushing, "startup": startup}
 
 
 def main(argv=None):

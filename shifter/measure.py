@@ -257,6 +257,25 @@ def drift_deg(wave, start, stop, f_ref=F_REF, cycles_per_window=CYCLES_PER_SUBWI
     return abs(math.degrees(slope * length))
 
 
+def phase_track(wave, start, stop, f_ref=F_REF, cycles_per_window=CYCLES_PER_SUBWINDOW):
+    """Unwrapped 24 GHz output phase against three times the ref phase, per sub-window, in degrees.
+
+    Unwrapping holds while the phase moves less than 180 degrees between sub-windows,
+    which a locked output turned by its control does by far.
+    """
+    centres, phase, _ = _subwindow_phase(wave, start, stop, "out", 3, f_ref, cycles_per_window)
+    return centres, np.degrees(phase)
+
+
+def track_mean_deg(track, start, stop):
+    """Mean of a phase track over the sub-windows whose centres fall between start and stop."""
+    centres, phase = track
+    inside = (centres >= start) & (centres <= stop)
+    if not inside.any():
+        raise MeasurementError(f"no sub-window of the phase track lies between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.mean(phase[inside]))
+
+
 def is_locked(wave, start, stop, f_ref=F_REF, limit_deg=LOCK_DRIFT_DEG):
     return drift_deg(wave, start, stop, f_ref) < limit_deg
 

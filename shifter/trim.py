@@ -1,4 +1,4 @@
-"""Trim search: the coarse-tune value that centres the fine range on 8 GHz, and the +-120 degree control points."""
+"""Trim search: the coarse tune that centres the fine range on 8 GHz, mid-range, and the published ends."""
 
 import concurrent.futures
 import fcntl
@@ -13,7 +13,9 @@ from . import bench, measure
 
 SECANT_STEPS = 5
 TOLERANCE_HZ = 2e6
-TARGET_DEG = 120.0
+END_DEG = 130.0
+POINT_STEP = 0.04
+MID_LEVELS = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 
 
 def search_coarse(settings, start):
@@ -42,11 +44,29 @@ def search_coarse(settings, start):
     return tried[-1]
 
 
+def free_running_curve(settings, vcoarse, levels, first=20e-9, settle=6e-9, span=4e-9):
+    """Free-running frequency at each vphase level of one staircase run, with the reference at zero amplitude."""
+    points, windows, stop = bench.staircase(levels, first_settle=first, settle=settle, window=span)
+    wave = bench.run_deck("curve", settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings)
+    return [measure.free_running_frequency(bench.between(wave, start, finish), tail_fraction=1.0) for start, finish in windows]
+
+
+def search_mid(settings, vcoarse):
+    """The vphase at which the cores run free at exactly 8 GHz, by interpolation over MID_LEVELS."""
+    frequencies = free_running_curve(settings, vcoarse, MID_LEVELS)
+    print("# free-running: " + ", ".join(f"{level:.2f} V {frequency / 1e9:.4f} GHz" for level, frequency in zip(MID_LEVELS, frequencies)))
+    error = np.asarray(frequencies) - bench.F_REF
+    # the frequency rises with vphase, because the varactor gates then see less inversion
+    if not (np.diff(error) > 0).all() or not error[0] < 0 < error[-1]:
+        raise bench.BenchError(f"the free-running frequency does not rise through 8 GHz between {MID_LEVELS[0]} and {MID_LEVELS[-1]} V")
+    return float(np.interp(0.0, error, MID_LEVELS))
+
+
 def control_points(settings, entry):
-    """vphase values whose output phase lies 120 degrees either side of mid-range, from the two half-sweeps."""
+    """vphase values that turn the output by END_DEG either side of mid-range, from two half-sweeps."""
     found = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        sweeps = dict(zip(("down", "up"), pool.map(lambda way: bench.half_sweep(settings, entry, way), ("down", "up"))))
+        sweeps = dict(zip(("down", "up"), pool.map(lambda way: bench.half_sweep(settings, entry, way, step=POINT_STEP), ("down", "up"))))
     for direction, swept in sweeps.items():
         if not swept[0]["locked"]:
             raise bench.BenchError(f"mid-range is not locked in the {direction} sweep")
@@ -60,10 +80,10 @@ def control_points(settings, entry):
         levels = [point["vphase"] for point in locked]
         print(f"# {direction}: {', '.join(f'{level:.3f} V {phase:.0f} deg' for level, phase in zip(levels, relative))}")
         sign = 1 if relative[-1] > 0 else -1
-        if abs(relative[-1]) < TARGET_DEG:
+        if abs(relative[-1]) < END_DEG:
             raise bench.BenchError(f"the {direction} sweep reaches only {relative[-1]:.0f} deg while locked")
-        found["plus" if sign > 0 else "minus"] = float(np.interp(TARGET_DEG, sign * relative, levels))
-    if set(found) != {"plus", "minus"}:
+        found["high" if sign > 0 else "low"] = float(np.interp(END_DEG, sign * relative, levels))
+    if set(found) != {"high", "low"}:
         raise bench.BenchError("both half-sweeps turn the output phase the same way")
     return found
 
@@ -78,7 +98,7 @@ def write(corner, entry):
 
 
 def table_text(table):
-    lines = ["# Coarse tune and the +-120 degree control points for each corner.",
+    lines = ["# Coarse tune, mid-range control and the ends of the published control range for each corner.",
              "# Written by `make trim` (python3 -m shifter.trim through signoff sim); entries marked",
              "# estimate = true were not searched at their corner.", ""]
     for name, values in table.items():
@@ -103,7 +123,8 @@ def main():
             entry = dict(bench.trim(corner))
         else:
             vcoarse, low, high = search_coarse(settings, start)
-            entry = {"vcoarse": vcoarse, "vphase_plus": 0.55, "vphase_minus": 0.55,
+            mid = search_mid(settings, vcoarse)
+            entry = {"vcoarse": vcoarse, "vphase_mid": mid, "vphase_low": mid, "vphase_high": mid,
                      "free_low_ghz": low / 1e9, "free_high_ghz": high / 1e9, "estimate": True}
             # the coarse value stands even when the control points are not found
             write(corner, entry)
@@ -115,8 +136,8 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"vcoarse = {entry['vcoarse']:.4f}")
-    print(f"vphase_plus = {entry['vphase_plus']:.4f}")
-    print(f"vphase_minus = {entry['vphase_minus']:.4f}")
+    for key in ("vphase_mid", "vphase_low", "vphase_high"):
+        print(f"{key} = {entry[key]:.4f}")
     return 0
 
 

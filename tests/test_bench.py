@@ -22,7 +22,7 @@ def test_reference_emf_offers_minus_5_dbm():
 
 def test_unknown_corner_is_refused(tmp_path):
     table = tmp_path / "trim.toml"
-    table.write_text("[tt]\nvcoarse = 0.6\nvphase_plus = 0.4\nvphase_minus = 0.7\n")
+    table.write_text("[tt]\nvcoarse = 0.6\nvphase_mid = 0.4\nvphase_low = 0.3\nvphase_high = 0.5\n")
     assert bench.trim("tt", table)["vcoarse"] == 0.6
     with pytest.raises(bench.BenchError, match="nokit_corner"):
         bench.trim("nokit_corner", table)
@@ -36,8 +36,8 @@ def test_missing_and_garbled_trim_tables_are_refused(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.trim("tt", garbled)
     partial = tmp_path / "partial.toml"
-    partial.write_text("[tt]\nvcoarse = 0.6\n")
-    with pytest.raises(bench.BenchError, match="vphase_plus"):
+    partial.write_text("[tt]\nvcoarse = 0.6\nvphase_mid = 0.4\n")
+    with pytest.raises(bench.BenchError, match="vphase_low"):
         bench.trim("tt", partial)
 
 
@@ -46,3 +46,9 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main(["lock"]) == 1
     assert "run this bench through signoff" in capsys.readouterr().err
+
+
+def test_supply_ramp_and_step():
+    assert bench.supply_pwl() == "pwl(0 0 1e-09 {vdd})"
+    stepped = bench.supply_pwl(step_at=65e-9, step_v=0.01)
+    assert stepped == "pwl(0 0 1e-09 {vdd} 6.5e-08 {vdd} 6.6e-08 {vdd+0.01})"

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from shifter import bench
+from shifter import bench, measure
 from shifter.measure import (
     MeasurementError,
     cycle_dft,
@@ -354,11 +354,33 @@ def test_range_needs_points():
         locked_range_deg([], points([0.0], [True], 1))
 
 
+# phase track
+
+@pytest.mark.parametrize("turn", [250.0, -250.0])
+def test_phase_track_follows_a_turn_past_180(turn):
+    # the output turns by turn degrees between 10 and 30 ns, as a control jump does
+    time = uneven_time(0.0, 40e-9, seed=11)
+    phase = 40.0 + turn * np.clip((time - 10e-9) / 20e-9, 0.0, 1.0)
+    wave = three_phase(time, (0.0, -120.0, 120.0), out_phases=(0.0, 0.0, phase))
+    track = measure.phase_track(wave, 0.0, 40e-9)
+    before = measure.track_mean_deg(track, 2e-9, 8e-9)
+    after = measure.track_mean_deg(track, 32e-9, 38e-9)
+    assert after - before == pytest.approx(turn, abs=0.2)
+
+
+def test_phase_track_mean_needs_a_sub_window():
+    time = uneven_time(0.0, 10e-9, seed=12)
+    wave = three_phase(time, (0.0, -120.0, 120.0))
+    track = measure.phase_track(wave, 0.0, 10e-9)
+    with pytest.raises(MeasurementError, match="no sub-window"):
+        measure.track_mean_deg(track, 20e-9, 25e-9)
+
+
 # the phase bench's own schedule, with a lock time constant of 9 ns at mid-range
 # (the plan's 4.5 ns, doubled with the injection tail halved)
 LOCK_TAU = 9e-9
 REACH = 1.22
-MID_V = bench.MID
+MID_V = 0.40
 STEP_V = bench.STEP
 STEPS = 6
 SETTLE = bench.SETTLE
