@@ -1,10 +1,11 @@
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lc_core coupling_ring injection_stage output_amplifier output_stage bias_mirror
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem-home
 CORNER ?= tt
 
-.PHONY: all netlists test unit signoff typical trim plot clean
+.PHONY: all netlists layout layout-plot test unit signoff typical trim plot clean
 
 all: netlists
 
@@ -16,15 +17,32 @@ build/xschem/%.spice: xschem/%.sch | build/xschem $(XSCHEM_HOME)/.xschem
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build/xschem) -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
 
-build/xschem $(XSCHEM_HOME)/.xschem:
+build/xschem $(XSCHEM_HOME)/.xschem build/layout:
 	mkdir -p $@
+
+# drawn oscillator_core and the netlist that LVS holds it to
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/oscillator_core.gds build/layout/oscillator_core.spice
+
+build/layout/oscillator_core.gds: layout/oscillator_core.tcl layout/extblock.py | build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || (tail build/layout/magic.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/oscillator_core.spice: build/xschem/lc_core.spice build/xschem/coupling_ring.spice spice/oscillator_core.spice | build/layout
+	cat $^ > $@
+
+# layout picture for the documentation
+layout-plot: build/layout/oscillator_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
+	  -rd gds=$< -rd png=doc/oscillator_core_layout.png
 
 unit:
 	python3 -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml signoff/trim.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff

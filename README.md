@@ -72,6 +72,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 |---|---|
 | `xschem/` | leaf schematics: `lc_core`, `coupling_ring`, `injection_stage`, `output_amplifier`, `output_stage`, `bias_mirror` |
 | `spice/` | `oscillator_core` and `phase_shifter` above the leaves, and the `tank_inductor` model |
+| `layout/` | the Magic script that draws `oscillator_core` (`make layout`) and its GDS and plot helpers |
 | `benches/` | the testbench deck that every bench runs |
 | `shifter/` | measurement code, bench runner and trim search |
 | `signoff/` | configuration, locked limits, trim table and pending list |
