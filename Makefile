@@ -4,8 +4,9 @@ LEAVES := lc_core coupling_ring injection_stage output_amplifier output_stage bi
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem-home
 CORNER ?= tt
+SAMPLES ?= 4
 
-.PHONY: all netlists layout layout-plot test unit signoff typical trim plot clean
+.PHONY: all netlists layout layout-plot test unit signoff typical trim spread plot clean
 
 all: netlists
 
@@ -55,6 +56,10 @@ typical: netlists
 # coarse tune and the plus and minus 120 degree control points, written to signoff/trim.toml
 trim: netlists
 	signoff sim signoff/phase_shifter.toml trim --corner $(CORNER)
+
+# free-running frequency and spacing of the cores with one block at a time mismatched (SPREAD_BLOCKS narrows it)
+spread: netlists
+	signoff sim signoff/phase_shifter.toml spread --corner $(CORNER) --samples $(SAMPLES)
 
 # phase curve of the last signoff run, for the README (needs matplotlib)
 plot:

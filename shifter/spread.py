@@ -6,6 +6,7 @@ given mm_ok=0 so that only the named block mismatches. Capacitors keep their nom
 models in the per-block runs, because cap_cmim takes mm_ok as a local parameter only.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -56,8 +57,14 @@ def main():
         nominal_header.write_text(re.sub(r"(cap_\w+?)_mismatch", r"\1", header))
         entry = bench.trim(settings["SIGNOFF_CORNER"])
 
-        cases = {"none": ((), nominal_header), "all": (BLOCKS, Path(settings["SIGNOFF_HEADER"]))}
-        cases |= {block: ((block,), nominal_header) for block in BLOCKS}
+        chosen = [name for name in os.environ.get("SPREAD_BLOCKS", ",".join(BLOCKS)).split(",") if name]
+        unknown = sorted(set(chosen) - set(BLOCKS))
+        if unknown or not chosen:
+            raise bench.BenchError(f"SPREAD_BLOCKS names {', '.join(unknown) or 'nothing'}; it takes some of {', '.join(BLOCKS)}")
+        cases = {"none": ((), nominal_header)}
+        if len(chosen) == len(BLOCKS):
+            cases["all"] = (BLOCKS, Path(settings["SIGNOFF_HEADER"]))
+        cases |= {block: ((block,), nominal_header) for block in chosen}
         results = {}
         for case, (mismatched, case_header) in cases.items():
             path = folder / f"netlist_{case}.spice"
