@@ -8,7 +8,11 @@ CORNER ?= tt
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/trim.spice
+
+# coarse tune of each corner for the block benches
+build/trim.spice: signoff/trim.toml signoff/phase_shifter.limits.toml shifter/trim_spice.py | build/xschem
+	python3 -m shifter.trim_spice $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch | build/xschem $(XSCHEM_HOME)/.xschem

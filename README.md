@@ -66,13 +66,29 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
 `make trim` searches the coarse-tune value and the plus and minus 120 degree control points at one corner (`CORNER=tt` by default) and writes them to `signoff/trim.toml`.
 
+Run one block bench at one corner:
+
+    signoff sim signoff/phase_shifter.toml core --corner slow_cold
+
+## Block benches
+
+The block benches are plain decks that `signoff sim` runs at any corner. Each block is biased by the real `bias_mirror` from a 100 uA reference, with the supply ramped in 1 ns and a 1 ps maximum step.
+
+| bench | deck | what it runs | figures |
+|---|---|---|---|
+| `core` | `benches/core_tb.sp` | `oscillator_core` with three `tank_inductor` models, loaded by the injection stage (input terminated, no tone), the three amplifiers and the output stage. Free-running, `vphase` at mid-range (`vphase_mid`, 0.55 V) to 24 ns and then 0.10, 0.40, 0.70 and 1.00 V for 6 ns each, 26 cycles counted from the start of the last 4 ns of each level. Two further runs of 24 ns at 10 K below and above the corner temperature. | `freq_low_ghz`, `freq_040_ghz`, `freq_mid_ghz`, `freq_070_ghz`, `freq_high_ghz`, `fine_reach_mhz`, `reach_low_mhz`, `reach_high_mhz`, `centre_offset_mhz`, `fine_vgc_max_v`, `coarse_vgc_max_v`, `freq_drift_mhz_per_k` |
+| `output_path` | `benches/output_path_tb.sp` | the three `output_amplifier` cells and `output_stage` into 50 ohm, driven by 8 GHz sources of 0.27 V per side, 120 degrees apart, through 20 ohm per side, once as they are and once with core 3 turned by 3 degrees. 40 ns each, spectrum over the last 5 ns. | `pout_dbm`, `amp_supply_ma` (amplifiers and output stage), `reject_8g_db`, `reject_16g_db`, `pout_3deg_dbm` |
+| `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
+
+The coarse tune of the core bench comes from `build/trim.spice`, which `make netlists` writes from `signoff/trim.toml`. A deck is told only the supply and the temperature, so the corner is recognised by those two, and a supply and temperature that match no entry stop the run with an error. A scratch corner can set `vcoarse` among its params instead, which also overrides the table.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics: `lc_core`, `coupling_ring`, `injection_stage`, `output_amplifier`, `output_stage`, `bias_mirror` |
 | `spice/` | `oscillator_core` and `phase_shifter` above the leaves, and the `tank_inductor` model |
-| `benches/` | the testbench deck that every bench runs |
+| `benches/` | the whole-circuit testbench that the command benches run, and the block benches |
 | `shifter/` | measurement code, bench runner and trim search |
 | `signoff/` | configuration, locked limits, trim table and pending list |
 | `tests/` | measurement tests, test inputs and planted faults |
