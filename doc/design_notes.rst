@@ -69,6 +69,38 @@ Half-sweeps run to the end of their staircase
 Coarse bank bias follows the supply
    The coarse varactor gates sit at 0.82 vdd, so the free-running frequency moves with the supply through the coarse bank at about 3 GHz/V, and a locked output turns with supply ripple inside the lock range. No row of the specification covers supply pushing, and it has not been simulated. The fine bank is biased from iref and does not share this path.
 
+Common frequency spread
+-----------------------
+
+The three cores share one free-running frequency, and whatever moves it under mismatch moves both ends of the published range by the same fraction of the lock range. ``make spread`` (``shifter/spread.py`` through ``signoff sim ... spread --samples 4`` at tt) runs the cores free at mid-range with the kit's mismatch models and gives ``mm_ok=0`` to every device outside one block, so that only that block mismatches. Capacitors keep their nominal model in the per-block runs, because cap_cmim takes ``mm_ok`` only as a local parameter. The table gives the sigma over the same four seeds of the common frequency shift and of the mid-range spacing error, free-running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block mismatched
+     - common shift sigma (MHz)
+     - spacing error sigma (deg)
+   * - every block (capacitors too)
+     - 5.7
+     - 1.0
+   * - ``lc_core`` (three cells)
+     - 4.1
+     - 0.9
+   * - ``output_amplifier`` (three), npn nx=4
+     - 8.1
+     - 2.0
+   * - ``output_amplifier`` (three), npn nx=2
+     - 4.0
+     - 0.9
+   * - ``bias_mirror`` of the first cut
+     - 4.5
+     - 0.01
+   * - ``coupling_ring``, ``injection_stage``, ``output_stage``
+     - 0.02 or less
+     - 0.3 or less
+
+Four samples give each sigma to about plus or minus 40 %, so the table ranks the sources and no more. The output amplifiers led. The kit draws the area of every npn13G2 with a 10 % sigma whatever its size, and the pair's junction and diffusion capacitance reach the tank through the 0.94 pF coupling capacitor, so each npn moves its tank node by about 2 fF. Halving the pair to nx=2 halves that and costs 0.4 dB of output. In the cores the largest term is the 2 nm sigma of gate length in the 0.13 um pair, which moves each node's gate capacitance by about 0.8 fF whatever the pair's length. The first cut's bias moved every tail and both varactor biases together (a 4u/0.25u master and a resistive coarse-bank divider).
+
 Open misses
 -----------
 
