@@ -3,8 +3,12 @@ phase shifter testbench: reference from 50 ohm, controls through 1 kohm, 50 ohm 
 
 * supply and reference current ramp together
 vsupply vdd 0 pwl(0 0 1n {vdd})
-iref vdd iref pwl(0 0 1n 100u)
-riref vdd iref 1meg
+
+* reference current through a PMOS mirror, as a reference block would deliver it
+* the mirror devices carry no mismatch, so that samples vary the IP alone
+ireference mirror 0 pwl(0 0 1n 100u)
+xreference mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=2 mm_ok=0
+xreference_copy iref mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=2 mm_ok=0
 
 * 8 GHz reference, -5 dBm available from 50 ohm
 vreference refsource 0 sin(0 {ref_emf} 8g)

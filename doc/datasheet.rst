@@ -36,9 +36,7 @@ Ports
      - static, from the trim table
    * - ``iref``
      - input
-     - 100 uA; the pin sits at the fine varactor bias, 0.87 to 1.09 V
-
-Note that at slow_cold the ``iref`` pin sits about 10 mV above ``vdd``, so the reference current source needs that compliance.
+     - 100 uA into a diode; the pin sits at 0.39 to 0.47 V, at least 0.6 V below ``vdd``
 
 Changes from the published design
 ---------------------------------

@@ -3,8 +3,8 @@
 .include "tank_inductor.spice"
 
 .subckt phase_shifter ref_in out vphase vcoarse iref vdd vss
-xbias iref vtail_core vtail_inj vtail_amp vinj vvar vbank vdd vss bias_mirror
-xcore p1 n1 p2 n2 p3 n3 vtail_core vtail_core vphase vcoarse vvar vbank vss oscillator_core
+xbias iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vdd vss bias_mirror
+xcore p1 n1 p2 n2 p3 n3 vtail_core1 vtail_core vphase vcoarse vvar vbank vss oscillator_core
 xtank1 p1 n1 vdd vss tank_inductor
 xtank2 p2 n2 vdd vss tank_inductor
 xtank3 p3 n3 vdd vss tank_inductor

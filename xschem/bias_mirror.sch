@@ -4,91 +4,197 @@ K {}
 V {}
 S {}
 E {}
-T {master, 100 uA, the unit every tail copies (1u/0.25u fingers, 25 uA each)} -120 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -280 0 0 {name=Mmaster l=0.25u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 -310 0 0 {name=l1 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -120 -280 0 0 {name=l2 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -80 -250 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -80 -280 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {start-up: iref alone would charge the tail gates and their lines in tens of ns} 80 -380 0 0 0.25 0.25 {}
-T {pull-up onto the master gate while kick is high} 80 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -280 0 0 {name=Mstart l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -310 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 -280 0 0 {name=l6 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 120 -250 0 0 {name=l7 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 120 -280 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {47 kohm, 25 uA at most} 200 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 220 -280 0 0 {name=Rkick w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 -310 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -250 0 0 {name=l10 sig_type=std_logic lab=kick}
-T {sense, weak so that kick stays high until the master gate is close to its final value} 300 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -280 0 0 {name=Msense l=0.25u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -310 0 0 {name=l11 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 300 -280 0 0 {name=l12 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 340 -250 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 -280 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {one gate line per block, 100 ohm and 0.15 pF, so that 16 GHz on one block's tail gate stays off the others} -120 -180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 -100 0 0 {name=Rcore w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 -130 0 0 {name=l15 sig_type=std_logic lab=bias}
-C {lab_pin.sym} -100 -70 0 0 {name=l16 sig_type=std_logic lab=vtail_core}
-C {sg13g2_pr/cap_cmim.sym} -20 -100 0 0 {name=Ccore model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -20 -130 0 0 {name=l17 sig_type=std_logic lab=vtail_core}
-C {lab_pin.sym} -20 -70 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 80 -100 0 0 {name=Rinj w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 -130 0 0 {name=l19 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 80 -70 0 0 {name=l20 sig_type=std_logic lab=vtail_inj}
-C {sg13g2_pr/cap_cmim.sym} 160 -100 0 0 {name=Cinj model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 160 -130 0 0 {name=l21 sig_type=std_logic lab=vtail_inj}
-C {lab_pin.sym} 160 -70 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 260 -100 0 0 {name=Ramp w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 -130 0 0 {name=l23 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 260 -70 0 0 {name=l24 sig_type=std_logic lab=vtail_amp}
-C {sg13g2_pr/cap_cmim.sym} 340 -100 0 0 {name=Camp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 -130 0 0 {name=l25 sig_type=std_logic lab=vtail_amp}
-C {lab_pin.sym} 340 -70 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {injection gate bias, 0.8 V from a 2 kohm feed, keeps 0.15 V on the injection tail at slow_cold} -120 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=Rinjtop w=2e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 70 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100 130 0 0 {name=l28 sig_type=std_logic lab=vinj}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Minjdiode l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l29 sig_type=std_logic lab=vinj}
-C {lab_pin.sym} -20 100 0 0 {name=l30 sig_type=std_logic lab=vinj}
-C {lab_pin.sym} 20 130 0 0 {name=l31 sig_type=std_logic lab=injfoot}
-C {lab_pin.sym} 20 100 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=Rinjfoot w=2e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 70 0 0 {name=l33 sig_type=std_logic lab=injfoot}
-C {lab_pin.sym} 100 130 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 180 100 0 0 {name=Cvinj model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 180 70 0 0 {name=l35 sig_type=std_logic lab=vinj}
-C {lab_pin.sym} 180 130 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {fine varactor gate bias: iref through 4.2 kohm lifts the master gate by 0.42 V, so vvar follows the threshold} -120 380 0 0 0.25 0.25 {}
-T {and the fine C-V step sits near vphase = 0.55 V at every corner. The iref pin sits at vvar.} -120 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 480 0 0 {name=Rshift w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 450 0 0 {name=l47 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -100 510 0 0 {name=l48 sig_type=std_logic lab=bias}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=Rvar w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 450 0 0 {name=l51 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 0 510 0 0 {name=l52 sig_type=std_logic lab=vvar}
-C {sg13g2_pr/cap_cmim.sym} 100 480 0 0 {name=Cvvar model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 450 0 0 {name=l53 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 100 510 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {coarse bank gate bias, 0.82 vdd from a 1 kohm divider. The supply ramp couples 6.6 pF of bank onto it, which iref could} -120 580 0 0 0.25 0.25 {}
-T {not drain in under 50 ns. The coarse tune is trimmed per corner, so the supply dependence of its step is taken up there.} -120 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 680 0 0 {name=Rbanktop w=4e-6 l=18.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 650 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -100 710 0 0 {name=l62 sig_type=std_logic lab=vbank}
-C {sg13g2_pr/rppd.sym} 0 680 0 0 {name=Rbankfoot w=1e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 650 0 0 {name=l63 sig_type=std_logic lab=vbank}
-C {lab_pin.sym} 0 710 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 680 0 0 {name=Cvbank model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 650 0 0 {name=l65 sig_type=std_logic lab=vbank}
-C {lab_pin.sym} 100 710 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {reference: iref into a long diode keeps the pin at 0.39 to 0.47 V, 0.6 V under vdd at slow_cold} -120 -360 0 0 0.25 0.25 {}
+T {the feeds copy it at the same size, so the pin pair adds little to the tail sigma} -120 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -240 0 0 {name=Mpin l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -270 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -120 -240 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -80 -210 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -240 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -240 0 0 {name=Mtailfeed l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -270 0 0 {name=l5 sig_type=std_logic lab=taildiode}
+C {lab_pin.sym} 40 -240 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 80 -210 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 -240 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -240 0 0 {name=Mbiasfeed l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -270 0 0 {name=l9 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} 200 -240 0 0 {name=l10 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 240 -210 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 -240 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {tail master: 36 unit fingers (1u/0.25u) at 0.9 mA, the density of the 4.4 mA core tails} -120 -120 0 0 0.25 0.25 {}
+T {9 um2 of gate holds the common tail sigma near 0.8 %, in four instances so that their length draws average} -120 -100 0 0 0.25 0.25 {}
+T {the cap holds the feed gate low at the ramp, so the diode settles it from below in a few ns} -120 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 20 0 0 {name=Mtaildiode l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -10 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 20 0 0 {name=l14 sig_type=std_logic lab=taildiode}
+C {lab_pin.sym} -80 50 0 0 {name=l15 sig_type=std_logic lab=taildiode}
+C {lab_pin.sym} -80 20 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 20 0 0 {name=Mtailsource l=1u w=288u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -10 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 20 0 0 {name=l18 sig_type=std_logic lab=taildiode}
+C {lab_pin.sym} 80 50 0 0 {name=l19 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 80 20 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 220 20 0 0 {name=Ctaildiode model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 -10 0 0 {name=l21 sig_type=std_logic lab=taildiode}
+C {lab_pin.sym} 220 50 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 20 0 0 {name=Mmaster1 l=0.25u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -10 0 0 {name=l23 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 360 20 0 0 {name=l24 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 400 50 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 20 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 20 0 0 {name=Mmaster2 l=0.25u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -10 0 0 {name=l27 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 520 20 0 0 {name=l28 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 560 50 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 20 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=Mmaster3 l=0.25u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -10 0 0 {name=l31 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 680 20 0 0 {name=l32 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 720 50 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 20 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 20 0 0 {name=Mmaster4 l=0.25u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -10 0 0 {name=l35 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 840 20 0 0 {name=l36 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 880 50 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 20 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {core 1 tail: 25 uA through Rtrim drops its gate line about 5 mV for 0.95 of the other tails} -120 140 0 0 0.25 0.25 {}
+T {Mtrim width sets the ratio, the core-1 line keeps the master's own matching} -120 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 260 0 0 {name=Rtrim w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 230 0 0 {name=l39 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -100 290 0 0 {name=l40 sig_type=std_logic lab=bias1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 260 0 0 {name=Mtrim l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 230 0 0 {name=l41 sig_type=std_logic lab=bias1}
+C {lab_pin.sym} 40 260 0 0 {name=l42 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 80 290 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 260 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {one gate line per output, 100 ohm and 0.15 pF, so that 16 GHz on one tail gate stays off the others} -120 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 480 0 0 {name=Rcore w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 450 0 0 {name=l45 sig_type=std_logic lab=bias}
+C {lab_pin.sym} -100 510 0 0 {name=l46 sig_type=std_logic lab=vtail_core}
+C {sg13g2_pr/cap_cmim.sym} 60 480 0 0 {name=Ccore model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 450 0 0 {name=l47 sig_type=std_logic lab=vtail_core}
+C {lab_pin.sym} 60 510 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 220 480 0 0 {name=Rcore1 w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 450 0 0 {name=l49 sig_type=std_logic lab=bias1}
+C {lab_pin.sym} 220 510 0 0 {name=l50 sig_type=std_logic lab=vtail_core1}
+C {sg13g2_pr/cap_cmim.sym} 380 480 0 0 {name=Ccore1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 450 0 0 {name=l51 sig_type=std_logic lab=vtail_core1}
+C {lab_pin.sym} 380 510 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 540 480 0 0 {name=Rinj w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 450 0 0 {name=l53 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 540 510 0 0 {name=l54 sig_type=std_logic lab=vtail_inj}
+C {sg13g2_pr/cap_cmim.sym} 700 480 0 0 {name=Cinj model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 450 0 0 {name=l55 sig_type=std_logic lab=vtail_inj}
+C {lab_pin.sym} 700 510 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 860 480 0 0 {name=Ramp w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 450 0 0 {name=l57 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 860 510 0 0 {name=l58 sig_type=std_logic lab=vtail_amp}
+C {sg13g2_pr/cap_cmim.sym} 1020 480 0 0 {name=Camp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 450 0 0 {name=l59 sig_type=std_logic lab=vtail_amp}
+C {lab_pin.sym} 1020 510 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {bias copies: 100 uA at low overdrive, so that every copy works with 0.12 V at slow_cold} -120 600 0 0 0.25 0.25 {}
+T {short channels keep the diode node near 0.5 pF, it settles in under 10 ns} -120 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 720 0 0 {name=Mbiasdiode l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 690 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 720 0 0 {name=l62 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} -80 750 0 0 {name=l63 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} -80 720 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {injection gate bias, 50 uA into a diode and 4 kohm, 0.71 to 0.83 V over the corners} -120 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 940 0 0 {name=Minjsource l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 910 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 940 0 0 {name=l66 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} -80 970 0 0 {name=l67 sig_type=std_logic lab=vinj}
+C {lab_pin.sym} -80 940 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 940 0 0 {name=Minjdiode l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 910 0 0 {name=l69 sig_type=std_logic lab=vinj}
+C {lab_pin.sym} 40 940 0 0 {name=l70 sig_type=std_logic lab=vinj}
+C {lab_pin.sym} 80 970 0 0 {name=l71 sig_type=std_logic lab=injfoot}
+C {lab_pin.sym} 80 940 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 220 940 0 0 {name=Rinjfoot w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 910 0 0 {name=l73 sig_type=std_logic lab=injfoot}
+C {lab_pin.sym} 220 970 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 380 940 0 0 {name=Cvinj model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 910 0 0 {name=l75 sig_type=std_logic lab=vinj}
+C {lab_pin.sym} 380 970 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {fine varactor gate bias: 40 uA in 10 kohm makes the replica source 0.40 to 0.47 V, the replica adds a threshold} -120 1060 0 0 0.25 0.25 {}
+T {at 1 uA/um, so the fine C-V step follows the threshold and sits near vphase = 0.40 V} -120 1080 0 0 0.25 0.25 {}
+T {the shift diode takes 40 uA from the reference and sets the follower gate one Vsg under it} -120 1100 0 0 0.25 0.25 {}
+T {push-pull output: the follower sinks the supply-ramp kick, the 40 uA copy sources} -120 1120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1220 0 0 {name=Mvarsource l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 1190 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 1220 0 0 {name=l78 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} -80 1250 0 0 {name=l79 sig_type=std_logic lab=varref}
+C {lab_pin.sym} -80 1220 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1220 0 0 {name=Mvarreplica l=0.25u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 1190 0 0 {name=l81 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 40 1220 0 0 {name=l82 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 80 1250 0 0 {name=l83 sig_type=std_logic lab=varmid}
+C {lab_pin.sym} 80 1220 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 220 1220 0 0 {name=Rvarmid w=2e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 1190 0 0 {name=l85 sig_type=std_logic lab=varmid}
+C {lab_pin.sym} 220 1250 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1220 0 0 {name=Mvarshift l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 1190 0 0 {name=l87 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 360 1220 0 0 {name=l88 sig_type=std_logic lab=varlow}
+C {lab_pin.sym} 400 1250 0 0 {name=l89 sig_type=std_logic lab=varlow}
+C {lab_pin.sym} 400 1220 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 1220 0 0 {name=Mvarsink l=2u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 1190 0 0 {name=l91 sig_type=std_logic lab=varlow}
+C {lab_pin.sym} 520 1220 0 0 {name=l92 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 560 1250 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 1220 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1220 0 0 {name=Mvarpull l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1190 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1220 0 0 {name=l96 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} 720 1250 0 0 {name=l97 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 720 1220 0 0 {name=l98 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1220 0 0 {name=Mvarfollow l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1190 0 0 {name=l99 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 840 1220 0 0 {name=l100 sig_type=std_logic lab=varlow}
+C {lab_pin.sym} 880 1250 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1220 0 0 {name=l102 sig_type=std_logic lab=vdd}
+T {coarse bank gate bias, the same reference with a 120 uA output for the 6.6 pF bank} -120 1340 0 0 0.25 0.25 {}
+T {so that the follower (about 3 mS) drives the 6.6 pF bank} -120 1360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1460 0 0 {name=Mbanksource l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 1430 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 1460 0 0 {name=l104 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} -80 1490 0 0 {name=l105 sig_type=std_logic lab=bankref}
+C {lab_pin.sym} -80 1460 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1460 0 0 {name=Mbankreplica l=0.25u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 1430 0 0 {name=l107 sig_type=std_logic lab=bankref}
+C {lab_pin.sym} 40 1460 0 0 {name=l108 sig_type=std_logic lab=bankref}
+C {lab_pin.sym} 80 1490 0 0 {name=l109 sig_type=std_logic lab=bankmid}
+C {lab_pin.sym} 80 1460 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 220 1460 0 0 {name=Rbankmid w=2e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 1430 0 0 {name=l111 sig_type=std_logic lab=bankmid}
+C {lab_pin.sym} 220 1490 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1460 0 0 {name=Mbankshift l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 1430 0 0 {name=l113 sig_type=std_logic lab=bankref}
+C {lab_pin.sym} 360 1460 0 0 {name=l114 sig_type=std_logic lab=banklow}
+C {lab_pin.sym} 400 1490 0 0 {name=l115 sig_type=std_logic lab=banklow}
+C {lab_pin.sym} 400 1460 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 1460 0 0 {name=Mbanksink l=2u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 1430 0 0 {name=l117 sig_type=std_logic lab=banklow}
+C {lab_pin.sym} 520 1460 0 0 {name=l118 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 560 1490 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 1460 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1460 0 0 {name=Mbankpull l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1430 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1460 0 0 {name=l122 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} 720 1490 0 0 {name=l123 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} 720 1460 0 0 {name=l124 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1460 0 0 {name=Mbankfollow l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1430 0 0 {name=l125 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} 840 1460 0 0 {name=l126 sig_type=std_logic lab=banklow}
+C {lab_pin.sym} 880 1490 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1460 0 0 {name=l128 sig_type=std_logic lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=vtail_core}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=vtail_inj}
-C {iopin.sym} -400 -300 0 0 {name=p4 lab=vtail_amp}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=vinj}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=vtail_core1}
+C {iopin.sym} -400 -300 0 0 {name=p4 lab=vtail_inj}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=vtail_amp}
+C {iopin.sym} -400 -260 0 0 {name=p6 lab=vinj}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=vvar}
 C {iopin.sym} -400 -220 0 0 {name=p8 lab=vbank}
-C {iopin.sym} -400 -180 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -200 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -180 0 0 {name=p10 lab=vss}

@@ -21,7 +21,7 @@ The architecture is carried from a published 0.25 um SiGe:C BiCMOS design at 3 V
 | `out` | output | 24.000 GHz into an external 50 ohm load, AC-coupled |
 | `vphase` | input | phase control, 0.10 to 1.00 V, mid-range 0.55 V |
 | `vcoarse` | input | coarse tune, static, one value per corner from `signoff/trim.toml` |
-| `iref` | input | 100 uA reference current; the pin sits at the varactor bias (0.87 to 1.09 V) |
+| `iref` | input | 100 uA reference current into a diode; the pin sits at 0.39 to 0.47 V |
 
 ## Results
 
