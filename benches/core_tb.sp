@@ -23,10 +23,10 @@ vcoarse coarsesource 0 {vcoarse}
 rcoarse coarsesource vcoarse 1k
 
 * bias
-xbias iref vtail_core vtail_inj vtail_amp vinj vvar vbank vdd 0 bias_mirror
+xbias iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vdd 0 bias_mirror
 
 * core and tanks
-xcore p1 n1 p2 n2 p3 n3 vtail_core vtail_core vphase vcoarse vvar vbank 0 oscillator_core
+xcore p1 n1 p2 n2 p3 n3 vtail_core1 vtail_core vphase vcoarse vvar vbank 0 oscillator_core
 xtank1 p1 n1 vdd 0 tank_inductor
 xtank2 p2 n2 vdd 0 tank_inductor
 xtank3 p3 n3 vdd 0 tank_inductor

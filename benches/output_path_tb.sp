@@ -25,7 +25,7 @@ rcorep3 drivep3 p3 {tank_impedance}
 rcoren3 driven3 n3 {tank_impedance}
 
 * bias
-xbias iref vtail_core vtail_inj vtail_amp vinj vvar vbank vddbias 0 bias_mirror
+xbias iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vddbias 0 bias_mirror
 
 * output path
 xamp1 p1 n1 sum vtail_amp vdd 0 output_amplifier
