@@ -4,7 +4,7 @@ oscillator core block bench: free-running, loaded as in the whole circuit, vphas
 .include "$ROOT/build/trim.spice"
 
 * a corner may set vcoarse among its params, else the trim table's value for the corner is taken
-.param vcoarse=-1 vphase_mid=0.55
+.param vcoarse=-1 vphase_mid=0.40
 
 * supply and reference current ramp together
 vsupply vdd 0 pwl(0 0 1n {vdd})

@@ -6,12 +6,12 @@ set tail_w 176
 set tail_l 0.25
 set tail_nf 176
 set fixed_cap 3.4
-set fine_cap 5.2
+set fine_cap 6.7
 set fine_res_w 1
 set fine_res_l 18
-set fine_var_w 3
+set fine_var_w 5
 set fine_var_l 0.25
-set fine_var_nf 3
+set fine_var_nf 5
 set coarse_cap 27
 set coarse_res_w 1
 set coarse_res_l 7.5

@@ -21,6 +21,7 @@ DECK = ROOT / "benches" / "phase_shifter_tb.sp"
 LOW, HIGH = 0.10, 1.00
 F_REF = 8e9
 STEP = 0.075
+REACH = 0.45
 FIRST_SETTLE = 60e-9
 SETTLE = 35e-9
 JUMP_SETTLE = 60e-9
@@ -151,7 +152,7 @@ def between(wave, start, stop):
     return measure.Waveforms({name: values[inside] for name, values in wave.items()}, wave.source)
 
 
-def free_running(settings, vcoarse, name, settle_low=25e-9, settle_high=12e-9, span=5e-9):
+def free_running(settings, vcoarse, name, settle_low=45e-9, settle_high=12e-9, span=5e-9):
     """Free-running core frequency at vphase = LOW and then HIGH, with the reference at zero amplitude."""
     switch = settle_low + span
     stop = switch + settle_high + span
@@ -189,9 +190,10 @@ def lock(settings):
             **swing})
 
 
-def half_sweep(settings, entry, direction, step=STEP):
+def half_sweep(settings, entry, direction, step=STEP, reach=REACH):
+    """One staircase outward from mid-range, to the end of the control range or reach volts from mid."""
     mid = entry["vphase_mid"]
-    end = LOW if direction == "down" else HIGH
+    end = max(LOW, mid - reach) if direction == "down" else min(HIGH, mid + reach)
     count = math.ceil(round(abs(end - mid) / step, 6))
     levels = [mid + (end - mid) * index / count for index in range(count + 1)]
     points, windows, stop = staircase(levels)

@@ -15,7 +15,8 @@ SECANT_STEPS = 5
 TOLERANCE_HZ = 2e6
 END_DEG = 130.0
 POINT_STEP = 0.04
-MID_LEVELS = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
+POINT_REACH = 0.28
+MID_LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75)
 
 
 def search_coarse(settings, start):
@@ -44,7 +45,7 @@ def search_coarse(settings, start):
     return tried[-1]
 
 
-def free_running_curve(settings, vcoarse, levels, first=20e-9, settle=6e-9, span=4e-9):
+def free_running_curve(settings, vcoarse, levels, first=45e-9, settle=6e-9, span=4e-9):
     """Free-running frequency at each vphase level of one staircase run, with the reference at zero amplitude."""
     points, windows, stop = bench.staircase(levels, first_settle=first, settle=settle, window=span)
     wave = bench.run_deck("curve", settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings)
@@ -66,7 +67,7 @@ def control_points(settings, entry):
     """vphase values that turn the output by END_DEG either side of mid-range, from two half-sweeps."""
     found = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        sweeps = dict(zip(("down", "up"), pool.map(lambda way: bench.half_sweep(settings, entry, way, step=POINT_STEP), ("down", "up"))))
+        sweeps = dict(zip(("down", "up"), pool.map(lambda way: bench.half_sweep(settings, entry, way, step=POINT_STEP, reach=POINT_REACH), ("down", "up"))))
     for direction, swept in sweeps.items():
         if not swept[0]["locked"]:
             raise bench.BenchError(f"mid-range is not locked in the {direction} sweep")
