@@ -26,6 +26,11 @@ set core_pitch 66
 set core_half 32
 set ring_pitch 4
 set ring_centre 33
+set spine 15.5
+
+# the fine capacitor's Metal5 plate, 0.6 um wider than the MIM, keeps 0.6 um from the
+# spine's via pad, which carries the other plate
+set fine_x [expr {$spine + 0.6 + 0.6 + $fine_cap / 2.0 + 0.6}]
 
 # the tail and the coarse varactor are drawn in two rows each
 set tail_rows 2
@@ -132,7 +137,7 @@ set ring_res [generate rsil w $ring_res_w l $ring_res_l guard 0 bar 0]
 proc half {side} {
     global pair pair_nf pair_l pair_finger fine_var fine_var_nf fine_var_l fine_finger
     global coarse_var coarse_row_nf coarse_var_l coarse_finger fixed fine_mim coarse_mim
-    global fine_res fine_res_l coarse_res coarse_res_l bus_y
+    global fine_res fine_res_l coarse_res coarse_res_l bus_y spine fine_x
     set s [expr {-$side}]
     proc X {value} "expr {$side * \$value}"
 
@@ -140,7 +145,7 @@ proc half {side} {
     set bars [mos $pair [X 8] 9.06 $pair_nf $pair_l $pair_finger down up bottom $s]
     set drain [dict get $bars drain]
     lassign [dict get $bars gate] gate_x gate_y
-    hwire m2 [X 14] [X 15.8] $drain 0.4
+    hwire m2 [X 14] [X [expr {$spine + 0.3}]] $drain 0.4
     stack [X 8] $drain 2 4
     vwire m4 [X 8] 0 $drain 0.8
 
@@ -153,8 +158,8 @@ proc half {side} {
     vwire m4 $gate_x 1.5 $gate_y 0.6
 
     # tank spine up to the capacitors
-    stack [X 15.5] $drain 2 4
-    vwire m4 [X 15.5] $drain 39.2 0.8
+    stack [X $spine] $drain 2 4
+    vwire m4 [X $spine] $drain 39.2 0.8
 
     # fine bank
     set bars [mos $fine_var [X 26] 19.5 $fine_var_nf $fine_var_l $fine_finger down down top $s]
@@ -165,11 +170,11 @@ proc half {side} {
     stack [X 26] [dict get $bus_y vphase] 3 4
     vwire m2 $gate_x $gate_y 20.6 0.4
     hwire m2 $gate_x [X 12] 20.6 0.4
-    place $fine_mim [X 20] 25
-    hwire m6 [X 20] [X 15.5] 25 2.0
-    stack [X 15.5] 25 4 6
-    vwire m5 [X 20] 20.6 22.4 1.2
-    stack [X 20] 20.6 2 5
+    place $fine_mim [X $fine_x] 25
+    hwire m6 [X $fine_x] [X $spine] 25 2.0
+    stack [X $spine] 25 4 6
+    vwire m5 [X $fine_x] 20.6 25 1.2
+    stack [X $fine_x] 20.6 2 5
     set centre [expr {20.6 + $fine_res_l / 2.0 + 0.28}]
     place $fine_res [X 12] $centre
     stack [X 12] 20.6 2 2
@@ -183,15 +188,15 @@ proc half {side} {
         place $fixed 0 25
         hwire m6 0 -4 25 2.0
         stack -4 25 5 6
-        hwire m5 -4 -15.5 25 1.2
+        hwire m5 -4 -$spine 25 1.2
     } else {
-        hwire m5 1.5 15.5 25 1.2
+        hwire m5 1.5 $spine 25 1.2
     }
 
     # coarse bank
     place $coarse_mim [X 16] 55
-    vwire m6 [X 15.5] 39.2 50 2.0
-    stack [X 15.5] 39.2 4 6
+    vwire m6 [X $spine] 39.2 50 2.0
+    stack [X $spine] 39.2 4 6
     vwire m5 [X 16] 68.5 70.7 1.2
     stack [X 16] 70.7 2 5
     set row_a [mos $coarse_var [X 16] 74 $coarse_row_nf $coarse_var_l $coarse_finger up up bottom $side]
