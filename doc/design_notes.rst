@@ -18,6 +18,9 @@ Frequency depends on the time step
 Core block bench was trimmed with 20 fF of estimated load
    In the whole circuit each tank node carries 46 fF of amplifier input, the injection pair's drain and 8 fF of wiring, so the first whole-circuit run with the block's coarse setting ran at 7.61 GHz. The coarse tune is searched again on the whole circuit (``make trim``), which moved it from 0.58 V to 0.67 V at tt.
 
+Fine reach fell with the replica bias
+   With the fine gates biased from the replica (``vvar`` 0.84 V at tt in place of about 0.97 V) the 3 um fine bank moved the cores only 28 MHz between vphase 0.30 and 0.70 V and about 17 MHz between 0.10 and 1.00 V (trim search at tt), so the locked output could not turn 260 degrees. The bank was widened to 5 um varactors with 67 fF coupling capacitors, the same ratio of coupling to varactor capacitance.
+
 Bias
 ----
 
@@ -26,6 +29,24 @@ Tail lines settled in 40 ns
 
 Varactor bias from a supply-fed replica missed at fast_hot
    A replica diode stacked on a diode and fed from vdd gave the varactor gates 1.06 V at fast_hot where 0.90 V centres the fine C-V step, because the stack's current rises with vdd. The gates now sit at the master gate plus iref through 4.2 kohm rppd, which follows the threshold as the core block bench asked (within 60 mV at the four corners). The iref pin therefore sits at 0.87 to 1.09 V, and at slow_cold the reference current source must deliver 100 uA to a node 10 mV above vdd. That is a constraint on the source of iref and is listed as open.
+
+Reference pin above the supply at slow_cold
+   The first cut fed the varactor gates from the iref pin, so the pin sat at 0.87 to 1.09 V and at slow_cold 10 mV above vdd, where no PMOS mirror can deliver. ``iref`` now enters a 24u/2u NMOS diode alone, and the pin sits at 0.39 to 0.47 V, 0.61 V or more below vdd at every corner (bias block bench). The testbench delivers iref through a kit PMOS mirror off vdd.
+
+Tail master too small to match
+   The 4u/0.25u master moved every core tail together by a few percent under mismatch. Master and tails must share the 0.25 um length to track, so the master's matching is bought with current: 36 unit fingers at 0.9 mA, fed by a PMOS copy of the reference, give a common tail sigma of 0.75 % over 10 samples at tt. A 1.2 mA master took the block past its current budget.
+
+No room for a complementary bias output
+   An NMOS pull-up follower for the varactor biases needs its gate near 1.4 V at slow_cold, above the 1.08 V supply. Each bias output is therefore a PMOS follower that sinks, with a PMOS copy that sources a fixed current, so it is push-pull only in the sinking direction.
+
+Varactor biases slow and spread under mismatch
+   In the first version of the replica biases V_mid was a current copy through 10 kohm, so every 0.25 % of copy error moved the bias by 1 mV: over 10 samples at tt ``vvar`` spread 7.3 mV and ``vbank`` 9.3 mV sigma, which through the coarse bank's 4 GHz/V is some 37 MHz of common frequency error. The reference node also settled with an 8 ns time constant, so ``vbank`` was still 1.5 to 3.3 mV from its final value 30 ns after the supply ramp.
+
+Tail current moves over the corners
+   The core tails carry 3.85 mA at slow_cold and 4.69 mA at fast_hot against 4.29 mA at tt, because the NMOS feed and the PMOS copy of the master sit at drain voltages unlike their diodes'. It is within the cores' start-up and swing margins, and is left.
+
+Bias bench stopped without the ring
+   Without ``coupling_ring`` in the bias block bench an amplifier npn13G2 stopped the run with 'timestep too small' at 41 ns. The bench carries the ring.
 
 Output path
 -----------
@@ -66,8 +87,14 @@ Control points of the mismatch run were not settled
 Half-sweeps run to the end of their staircase
    Each half-sweep of the phase bench is one ngspice run with a vphase staircase out to 0.10 V or 1.00 V, rather than a run that stops one step past the first unlocked point. The figures are taken over the contiguous locked points either side of mid-range, so they are the same. In the README's run every point from 0.10 to 1.00 V read as locked at all four corners on nominal devices.
 
-Coarse bank bias follows the supply
-   The coarse varactor gates sit at 0.82 vdd, so the free-running frequency moves with the supply through the coarse bank at about 3 GHz/V, and a locked output turns with supply ripple inside the lock range. No row of the specification covers supply pushing, and it has not been simulated. The fine bank is biased from iref and does not share this path.
+Coarse bank bias followed the supply
+   In the first cut the coarse varactor gates sat at 0.82 vdd, so the free-running frequency moved with the supply through the coarse bank at about 3 GHz/V and 10 mV of supply unlocked the output at tt. Both varactor biases now come from the reference and a replica threshold, and the ``pushing`` bench holds the output phase change for a 10 mV step.
+
+Free-running frequencies read while the bias settled
+   The first trim search with the replica biases read the free-running frequency 25 ns after the supply ramp, while ``vbank`` was still a few mV from its final value, and the curve against vphase came out non-monotonic. Free-running frequencies are now read from 45 ns on.
+
+Simulator tolerance
+   The lock window at tt was run at mid-range and at the first cut's +120 degree control point with three settings (scratch runs of the same testbench, the first cut's circuit). The output phase turned between the two points by 125.0 degrees at a 1 ps step and reltol 1e-4, 123.8 degrees at reltol 1e-3 (a third less CPU) and 113.5 degrees at a 2 ps step, where gear's numerical frequency error of about 25 MHz moves the operating point. Spacing error, rejection and output power agreed within 0.05 degree, 0.2 dB and 0.01 dB at reltol 1e-3. The benches run at 1 ps and reltol 1e-3.
 
 Common frequency spread
 -----------------------

@@ -14,9 +14,9 @@ from . import bench, measure
 SECANT_STEPS = 5
 TOLERANCE_HZ = 2e6
 END_DEG = 130.0
-POINT_STEP = 0.04
-POINT_REACH = 0.28
-MID_LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75)
+POINT_STEP = 0.02
+POINT_REACH = 0.10
+MID_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 
 
 def search_coarse(settings, start):
@@ -29,7 +29,8 @@ def search_coarse(settings, start):
         print(f"# vcoarse {vcoarse:.4f} V: {low / 1e9:.4f} GHz at {bench.LOW} V, {high / 1e9:.4f} GHz at {bench.HIGH} V")
         return (low + high) / 2 - bench.F_REF
 
-    guesses = [start, start + 0.1]
+    # the bank moves the cores about 4 GHz/V, so 20 mV brackets a good start
+    guesses = [start, start + 0.02]
     errors = [centre_error(guess) for guess in guesses]
     for _ in range(SECANT_STEPS):
         if abs(errors[-1]) < TOLERANCE_HZ:
