@@ -116,78 +116,68 @@ C {lab_pin.sym} 220 970 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 380 940 0 0 {name=Cvinj model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 910 0 0 {name=l75 sig_type=std_logic lab=vinj}
 C {lab_pin.sym} 380 970 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {fine varactor gate bias: 40 uA in 10 kohm makes the replica source 0.40 to 0.47 V, the replica adds a threshold} -120 1060 0 0 0.25 0.25 {}
-T {at 1 uA/um, so the fine C-V step follows the threshold and sits near vphase = 0.40 V} -120 1080 0 0 0.25 0.25 {}
-T {the shift diode takes 40 uA from the reference and sets the follower gate one Vsg under it} -120 1100 0 0 0.25 0.25 {}
-T {push-pull output: the follower sinks the supply-ramp kick, the 40 uA copy sources} -120 1120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1220 0 0 {name=Mvarsource l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 1190 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -120 1220 0 0 {name=l78 sig_type=std_logic lab=biasdiode}
-C {lab_pin.sym} -80 1250 0 0 {name=l79 sig_type=std_logic lab=varref}
-C {lab_pin.sym} -80 1220 0 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1220 0 0 {name=Mvarreplica l=0.25u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 1190 0 0 {name=l81 sig_type=std_logic lab=varref}
-C {lab_pin.sym} 40 1220 0 0 {name=l82 sig_type=std_logic lab=varref}
-C {lab_pin.sym} 80 1250 0 0 {name=l83 sig_type=std_logic lab=varmid}
-C {lab_pin.sym} 80 1220 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 220 1220 0 0 {name=Rvarmid w=2e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 1190 0 0 {name=l85 sig_type=std_logic lab=varmid}
-C {lab_pin.sym} 220 1250 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 1220 0 0 {name=Mvarshift l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 1190 0 0 {name=l87 sig_type=std_logic lab=varref}
-C {lab_pin.sym} 360 1220 0 0 {name=l88 sig_type=std_logic lab=varlow}
-C {lab_pin.sym} 400 1250 0 0 {name=l89 sig_type=std_logic lab=varlow}
-C {lab_pin.sym} 400 1220 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 1220 0 0 {name=Mvarsink l=2u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 1190 0 0 {name=l91 sig_type=std_logic lab=varlow}
-C {lab_pin.sym} 520 1220 0 0 {name=l92 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 560 1250 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 560 1220 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1220 0 0 {name=Mvarpull l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1190 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 1220 0 0 {name=l96 sig_type=std_logic lab=biasdiode}
-C {lab_pin.sym} 720 1250 0 0 {name=l97 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 720 1220 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 1220 0 0 {name=Mvarfollow l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1190 0 0 {name=l99 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 840 1220 0 0 {name=l100 sig_type=std_logic lab=varlow}
-C {lab_pin.sym} 880 1250 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 1220 0 0 {name=l102 sig_type=std_logic lab=vdd}
-T {coarse bank gate bias, the same reference with a 120 uA output for the 6.6 pF bank} -120 1340 0 0 0.25 0.25 {}
-T {so that the follower (about 3 mS) drives the 6.6 pF bank} -120 1360 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1460 0 0 {name=Mbanksource l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 1430 0 0 {name=l103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -120 1460 0 0 {name=l104 sig_type=std_logic lab=biasdiode}
-C {lab_pin.sym} -80 1490 0 0 {name=l105 sig_type=std_logic lab=bankref}
-C {lab_pin.sym} -80 1460 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 1460 0 0 {name=Mbankreplica l=0.25u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 1430 0 0 {name=l107 sig_type=std_logic lab=bankref}
-C {lab_pin.sym} 40 1460 0 0 {name=l108 sig_type=std_logic lab=bankref}
-C {lab_pin.sym} 80 1490 0 0 {name=l109 sig_type=std_logic lab=bankmid}
-C {lab_pin.sym} 80 1460 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 220 1460 0 0 {name=Rbankmid w=2e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 1430 0 0 {name=l111 sig_type=std_logic lab=bankmid}
-C {lab_pin.sym} 220 1490 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 1460 0 0 {name=Mbankshift l=0.25u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 1430 0 0 {name=l113 sig_type=std_logic lab=bankref}
-C {lab_pin.sym} 360 1460 0 0 {name=l114 sig_type=std_logic lab=banklow}
-C {lab_pin.sym} 400 1490 0 0 {name=l115 sig_type=std_logic lab=banklow}
-C {lab_pin.sym} 400 1460 0 0 {name=l116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 1460 0 0 {name=Mbanksink l=2u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 1430 0 0 {name=l117 sig_type=std_logic lab=banklow}
-C {lab_pin.sym} 520 1460 0 0 {name=l118 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 560 1490 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 560 1460 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1460 0 0 {name=Mbankpull l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1430 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 1460 0 0 {name=l122 sig_type=std_logic lab=biasdiode}
-C {lab_pin.sym} 720 1490 0 0 {name=l123 sig_type=std_logic lab=vbank}
-C {lab_pin.sym} 720 1460 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 1460 0 0 {name=Mbankfollow l=0.25u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1430 0 0 {name=l125 sig_type=std_logic lab=vbank}
-C {lab_pin.sym} 840 1460 0 0 {name=l126 sig_type=std_logic lab=banklow}
-C {lab_pin.sym} 880 1490 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 1460 0 0 {name=l128 sig_type=std_logic lab=vdd}
+T {varactor gate reference, shared by vvar and vbank} -120 1060 0 0 0.25 0.25 {}
+T {Rvarfoot degenerates the feed, so a 1 mV error of the iref pin moves the reference by 0.4 % instead of 0.9 %} -120 1080 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1160 0 0 {name=Mvarfeed1 l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1130 0 0 {name=l77 sig_type=std_logic lab=vardiode}
+C {lab_pin.sym} -120 1160 0 0 {name=l78 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -80 1190 0 0 {name=l79 sig_type=std_logic lab=varfoot}
+C {lab_pin.sym} -80 1160 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1160 0 0 {name=Mvarfeed2 l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 1130 0 0 {name=l81 sig_type=std_logic lab=vardiode}
+C {lab_pin.sym} 40 1160 0 0 {name=l82 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 80 1190 0 0 {name=l83 sig_type=std_logic lab=varfoot}
+C {lab_pin.sym} 80 1160 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 220 1160 0 0 {name=Rvarfoot w=8e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 1130 0 0 {name=l85 sig_type=std_logic lab=varfoot}
+C {lab_pin.sym} 220 1190 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1160 0 0 {name=Mvardiode l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 1130 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 1160 0 0 {name=l88 sig_type=std_logic lab=vardiode}
+C {lab_pin.sym} 400 1190 0 0 {name=l89 sig_type=std_logic lab=vardiode}
+C {lab_pin.sym} 400 1160 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1160 0 0 {name=Mvarsource l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 1130 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 1160 0 0 {name=l92 sig_type=std_logic lab=vardiode}
+C {lab_pin.sym} 560 1190 0 0 {name=l93 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 560 1160 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1160 0 0 {name=Mvarreplica1 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1130 0 0 {name=l95 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 680 1160 0 0 {name=l96 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 720 1190 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1160 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1160 0 0 {name=Mvarreplica2 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1130 0 0 {name=l99 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 840 1160 0 0 {name=l100 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 880 1190 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1160 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {each output is one Vsg above the replica, from a follower in its own well, so that vdd reaches it through no body effect} -120 1240 0 0 0.25 0.25 {}
+T {the bank follower takes 0.4 mA, because the 9 pF bank behind its 2 kohm gate feeds must settle within 30 ns of the ramp} -120 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1360 0 0 {name=Mbankpull l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 1330 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 1360 0 0 {name=l104 sig_type=std_logic lab=vardiode}
+C {lab_pin.sym} -80 1390 0 0 {name=l105 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} -80 1360 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1360 0 0 {name=Mbankfollow1 l=1u w=208u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 1330 0 0 {name=l107 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} 40 1360 0 0 {name=l108 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 80 1390 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1360 0 0 {name=l110 sig_type=std_logic lab=vbank}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1360 0 0 {name=Mbankfollow2 l=1u w=208u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 1330 0 0 {name=l111 sig_type=std_logic lab=vbank}
+C {lab_pin.sym} 200 1360 0 0 {name=l112 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 240 1390 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 1360 0 0 {name=l114 sig_type=std_logic lab=vbank}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1360 0 0 {name=Mvarpull l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 1330 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 1360 0 0 {name=l116 sig_type=std_logic lab=vardiode}
+C {lab_pin.sym} 400 1390 0 0 {name=l117 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 400 1360 0 0 {name=l118 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 1360 0 0 {name=Mvarfollow l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 1330 0 0 {name=l119 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 520 1360 0 0 {name=l120 sig_type=std_logic lab=varref}
+C {lab_pin.sym} 560 1390 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 560 1360 0 0 {name=l122 sig_type=std_logic lab=vvar}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=vtail_core}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vtail_core1}
