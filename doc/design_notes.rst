@@ -128,6 +128,33 @@ The three cores share one free-running frequency, and whatever moves it under mi
 
 Four samples give each sigma to about plus or minus 40 %, so the table ranks the sources and no more. The output amplifiers led. The kit draws the area of every npn13G2 with a 10 % sigma whatever its size, and the pair's junction and diffusion capacitance reach the tank through the 0.94 pF coupling capacitor, so each npn moves its tank node by about 2 fF. Halving the pair to nx=2 halves that and costs 0.4 dB of output. In the cores the largest term is the 2 nm sigma of gate length in the 0.13 um pair, which moves each node's gate capacitance by about 0.8 fF whatever the pair's length. The first cut's bias moved every tail and both varactor biases together (a 4u/0.25u master and a resistive coarse-bank divider).
 
+Crossed corners
+---------------
+
+Each block bench was run once outside CI at the crossings that the specification's ranges allow, with the first cut's bias (coarse bank gates at 0.82 vdd) and its 3 um fine bank. Slow and cold (ss, -20 C, 1.08 V, wcs passives) is the ``slow_cold`` corner itself. The other crossings were fast and hot at low supply (``x_fast_low``: ff, 85 C, 1.08 V, bcs passives and npn), and passives against transistors (``x_ss_bcs``: ss with bcs passives, and ``x_ff_wcs``: ff with wcs passives, both at 27 C and 1.2 V). The scratch configuration adds these corners to a copy of the limits file and is not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - core, free-running offset with the named corner's coarse tune
+     - output path, 24 GHz power and rejection with one core 3 degrees off
+     - injection current per node
+   * - ``x_fast_low``
+     - +554 MHz with fast_hot's vcoarse, centred again by 0.587 V (interpolated)
+     - -14.6 dBm, 26.1 dB at 8 GHz, 31.0 dB at 16 GHz
+     - 97.7 uA (-3 % against tt)
+   * - ``x_ss_bcs``
+     - +377 MHz with tt's vcoarse, centred again by 0.519 V (interpolated)
+     - -13.8 dBm, 26.5 dB, 30.7 dB
+     - 93.6 uA (-7 %)
+   * - ``x_ff_wcs``
+     - -352 MHz with tt's vcoarse, centred again at 0.692 V (run: -1.7 MHz)
+     - -13.6 dBm, 24.3 dB, 29.9 dB
+     - 109.0 uA (+9 %)
+
+The output path and the injection stage work at every crossing. The core oscillates at every crossing and its coarse bank reaches 8 GHz there, but one coarse value for each named corner does not: the crossings move the free-running frequency by 0.35 to 0.55 GHz against a lock range of tens of MHz. The coarse tune is therefore a trim for each part rather than for each corner, and that case is listed in ``signoff/pending``. At ``x_fast_low`` and ``x_ss_bcs`` the fine curve was nearly flat above mid-range (2 to 4 MHz of reach), so the fine bank's C-V step was also checked again after the replica bias moved it.
+
 Open misses
 -----------
 

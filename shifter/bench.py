@@ -20,15 +20,18 @@ DECK = ROOT / "benches" / "phase_shifter_tb.sp"
 
 LOW, HIGH = 0.10, 1.00
 F_REF = 8e9
-STEP = 0.025
+STEP = 0.03
 REACH = 0.15
 FIRST_SETTLE = 80e-9
 SETTLE = 35e-9
-JUMP_SETTLE = 50e-9
+JUMP_SETTLE = 40e-9
 PUSH_SETTLE = 40e-9
 PUSH_STEP_V = 0.010
 WINDOW = 5e-9
 EDGE = 100e-12
+# control and supply edges start this far off the tank noise sources' 10 ps grid: an edge that
+# lands on a grid point a rounding error away stops ngspice with 'timestep too small'
+GRID_OFFSET = 3e-12
 NGSPICE_ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*simulation interrupted.*|.*aborted.*)$")
 
 
@@ -68,7 +71,7 @@ def staircase(levels, first_settle=FIRST_SETTLE, settle=SETTLE, window=WINDOW, e
     points, windows, time = [(0.0, levels[0])], [], 0.0
     for index, level in enumerate(levels):
         if index:
-            points += [(time, levels[index - 1]), (time + edge, level)]
+            points += [(time + GRID_OFFSET, levels[index - 1]), (time + GRID_OFFSET + edge, level)]
         time += first_settle if index == 0 else settle
         windows.append((time, time + window))
         time += window
@@ -77,14 +80,15 @@ def staircase(levels, first_settle=FIRST_SETTLE, settle=SETTLE, window=WINDOW, e
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
 def supply_pwl(step_at=None, step_v=PUSH_STEP_V, ramp=1e-9):
     """vdd ramped up in 1 ns, and stepped by step_v over 1 ns at step_at where given."""
     points = ["0 0", f"{ramp:.6g} {{vdd}}"]
     if step_at is not None:
-        points += [f"{step_at:.6g} {{vdd}}", f"{step_at + ramp:.6g} {{vdd+{step_v:.6g}}}"]
+        start = step_at + GRID_OFFSET
+        points += [f"{start:.6g} {{vdd}}", f"{start + ramp:.6g} {{vdd+{step_v:.6g}}}"]
     return "pwl(" + " ".join(points) + ")"
 
 

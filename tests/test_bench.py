@@ -9,8 +9,8 @@ def test_staircase_windows_follow_the_schedule():
     assert windows[1] == pytest.approx((70e-9, 75e-9))
     assert windows[2] == pytest.approx((100e-9, 105e-9))
     assert stop == pytest.approx(105e-9)
-    # each step starts exactly at the end of the previous window, with a 100 ps edge
-    assert points[1:3] == [(45e-9, 0.55), (pytest.approx(45.1e-9), 0.475)]
+    # each step starts 3 ps after the end of the previous window, off the noise grid, with a 100 ps edge
+    assert points[1:3] == [(pytest.approx(45.003e-9), 0.55), (pytest.approx(45.103e-9), 0.475)]
     assert [level for _, level in points][-1] == 0.40
 
 
@@ -51,4 +51,4 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 def test_supply_ramp_and_step():
     assert bench.supply_pwl() == "pwl(0 0 1e-09 {vdd})"
     stepped = bench.supply_pwl(step_at=65e-9, step_v=0.01)
-    assert stepped == "pwl(0 0 1e-09 {vdd} 6.5e-08 {vdd} 6.6e-08 {vdd+0.01})"
+    assert stepped == "pwl(0 0 1e-09 {vdd} 6.5003e-08 {vdd} 6.6003e-08 {vdd+0.01})"
