@@ -96,6 +96,12 @@ Free-running frequencies read while the bias settled
 Simulator tolerance
    The lock window at tt was run at mid-range and at the first cut's +120 degree control point with three settings (scratch runs of the same testbench, the first cut's circuit). The output phase turned between the two points by 125.0 degrees at a 1 ps step and reltol 1e-4, 123.8 degrees at reltol 1e-3 (a third less CPU) and 113.5 degrees at a 2 ps step, where gear's numerical frequency error of about 25 MHz moves the operating point. Spacing error, rejection and output power agreed within 0.05 degree, 0.2 dB and 0.01 dB at reltol 1e-3. The benches run at 1 ps and reltol 1e-3.
 
+Control edges on the noise grid stopped ngspice
+   Every corner's trim sweep stopped at 245 ns with 'timestep too small' in an amplifier npn13G2, at a vphase edge that fell on a 10 ps breakpoint of the tanks' trrandom noise sources a rounding error away. Control and supply edges now start 3 ps after the window they follow.
+
+More injection traded against rejection at the lock edge
+   With the injection tail at 15 unit fingers the trim sweep at tt was still locked 0.10 V below mid-range at -102 degrees, a lock range near plus or minus 33 MHz against 22 MHz at 10 fingers. The spacing error grows with the detuning that the ring must carry to cores 2 and 3. In the first cut 4 degrees of error at the +120 degree point gave 25.9 dB of 8 GHz rejection and 20 dB corresponds to about 8 degrees, so at 0.95 of a 33 MHz lock range the phase sweep's outermost locked points would read about 18 dB (estimate scaled from those lock-window runs, not simulated). The tail went back to 10 fingers and core 1's trim device back to 6 um.
+
 Common frequency spread
 -----------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification for failures in normal operation, at the limits of range and start-up, and against its own budgets. Each finding below was fixed in the plan before the circuit was drawn. The last column names the test or run that covers it and where that stands on the schematic. States are from the sign-off run recorded in ``doc/design_notes.rst``.
+The plan was read against the specification for failures in normal operation, at the limits of range and start-up, and against its own budgets. Each finding below was fixed in the plan before the circuit was drawn. The last column names the test or run that covers it and where that stands on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,88 @@ The plan was read against the specification for failures in normal operation, at
      - medium
      - The datasheet is to publish a guaranteed locked vphase range for each corner, covering at least 240 degrees, and the mismatch run is to check lock at both of its ends.
      - Not built yet, listed in ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and probed with short runs of the lock window at tt. The second stage of the design answers each finding. States name the run that gave them: the sign-off run is ``bash .ci/run`` in a fresh clone recorded in ``doc/design_notes.rst``, and block figures come from ``signoff sim`` of the block bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - R9
+     - A 10 mV supply step unlocked the output at tt, because the coarse bank's gates sat on a supply divider (about 3 GHz/V against a lock range of plus or minus 20 MHz).
+     - high
+     - Both varactor gate biases are made from the reference and a replica threshold by followers, with no resistive path from vdd. vbank moves 0.49 mV per 10 mV of supply, against 3.4 mV before (DC runs of the block).
+     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: @PUSHING@
+   * - R10
+     - At slow_cold the iref pin sat 10 mV above vdd, where a PMOS mirror cannot deliver.
+     - high
+     - iref enters a 24u/2u diode alone, and the testbench feeds it through a kit PMOS mirror.
+     - ``lock.iref_headroom_v``, project row ``iref_headroom``: @HEADROOM@
+   * - R11
+     - Mismatch moved a control point to the lock edge in 3 of 10 samples at tt.
+     - high
+     - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step, and the injection tail grew to 15 fingers.
+     - ``mismatch`` at every corner and the project row ``locked_span``: @SPAN@
+   * - R12
+     - One trim held lock over about plus or minus 10 C at tt.
+     - medium
+     - The R9 biases follow the varactor threshold to within 1 mV/K, and the lock range is wider.
+     - ``core.freq_drift_mhz_per_k`` at each corner (core block bench); the span of one trim is stated in the datasheet from that figure and the lock range.
+   * - R13
+     - The rejection rows drew their samples at tt alone.
+     - medium
+     - The locked rows name all four corners, and the trim table holds every corner's controls.
+     - ``mismatch`` at every corner: @MISMATCH@
+   * - R14
+     - One whole run took 38.5 minutes and 286 CPU minutes.
+     - high
+     - Each mismatch sample is one run from one power-up with its three points, the tolerance and step were chosen by comparing phase figures, and every run's time is recorded.
+     - The CI time and the table of simulated ns per bench in the design notes: @CITIME@
+   * - R15
+     - Block benches quoted in the notes were not in the repository.
+     - low
+     - Core, output path, injection and bias block benches are plain decks in ``benches/``.
+     - Each runs under ``signoff sim`` at every corner; the core bench carries the varactor stress rows.
+   * - R16
+     - Mismatch at four corners could not fit 30 minutes.
+     - high
+     - One power-up per sample, settles from the measured lock time constant, reltol 1e-3.
+     - @CITIME@
+   * - R17
+     - A sample's locked span had little margin, and an end at x = 0.95 could not read as locked after 15 ns.
+     - high
+     - Ends at plus and minus 130 degrees from the trim search, a 15-finger injection tail, and jumps settled for 40 ns.
+     - Project row ``locked_span``: @SPAN@
+   * - R18
+     - No headroom for a varactor bias at slow_cold.
+     - high
+     - Every bias is at most 0.87 V at slow_cold and the fine C-V step sits near vphase = 0.39 to 0.41 V.
+     - Bias block bench at every corner (vbank 0.72 to 0.87 V, vvar 0.73 to 0.87 V); ``pushing`` row.
+   * - R19
+     - A fixed cut of core 1's tail cancels the injection's amplitude step only at mid-range, and a smaller tail in core 1's cell would fail LVS.
+     - medium
+     - Identical cells, with core 1's tail on its own line at 0.94 of the others, set by one device width.
+     - Project row ``spacing_offset`` at every corner: @OFFSET@; rejection at both ends in ``mismatch``.
+   * - R20
+     - The start-up row could not see a coarse bias still settling after the ramp.
+     - medium
+     - Push-pull bias outputs from a reference that settles apart from the tail master.
+     - Bias block bench: vbank within 0.30 mV and vvar within 0.33 mV of their final values 30 ns after the ramp at every corner.
+   * - C1
+     - The trim table held the control points for tt only.
+     - medium
+     - The trim search writes mid-range and both ends for every corner.
+     - ``make trim`` at each corner; ``mismatch`` reads its own corner's entry.
+   * - C2
+     - The published control range included unlocked voltages.
+     - medium
+     - The published range is ``vphase_low`` to ``vphase_high`` for each corner, and the mismatch run checks lock at both ends and prints the span.
+     - Project row ``locked_span``: @SPAN@

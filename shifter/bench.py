@@ -20,8 +20,8 @@ DECK = ROOT / "benches" / "phase_shifter_tb.sp"
 
 LOW, HIGH = 0.10, 1.00
 F_REF = 8e9
-STEP = 0.03
-REACH = 0.15
+STEP = 0.05
+REACH = 0.30
 FIRST_SETTLE = 80e-9
 SETTLE = 35e-9
 JUMP_SETTLE = 40e-9

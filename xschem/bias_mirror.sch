@@ -57,12 +57,12 @@ C {lab_pin.sym} 880 -10 0 0 {name=l35 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 840 20 0 0 {name=l36 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 880 50 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 20 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {core 1 tail: 33 uA through Rtrim drops its gate line about 7.5 mV for 0.94 of the other tails} -120 140 0 0 0.25 0.25 {}
+T {core 1 tail: 25 uA through Rtrim drops its gate line about 5 mV for 0.95 of the other tails} -120 140 0 0 0.25 0.25 {}
 T {Mtrim width sets the ratio, the core-1 line keeps the master's own matching} -120 160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -100 260 0 0 {name=Rtrim w=4e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 230 0 0 {name=l39 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -100 290 0 0 {name=l40 sig_type=std_logic lab=bias1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 260 0 0 {name=Mtrim l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 260 0 0 {name=Mtrim l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 230 0 0 {name=l41 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 40 260 0 0 {name=l42 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 80 290 0 0 {name=l43 sig_type=std_logic lab=vss}

@@ -33,8 +33,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l16 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 20 30 0 0 {name=l17 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 20 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {tail 0.32 mA, 15 fingers of the mirror unit, for a lock range near +-32 MHz; core 1's own tail line takes out the amplitude step this adds} 100 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=Mtail1 l=0.25u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 0.25 mA, 10 fingers of the mirror unit: more lock range turns the spacing at the lock edge past the 8 GHz rejection limit} 100 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=Mtail1 l=0.25u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l19 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 80 0 0 0 {name=l20 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 120 30 0 0 {name=l21 sig_type=std_logic lab=vss}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 220 210 0 0 {name=l31 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 180 240 0 0 {name=l32 sig_type=std_logic lab=gd2}
 C {lab_pin.sym} 220 270 0 0 {name=l33 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 220 240 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=Mtail2 l=0.25u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=Mtail2 l=0.25u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 210 0 0 {name=l35 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 280 240 0 0 {name=l36 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 320 270 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 220 450 0 0 {name=l47 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 180 480 0 0 {name=l48 sig_type=std_logic lab=gd3}
 C {lab_pin.sym} 220 510 0 0 {name=l49 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 220 480 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=Mtail3 l=0.25u w=15u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 480 0 0 {name=Mtail3 l=0.25u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 450 0 0 {name=l51 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 280 480 0 0 {name=l52 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 320 510 0 0 {name=l53 sig_type=std_logic lab=vss}
