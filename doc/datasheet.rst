@@ -1,14 +1,14 @@
 LESTRA 24 GHz LO phase shifter
 ==============================
 
-LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz reference, whose phase is set by one analog voltage (``vphase``). It is hard IP in IHP SG13G2 for the receive channels of a radar array. This edition describes the schematic: every figure is from ngspice on the leaf schematics with estimated wire loads, and none is from an extracted layout yet.
+LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz reference, whose phase is set by one analog voltage (``vphase``). It is hard IP in IHP SG13G2 for the receive channels of a radar array. This edition describes the schematic: every figure is from ngspice on the leaf schematics with estimated wire loads. The oscillator core is drawn and signed off on its own (DRC, LVS, C extraction), but the whole-circuit figures are not yet taken on its extracted netlist.
 
 Operation
 ---------
 
-The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.25 mA tail that injects current into the first of three LC oscillators. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair. The three collector currents are summed in one 57 ohm load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. An npn13G2 emitter follower drives ``out`` through a 0.25 pF DC block.
+The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.25 mA tail that injects current into the first of three LC oscillators, whose own tail runs at 0.95 of the others' so that it swings as far as they do. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair (nx=2). The three collector currents are summed in one 57 ohm load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. An npn13G2 emitter follower drives ``out`` through a 0.25 pF DC block.
 
-``vcoarse`` sets the free-running frequency once for each corner. Its value, and the values of ``vphase`` that turn the output by plus and minus 120 degrees, are found by ``make trim`` and kept in ``signoff/trim.toml``.
+``vcoarse`` sets the free-running frequency once for each corner. Its value, the mid-range control ``vphase_mid`` at which the oscillators run free at 8 GHz, and the ends ``vphase_low`` and ``vphase_high`` that turn the output by minus and plus 130 degrees on nominal devices are found by ``make trim`` and kept in ``signoff/trim.toml``. The varactor gate biases come from the reference current and a replica of the varactor's threshold, with no resistive path from ``vdd``, so the fine C-V step sits near the same control voltage at every corner.
 
 Ports
 -----

@@ -52,7 +52,7 @@ The plot shows the phase bench of the same run: the output phase from mid-range 
 
 ## Tools
 
-The project needs ngspice 45, xschem, GNU make, Python 3.11 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification in `signoff/phase_shifter.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, GNU make, Python 3.11 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of the specification in `signoff/phase_shifter.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -64,7 +64,9 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`make trim` searches the coarse-tune value and the plus and minus 120 degree control points at one corner (`CORNER=tt` by default) and writes them to `signoff/trim.toml`.
+`make trim` searches, at one corner (`CORNER=tt` by default), the coarse-tune value that centres the fine range on 8 GHz, the mid-range control at which the cores run free at 8 GHz, and the two ends of the published control range (the output turned by minus and plus 130 degrees from mid-range), and writes them to `signoff/trim.toml`. It takes about 40 minutes a corner.
+
+`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
 
 Run one block bench at one corner:
 
