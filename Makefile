@@ -54,7 +54,7 @@ test: unit signoff
 
 # the IP at the typical corner, every bench
 typical: netlists
-	for bench in lock phase startup; do signoff sim signoff/phase_shifter.toml $$bench --corner tt || exit 1; done
+	for bench in lock pushing phase startup; do signoff sim signoff/phase_shifter.toml $$bench --corner tt || exit 1; done
 	signoff sim signoff/phase_shifter.toml mismatch --corner tt --samples 2
 
 # coarse tune and the plus and minus 120 degree control points, written to signoff/trim.toml

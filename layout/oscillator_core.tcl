@@ -108,6 +108,17 @@ proc mos {cell x y nf l finger drain source gate_y gate_end} {
     return $bars
 }
 
+# varactor gate resistor standing on its gate node at y0, its far end taken up to the bias bus
+proc bias_resistor {cell x y0 length bus} {
+    set centre [expr {$y0 + $length / 2.0 + 0.28}]
+    place $cell $x $centre
+    stack $x $y0 2 2
+    set top [expr {2 * $centre - $y0}]
+    stack $x $top 2 4
+    vwire m4 $x $top $bus 0.6
+    stack $x $bus 3 4
+}
+
 # substrate tap strip
 proc tap {x0 y0 x1 y1} {
     rect psd [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
@@ -175,13 +186,7 @@ proc half {side} {
     stack [X $spine] 25 4 6
     vwire m5 [X $fine_x] 20.6 25 1.2
     stack [X $fine_x] 20.6 2 5
-    set centre [expr {20.6 + $fine_res_l / 2.0 + 0.28}]
-    place $fine_res [X 12] $centre
-    stack [X 12] 20.6 2 2
-    set top [expr {2 * $centre - 20.6}]
-    stack [X 12] $top 2 4
-    vwire m4 [X 12] $top [dict get $bus_y vvar] 0.6
-    stack [X 12] [dict get $bus_y vvar] 3 4
+    bias_resistor $fine_res [X 12] 20.6 $fine_res_l [dict get $bus_y vvar]
 
     # fixed capacitor, top plate on p
     if {$side < 0} {
@@ -209,13 +214,7 @@ proc half {side} {
     stack [X 20] $bar 2 4
     vwire m4 [X 20] $bar [dict get $bus_y vcoarse] 0.6
     stack [X 20] [dict get $bus_y vcoarse] 3 4
-    set centre [expr {70.7 + $coarse_res_l / 2.0 + 0.28}]
-    place $coarse_res [X 3.5] $centre
-    stack [X 3.5] 70.7 2 2
-    set top [expr {2 * $centre - 70.7}]
-    stack [X 3.5] $top 2 4
-    vwire m4 [X 3.5] $top [dict get $bus_y vbank] 0.6
-    stack [X 3.5] [dict get $bus_y vbank] 3 4
+    bias_resistor $coarse_res [X 3.5] 70.7 $coarse_res_l [dict get $bus_y vbank]
 }
 
 load lc_core
