@@ -30,13 +30,49 @@ Ports
      - 24.000 GHz into 50 ohm, AC-coupled
    * - ``vphase``
      - input
-     - 0.10 to 1.00 V, mid-range 0.55 V
+     - within 0.10 to 1.00 V; operating range ``vphase_low`` to ``vphase_high`` of the corner (below)
    * - ``vcoarse``
      - input
      - static, from the trim table
    * - ``iref``
      - input
      - 100 uA into a diode; the pin sits at 0.39 to 0.47 V, at least 0.6 V below ``vdd``
+
+Published control range
+-----------------------
+
+The operating range of ``vphase`` turns the output by minus and plus 130 degrees from mid-range on nominal devices. The values come from the trim search on the schematic (``make trim``); fast_hot's ends are interpolated from its trim sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``vcoarse`` (V)
+     - ``vphase_low`` (V)
+     - ``vphase_mid`` (V)
+     - ``vphase_high`` (V)
+   * - tt
+     - 0.420
+     - 0.299
+     - 0.392
+     - 0.492
+   * - slow_cold
+     - 0.417
+     - 0.292
+     - 0.386
+     - 0.483
+   * - slow_hot
+     - 0.432
+     - 0.309
+     - 0.408
+     - 0.513
+   * - fast_hot
+     - 0.439
+     - 0.316
+     - 0.408
+     - 0.515
+
+The output turns about 1.3 degrees per mV of ``vphase`` near mid-range at tt (trim sweep: 53 degrees for 40 mV).
 
 Changes from the published design
 ---------------------------------

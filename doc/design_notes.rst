@@ -18,6 +18,9 @@ Frequency depends on the time step
 Core block bench was trimmed with 20 fF of estimated load
    In the whole circuit each tank node carries 46 fF of amplifier input, the injection pair's drain and 8 fF of wiring, so the first whole-circuit run with the block's coarse setting ran at 7.61 GHz. The coarse tune is searched again on the whole circuit (``make trim``), which moved it from 0.58 V to 0.67 V at tt.
 
+Core 1 swung 5 % above the others
+   The injection adds in-phase current to core 1 alone, which lifted its swing to 0.268 V per side against 0.255 V and turned the ring's currents into a spacing error of -3.0 degrees at mid-range (lock bench at tt). In scratch runs a 6 mV lower gate on core 1's tail brought the swings within 0.4 % and the error to -0.4 degree. The three ``lc_core`` cells stay identical, and core 1's tail takes its own gate line from ``bias_mirror``, 25 uA through ``Rtrim`` below the others' (0.95 of their current).
+
 Fine reach fell with the replica bias
    With the fine gates biased from the replica (``vvar`` 0.84 V at tt in place of about 0.97 V) the 3 um fine bank moved the cores only 28 MHz between vphase 0.30 and 0.70 V and about 17 MHz between 0.10 and 1.00 V (trim search at tt), so the locked output could not turn 260 degrees. The bank was widened to 5 um varactors with 67 fF coupling capacitors, the same ratio of coupling to varactor capacitance.
 
@@ -96,6 +99,9 @@ Free-running frequencies read while the bias settled
 Simulator tolerance
    The lock window at tt was run at mid-range and at the first cut's +120 degree control point with three settings (scratch runs of the same testbench, the first cut's circuit). The output phase turned between the two points by 125.0 degrees at a 1 ps step and reltol 1e-4, 123.8 degrees at reltol 1e-3 (a third less CPU) and 113.5 degrees at a 2 ps step, where gear's numerical frequency error of about 25 MHz moves the operating point. Spacing error, rejection and output power agreed within 0.05 degree, 0.2 dB and 0.01 dB at reltol 1e-3. The benches run at 1 ps and reltol 1e-3.
 
+Published ends at fast_hot read from the sweep by hand
+   The trim search at fast_hot stopped because the sweep point past -130 degrees (0.288 V) drifted 1.31 degrees in its window against the 1 degree lock test, still settling near the lock edge. Its ends were interpolated from that sweep (-112 degrees at 0.328 V, and +97 and +146 degrees at 0.488 and 0.528 V) to 0.316 and 0.515 V, and the entry is marked as an estimate in the trim table.
+
 Control edges on the noise grid stopped ngspice
    Every corner's trim sweep stopped at 245 ns with 'timestep too small' in an amplifier npn13G2, at a vphase edge that fell on a 10 ps breakpoint of the tanks' trrandom noise sources a rounding error away. Control and supply edges now start 3 ps after the window they follow.
 
@@ -159,16 +165,25 @@ Each block bench was run once outside CI at the crossings that the specification
      - -13.6 dBm, 24.3 dB, 29.9 dB
      - 109.0 uA (+9 %)
 
-The output path and the injection stage work at every crossing. The core oscillates at every crossing and its coarse bank reaches 8 GHz there, but one coarse value for each named corner does not: the crossings move the free-running frequency by 0.35 to 0.55 GHz against a lock range of tens of MHz. The coarse tune is therefore a trim for each part rather than for each corner, and that case is listed in ``signoff/pending``. At ``x_fast_low`` and ``x_ss_bcs`` the fine curve was nearly flat above mid-range (2 to 4 MHz of reach), so the fine bank's C-V step was also checked again after the replica bias moved it.
+The output path and the injection stage work at every crossing. The core oscillates at every crossing and its coarse bank reaches 8 GHz there, but one coarse value for each named corner does not: the crossings move the free-running frequency by 0.35 to 0.55 GHz against a lock range of tens of MHz. The coarse tune is therefore a trim for each part rather than for each corner, and that case is listed in ``signoff/pending``. At ``x_fast_low`` and ``x_ss_bcs`` the fine curve was nearly flat above mid-range (2 to 4 MHz of reach). The crossings were not run again after the replica bias and the 5 um fine bank went in. At the four named corners the trim search's free-running curves now split the fine reach evenly either side of mid-range (34 MHz each way at tt).
 
 Open misses
 -----------
 
-Spacing error sigma
-   The row asks for a sigma of at most 2 degrees at mid-range over 10 samples. Attempt 1 (0.5 mA injection tail) gave a systematic error of -4.6 degrees at tt (lock bench). Attempt 2 (0.25 mA) gives -3.0 degrees at tt and a sigma of 2.34 degrees (the README's run). The injection lifts core 1 by about 5 % in amplitude at mid-range, the ring spreads that into a pattern of about -1.5, +3 and -1.5 degrees, and mismatch of about 1 degree changes which spacing is furthest from 120, so the signed figure changes sign from sample to sample and its sigma is close to the systematic error. The fix to try next is to take the amplitude step out of core 1 (a smaller core 1 tail, or dummy pairs that add the same in-phase current to cores 2 and 3), which needs a parameter on lc_core.
+Rejection and span at the published ends under mismatch
+   Attempt 1 (first cut, 0.5 mA injection) and attempt 2 (0.25 mA, plus and minus 120 degree points) are above in this file: 3 of 10 samples at tt did not lock at a control point. Attempt 3 is the second stage: the biases without a supply path and with 0.7 to 0.8 mV sigma, npn pairs at nx=2, core 1's own tail line, ends at plus and minus 130 degrees, and every corner sampled. In the final run 3 of 10 samples at tt, slow_hot and fast_hot and 2 of 10 at slow_cold did not lock at one published end (usually the upper one), so both rejection rows and the span row read 0 there. The locked samples spanned 251 to 290 degrees and gave at least 16.3 dB of 8 GHz and 18.2 dB of 16 GHz rejection (slow_cold and slow_hot). The common frequency spread that remains (cores and amplifiers, about 4 MHz sigma each in the spread table) is a third of the lock range of about 22 MHz, so a sample's end lands near the lock edge in roughly one case in five. More lock range would hold those samples but raises the spacing error at the outermost locked points of the phase sweep, where 8 GHz rejection on nominal devices is already 20.3 dB at slow_hot.
 
-Rejection at the control points with mismatch
-   With the jumps settled, 3 of 10 samples at tt do not lock at one of the two control points: mismatch moves the point that gives 120 degrees on nominal devices to 190 to 257 degrees, at the lock edge. The locked points give at least 21.2 dB of 8 GHz and 22.6 dB of 16 GHz rejection. The lock range (about plus and minus 20 MHz after the injection was halved) is small against the frequency spread that mismatch causes, so more lock range is needed without more spacing error, which again points at removing the injection's amplitude step from core 1.
+Spacing error sigma at mid-range
+   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz).
+
+8 GHz rejection at the lock edge, slow_cold
+   The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure.
+
+Supply pushing
+   The ``pushing`` bench turned the output by 17.8 degrees at tt, 24.0 at slow_cold, 36.4 at slow_hot and 21.9 at fast_hot for a 10 mV step, with lock kept (runs of the committed benches at each corner). ``vbank`` still moves about 0.49 mV for 10 mV of supply (DC runs of the bias block), because its pull-up is a plain PMOS current source whose output conductance sets the follower's current, and through the coarse bank's 4 GHz/V that is about 2 MHz, a tenth of the lock range. A cascoded source, or a pull-up copied from a replica of the same drain voltage, is the next step.
+
+Spacing offset at slow_cold and fast_hot
+   Core 1's tail line was set at tt (0.95 of the others), which leaves 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. One attempt is recorded.
 
 CPU rate and run times
 ----------------------

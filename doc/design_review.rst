@@ -81,17 +81,17 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A 10 mV supply step unlocked the output at tt, because the coarse bank's gates sat on a supply divider (about 3 GHz/V against a lock range of plus or minus 20 MHz).
      - high
      - Both varactor gate biases are made from the reference and a replica threshold by followers, with no resistive path from vdd. vbank moves 0.49 mV per 10 mV of supply, against 3.4 mV before (DC runs of the block).
-     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: @PUSHING@
+     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: missed, 17.8 to 36.4 degrees for 10 mV with lock kept (final run), listed in ``signoff/pending``
    * - R10
      - At slow_cold the iref pin sat 10 mV above vdd, where a PMOS mirror cannot deliver.
      - high
      - iref enters a 24u/2u diode alone, and the testbench feeds it through a kit PMOS mirror.
-     - ``lock.iref_headroom_v``, project row ``iref_headroom``: @HEADROOM@
+     - ``lock.iref_headroom_v``, project row ``iref_headroom``: met, 0.61 V at worst (slow_cold)
    * - R11
      - Mismatch moved a control point to the lock edge in 3 of 10 samples at tt.
      - high
      - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step, and the injection tail grew to 15 fingers.
-     - ``mismatch`` at every corner and the project row ``locked_span``: @SPAN@
+     - ``mismatch`` at every corner and the project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed
    * - R12
      - One trim held lock over about plus or minus 10 C at tt.
      - medium
@@ -101,7 +101,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - The rejection rows drew their samples at tt alone.
      - medium
      - The locked rows name all four corners, and the trim table holds every corner's controls.
-     - ``mismatch`` at every corner: @MISMATCH@
+     - ``mismatch`` at every corner: run at all four corners; both rejection rows missed and listed
    * - R14
      - One whole run took 38.5 minutes and 286 CPU minutes.
      - high
@@ -121,7 +121,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A sample's locked span had little margin, and an end at x = 0.95 could not read as locked after 15 ns.
      - high
      - Ends at plus and minus 130 degrees from the trim search, a 15-finger injection tail, and jumps settled for 40 ns.
-     - Project row ``locked_span``: @SPAN@
+     - Project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed
    * - R18
      - No headroom for a varactor bias at slow_cold.
      - high
@@ -131,7 +131,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A fixed cut of core 1's tail cancels the injection's amplitude step only at mid-range, and a smaller tail in core 1's cell would fail LVS.
      - medium
      - Identical cells, with core 1's tail on its own line at 0.94 of the others, set by one device width.
-     - Project row ``spacing_offset`` at every corner: @OFFSET@; rejection at both ends in ``mismatch``.
+     - Project row ``spacing_offset`` at every corner: 0.42 to 0.56 degree, missed at slow_cold and fast_hot and listed; rejection at both ends in ``mismatch``.
    * - R20
      - The start-up row could not see a coarse bias still settling after the ramp.
      - medium
@@ -146,4 +146,4 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - The published control range included unlocked voltages.
      - medium
      - The published range is ``vphase_low`` to ``vphase_high`` for each corner, and the mismatch run checks lock at both ends and prints the span.
-     - Project row ``locked_span``: @SPAN@
+     - Project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed

@@ -19,36 +19,51 @@ The architecture is carried from a published 0.25 um SiGe:C BiCMOS design at 3 V
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 | `ref_in` | input | 8.000 GHz, -5 dBm available from 50 ohm, terminated in 50 ohm, AC-coupled |
 | `out` | output | 24.000 GHz into an external 50 ohm load, AC-coupled |
-| `vphase` | input | phase control, 0.10 to 1.00 V, mid-range 0.55 V |
-| `vcoarse` | input | coarse tune, static, one value per corner from `signoff/trim.toml` |
+| `vphase` | input | phase control within 0.10 to 1.00 V; the operating range and mid-range of each corner are in the table below |
+| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.417 to 0.439 V over the four corners) |
 | `iref` | input | 100 uA reference current into a diode; the pin sits at 0.39 to 0.47 V |
+
+The published control range runs from `vphase_low` to `vphase_high`, which turn the output by minus and plus 130 degrees from mid-range on nominal devices. The values are those of `signoff/trim.toml` (`make trim`, schematic); fast_hot's ends are interpolated from its trim sweep.
+
+| corner | `vcoarse` (V) | `vphase_low` (V) | `vphase_mid` (V) | `vphase_high` (V) |
+|---|---|---|---|---|
+| tt | 0.420 | 0.299 | 0.392 | 0.492 |
+| slow_cold | 0.417 | 0.292 | 0.386 | 0.483 |
+| slow_hot | 0.432 | 0.309 | 0.408 | 0.513 |
+| fast_hot | 0.439 | 0.316 | 0.408 | 0.515 |
 
 ## Results
 
-Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-19, and comes from the schematic: leaf cells netlisted from xschem, with the estimated wire loads of `spice/phase_shifter.spice`. None is from an extracted layout or from the model yet.
+Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-20, and comes from the schematic: leaf cells netlisted from xschem, with the estimated wire loads of `spice/phase_shifter.spice`. The drawn core is signed off on its own (`signoff/oscillator_core.toml`), but no row here is taken on its extracted netlist yet, and none comes from the model.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| lock frequency error (MHz) | at most 1 | 0.25 | 0.31 | 0.38 | 0.17 | met |
-| output phase range (deg) | at least 240 (stretch 300) | 304 | 289 | 363 | 311 | met; stretch missed at slow_cold |
-| lowest 24 GHz output (dBm) | at least -20 | -14.0 | -15.6 | -15.9 | -13.5 | met |
-| output ripple over the range (dB) | at most 3 | 0.02 | 0.04 | 0.03 | 0.02 | met |
-| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 23.9 | 23.5 | 20.7 | 24.3 | met; stretch missed |
-| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 28.8 | 26.3 | 25.0 | 29.9 | met; stretch missed |
-| start-up into the 120 degree mode (ns) | at most 30 | 13.0 | 16.7 | 17.0 | 9.5 | met |
-| supply power (mW) | at most 50 at tt | 38.3 | 28.4 | 30.1 | 50.5 | met |
-| trim centre error (MHz), project row | at most 5 | 0.72 | 0.97 | 0.23 | 0.55 | met |
-| fine reach balance, project row | at least 0.7 | 0.93 | 0.91 | 0.98 | 0.94 | met |
-| spacing error sigma, 10 samples (deg) | at most 2 | 2.34 | | | | missed, pending |
-| 8 GHz rejection, 10 samples (dB) | at least 20 | 0 (3 samples unlocked at a control point; locked points 21.2) | | | | missed, pending |
-| 16 GHz rejection, 10 samples (dB) | at least 20 | 0 (same samples; locked points 22.6) | | | | missed, pending |
+| lock frequency error (MHz) | at most 1 | 0.050 | 0.039 | 0.015 | 0.037 | met |
+| output phase range (deg) | at least 240 (stretch 300) | 339 | 411 | 322 | 333 | met, stretch met |
+| lowest 24 GHz output (dBm) | at least -20 | -14.4 | -17.1 | -17.1 | -14.2 | met |
+| output ripple over the range (dB) | at most 3 | 0.07 | 0.14 | 0.08 | 0.03 | met |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 22.6 | 19.6 | 20.3 | 24.8 | missed at slow_cold (met in the first cut), pending |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 28.2 | 25.1 | 25.3 | 33.7 | met; stretch missed |
+| start-up into the 120 degree mode (ns) | at most 30 | 19.4 | 21.2 | 23.5 | 18.0 | met |
+| supply power (mW) | at most 50 at tt | 39.5 | 27.3 | 29.4 | 54.1 | met (tt only is bounded) |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (3 of 10 unlocked at an end; locked worst 19.2) | 0.0 (2 of 10 unlocked at an end; locked worst 16.3) | 0.0 (3 of 10 unlocked at an end; locked worst 16.5) | 0.0 (3 of 10 unlocked at an end; locked worst 20.3) | missed, pending |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 22.9) | 0.0 (locked worst 18.9) | 0.0 (locked worst 18.2) | 0.0 (locked worst 22.7) | missed, pending |
+| spacing error sigma, 10 samples (deg) | at most 2 | 2.37 | | | | missed, pending |
 | model agreement (deg) | at most 10 | | | | | model not built, pending |
+| iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met |
+| spacing offset at mid-range (deg), project row | at most 0.5 | 0.47 | 0.52 | 0.42 | 0.56 | missed at slow_cold and fast_hot, pending |
+| supply pushing, 10 mV step (deg), project row | at most 3 | 17.8 | 24.0 | 36.4 | 21.9 | missed, pending |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 251 to 271) | 0 (locked 253 to 290) | 0 (locked 253 to 267) | 0 (locked 251 to 266) | missed, pending |
+| trim centre error (MHz), project row | at most 5 | 0.88 | 1.24 | 0.95 | 3.34 | met |
+| fine reach balance, project row | at least 0.7 | 0.95 | 0.93 | 0.94 | 0.82 | met |
+| fine varactor stress (V), project row | at most 1.32 | 0.89 | 0.92 | 0.94 | 0.84 | met |
+| coarse varactor stress (V), project row | at most 1.32 | 0.57 | 0.61 | 0.61 | 0.50 | met |
 
-The start-up bench catches the planted fault that wires the ring straight. Supply power is bounded at tt only; the other corners are shown for reference.
+Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end. The start-up bench catches the planted fault that wires the ring straight, and LVS of the drawn core catches the planted fault that draws a ring resistor to the wrong core node.
 
 ![output phase and 8 GHz rejection against vphase](doc/phase_curve.png)
 
-The plot shows the phase bench of the same run: the output phase from mid-range and the 8 GHz rejection at each step of the two half-sweeps, for the four corners. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
+The plot shows the phase bench of the same run: the output phase from mid-range and the 8 GHz rejection at each step of the two half-sweeps, for the four corners, the steps past the lock edge included. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
 
 ## Tools
 
@@ -78,8 +93,9 @@ The block benches are plain decks that `signoff sim` runs at any corner. Each bl
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
-| `core` | `benches/core_tb.sp` | `oscillator_core` with three `tank_inductor` models, loaded by the injection stage (input terminated, no tone), the three amplifiers and the output stage. Free-running, `vphase` at mid-range (`vphase_mid`, 0.55 V) to 24 ns and then 0.10, 0.40, 0.70 and 1.00 V for 6 ns each, 26 cycles counted from the start of the last 4 ns of each level. Two further runs of 24 ns at 10 K below and above the corner temperature. | `freq_low_ghz`, `freq_040_ghz`, `freq_mid_ghz`, `freq_070_ghz`, `freq_high_ghz`, `fine_reach_mhz`, `reach_low_mhz`, `reach_high_mhz`, `centre_offset_mhz`, `fine_vgc_max_v`, `coarse_vgc_max_v`, `freq_drift_mhz_per_k` |
+| `core` | `benches/core_tb.sp` | `oscillator_core` with three `tank_inductor` models, loaded by the injection stage (input terminated, no tone), the three amplifiers and the output stage. Free-running, `vphase` at 0.40 V (near every corner's mid-range) to 24 ns and then 0.10, 0.40, 0.70 and 1.00 V for 6 ns each, 26 cycles counted from the start of the last 4 ns of each level. Two further runs of 24 ns at 10 K below and above the corner temperature. | `freq_low_ghz`, `freq_040_ghz`, `freq_mid_ghz`, `freq_070_ghz`, `freq_high_ghz`, `fine_reach_mhz`, `reach_low_mhz`, `reach_high_mhz`, `centre_offset_mhz`, `fine_vgc_max_v`, `coarse_vgc_max_v`, `freq_drift_mhz_per_k` |
 | `output_path` | `benches/output_path_tb.sp` | the three `output_amplifier` cells and `output_stage` into 50 ohm, driven by 8 GHz sources of 0.27 V per side, 120 degrees apart, through 20 ohm per side, once as they are and once with core 3 turned by 3 degrees. 40 ns each, spectrum over the last 5 ns. | `pout_dbm`, `amp_supply_ma` (amplifiers and output stage), `reject_8g_db`, `reject_16g_db`, `pout_3deg_dbm` |
+| `bias` | `benches/bias_mirror_tb.sp` | `bias_mirror` fed through a kit PMOS mirror and loaded by the three cores with their tanks and ring, the injection stage and the three amplifiers, supply ramped in 1 ns. Tail currents are read from bench-side copies of the tail devices. | `iref_headroom_v`, `vvar_v`, `vbank_v`, `vvar_settle_mv` and `vbank_settle_mv` (distance from the final value 30 ns after the ramp), `itail_core_ma`, `itail_core1_ma`, `itail_inj_ma`, `itail_amp_ma`, `bias_supply_ma` |
 | `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
 
 The coarse tune of the core bench comes from `build/trim.spice`, which `make netlists` writes from `signoff/trim.toml`. A deck is told only the supply and the temperature, so the corner is recognised by those two, and a supply and temperature that match no entry stop the run with an error. A scratch corner can set `vcoarse` among its params instead, which also overrides the table.
