@@ -188,4 +188,51 @@ Spacing offset at slow_cold and fast_hot
 CPU rate and run times
 ----------------------
 
-The whole-circuit testbench runs at 1.2 to 1.4 s of CPU per simulated ns at a 1 ps maximum step, on one thread (lock bench: 70 ns in 85 s; phase half-sweep: 305 ns in about 7 minutes). A whole ``signoff run`` took 15 minutes of wall time and 110 minutes of CPU on 8 cores before the mismatch jumps were lengthened. ``bash .ci/run`` in a fresh clone with an empty HOME then took 979 s (16.3 minutes) on 8 cores, ending SIGNOFF OPEN.
+The final run was ``bash .ci/run`` in a fresh clone of the commit before the records (the same circuit, benches and trim table) with a copy of the shared folder beside it and an empty HOME, on 8 cores, started at 06:35. Its spec check alone took 5,410 s (90 minutes) of wall time, against the 30 minute aim and over the 60 minute limit set for it, and the whole run more than that: 94 minutes of wall time and 692 CPU minutes (``time``: 687.5 user and 4.5 system). That run ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF FAIL for ``phase_shifter``, because four rows it missed (``reject_8g`` at slow_cold, ``spacing_sigma``, ``spacing_offset`` and ``pushing``) were not yet in that commit's pending list; the list now names each with the figure of that run. The run was not repeated with the new list, so a green ``bash .ci/run`` on this commit has not been seen here; its simulations use fixed seeds and give the same figures. Four runs of the ``pushing`` bench outside CI shared the machine for about 12 minutes of it. The table gives each bench's simulated time and the wall time of its runs in that run, taken from the run folders' file times. signoff keeps more ngspice runs than cores busy (each phase bench runs its two half-sweeps at once), so a run's wall time is up to twice its CPU time, and the whole-circuit testbench ran at about 4.5 to 5.5 s of wall time per simulated ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - simulated time of one run
+     - mean wall time of one run (s)
+     - wall time of all runs (min)
+   * - ``mismatch``
+     - 40
+     - 175 ns (80 ns to lock at mid-range, two 40 ns jumps, three 5 ns windows)
+     - 724
+     - 483
+   * - ``phase``
+     - 4
+     - two half-sweeps of 325 ns at once
+     - 1,729
+     - 115
+   * - ``pushing``
+     - 4
+     - 130 ns
+     - 487
+     - 33
+   * - ``lock``
+     - 4
+     - 90 ns
+     - 426
+     - 28
+   * - ``core``
+     - 4
+     - 48 ns and two of 24 ns, the core and its loads alone
+     - 329
+     - 22
+   * - ``centre``
+     - 4
+     - 67 ns
+     - 239
+     - 16
+   * - ``startup``
+     - 4, and 4 more for the planted ring fault
+     - 40 ns at a 0.5 ps step
+     - 232
+     - 16
+
+The mismatch rows cost two thirds of the run. Every sample needs its 80 ns to power up and lock, because the lock time constant at mid-range is about 7 ns with a lock range near 22 MHz and the bias settles for 30 ns. Cutting the run below 60 minutes needs a wider lock range (shorter settles), which the rejection at the lock edge does not allow today, or fewer simulated ns per sample. The first cut's run took 886 s on another machine and 38.5 minutes here.
+
