@@ -233,7 +233,7 @@ def phase(settings):
 def mismatch(settings):
     entry = trim(settings["SIGNOFF_CORNER"])
     levels = [entry["vphase_mid"], entry["vphase_high"], entry["vphase_low"]]
-    # the second jump crosses the whole published range, so it settles longest
+    # one power-up: mid-range, then the upper end, then across the whole range to the lower end
     points, windows, stop = staircase(levels, settle=JUMP_SETTLE)
     names = ("mid", "high", "low")
     wave = run_deck("mismatch", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
