@@ -236,3 +236,4 @@ The final run was ``bash .ci/run`` in a fresh clone of the commit before the rec
 
 The mismatch rows cost two thirds of the run. Every sample needs its 80 ns to power up and lock, because the lock time constant at mid-range is about 7 ns with a lock range near 22 MHz and the bias settles for 30 ns. Cutting the run below 60 minutes needs a wider lock range (shorter settles), which the rejection at the lock edge does not allow today, or fewer simulated ns per sample. The first cut's run took 886 s on another machine and 38.5 minutes here.
 
+Design runs outside CI, for scale: ``make spread`` with four samples at tt took 14.4 minutes of wall time and 49.5 CPU minutes (``time``), the trim search about 40 minutes a corner with the four corners side by side (three or four free-running runs of 67 ns, a 135 ns free-running staircase and two 325 ns half-sweeps), and a lock bench at tt about 3.3 minutes alone on the machine.
