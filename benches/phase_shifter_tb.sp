@@ -1,12 +1,13 @@
 phase shifter testbench: reference from 50 ohm, controls through 1 kohm, 50 ohm load
 .include "$ROOT/spice/phase_shifter.spice"
 
-* supply and reference current ramp together
+* supply and reference current, ramped together or on from the start
 vsupply vdd 0 @SUPPLY@
 
 * reference current through a PMOS mirror, as a reference block would deliver it
 * the mirror devices carry no mismatch, so that samples vary the IP alone
-ireference mirror 0 pwl(0 0 1n 100u)
+.param iref=100u
+ireference mirror 0 @IREF@
 xreference mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=2 mm_ok=0
 xreference_copy iref mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=2 mm_ok=0
 

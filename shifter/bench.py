@@ -22,16 +22,21 @@ LOW, HIGH = 0.10, 1.00
 F_REF = 8e9
 STEP = 0.05
 REACH = 0.30
-FIRST_SETTLE = 80e-9
+FIRST_SETTLE = 55e-9
 SETTLE = 35e-9
 JUMP_SETTLE = 40e-9
 PUSH_SETTLE = 40e-9
 PUSH_STEP_V = 0.010
 WINDOW = 5e-9
 EDGE = 100e-12
-# control and supply edges start this far off the tank noise sources' 10 ps grid: an edge that
+# control and supply edges start this far off the tank noise sources' 50 ps grid: an edge that
 # lands on a grid point a rounding error away stops ngspice with 'timestep too small'
 GRID_OFFSET = 3e-12
+
+# trapezoidal integration at 2 ps gives the free-running frequency of gear at 1 ps within
+# 0.15 MHz, at two thirds of the CPU, and the trim table was searched with gear at 1 ps
+METHOD = "trap"
+MAX_STEP = 2e-12
 NGSPICE_ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*simulation interrupted.*|.*aborted.*)$")
 
 
@@ -83,22 +88,27 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def supply_pwl(step_at=None, step_v=PUSH_STEP_V, ramp=1e-9):
-    """vdd ramped up in 1 ns, and stepped by step_v over 1 ns at step_at where given."""
-    points = ["0 0", f"{ramp:.6g} {{vdd}}"]
+def supply_pwl(step_at=None, step_v=PUSH_STEP_V, ramp=1e-9, edge=1e-9):
+    """vdd ramped up in ramp (on from the start where ramp is None), and stepped by step_v in edge at step_at where given."""
+    points = ["0 {vdd}"] if ramp is None else ["0 0", f"{ramp:.6g} {{vdd}}"]
     if step_at is not None:
         start = step_at + GRID_OFFSET
-        points += [f"{start:.6g} {{vdd}}", f"{start + ramp:.6g} {{vdd+{step_v:.6g}}}"]
+        points += [f"{start:.6g} {{vdd}}", f"{start + edge:.6g} {{vdd+{step_v:.6g}}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def run_deck(name, folder, params, vphase, stop, settings, step=1e-12, supply=None):
-    """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms."""
+def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply=None, powered=False, method=METHOD):
+    """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms.
+
+    A powered run starts from the operating point with vdd and iref on, where the bias has
+    settled, so a locked run needs no power-up. method None keeps the configuration's gear.
+    """
     folder = Path(folder)
     text = DECK.read_text().replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
     substitutions = (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}"),
-                     ("@STEP@", f"{step:.6g}"), ("@SUPPLY@", supply or supply_pwl()))
+                     ("@STEP@", f"{step:.6g}"), ("@SUPPLY@", supply or supply_pwl(ramp=None if powered else 1e-9)),
+                     ("@IREF@", "dc {iref}" if powered else "pwl(0 0 1n {iref})"))
     for key, value in substitutions:
         if key not in body:
             raise BenchError(f"{DECK} has no {key}")
@@ -106,6 +116,7 @@ def run_deck(name, folder, params, vphase, stop, settings, step=1e-12, supply=No
     lines = [title,
              f'.include "{settings["SIGNOFF_HEADER"]}"',
              f'.include "{settings["SIGNOFF_NETLIST"]}"',
+             *([f".options method={method}"] if method else []),
              *(f".param {key}={value:.6g}" for key, value in params.items()),
              body]
     (folder / f"{name}.sp").write_text("\n".join(lines))
@@ -181,7 +192,7 @@ def lock(settings):
     entry, vdd = trim(settings["SIGNOFF_CORNER"]), corner_vdd()
     points, windows, stop = staircase([entry["vphase_mid"]], window=2 * WINDOW)
     start, end = windows[0]
-    wave = run_deck("lock", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
+    wave = run_deck("lock", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings, powered=True)
     figures = measure.window_figures(wave, start, end)
     swing = {f"swing{core}_v": figures["amplitude"][f"core{core}"] / 2 for core in (1, 2, 3)}
     report({"frequency_error_mhz": measure.frequency_error_mhz(wave, start, end),
@@ -203,7 +214,7 @@ def half_sweep(settings, entry, direction, step=STEP, reach=REACH):
     points, windows, stop = staircase(levels)
     folder = Path(settings["SIGNOFF_DIR"]) / direction
     folder.mkdir(exist_ok=True)
-    wave = run_deck(f"phase_{direction}", folder, settings_of(entry, reference_emf()), points, stop, settings)
+    wave = run_deck(f"phase_{direction}", folder, settings_of(entry, reference_emf()), points, stop, settings, powered=True)
     swept = []
     for level, (start, finish) in zip(levels, windows):
         figures = measure.window_figures(wave, start, finish)
@@ -236,7 +247,7 @@ def mismatch(settings):
     # one power-up: mid-range, then the upper end, then across the whole range to the lower end
     points, windows, stop = staircase(levels, settle=JUMP_SETTLE)
     names = ("mid", "high", "low")
-    wave = run_deck("mismatch", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings)
+    wave = run_deck("mismatch", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings, powered=True)
     results = [(measure.is_locked(wave, *window), measure.window_figures(wave, *window)) for window in windows]
     track = measure.phase_track(wave, windows[0][0], windows[-1][1])
     phases = [measure.track_mean_deg(track, *window) for window in windows]
@@ -260,7 +271,7 @@ def pushing(settings):
     before = (FIRST_SETTLE, FIRST_SETTLE + WINDOW)
     after = (before[1] + PUSH_SETTLE, before[1] + PUSH_SETTLE + WINDOW)
     wave = run_deck("pushing", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), [(0.0, mid), (after[1], mid)],
-                    after[1], settings, supply=supply_pwl(step_at=before[1]))
+                    after[1], settings, supply=supply_pwl(step_at=before[1], ramp=None), powered=True)
     locked = [measure.is_locked(wave, *window) for window in (before, after)]
     track = measure.phase_track(wave, before[0], after[1])
     change = measure.track_mean_deg(track, *after) - measure.track_mean_deg(track, *before)
@@ -273,10 +284,10 @@ def pushing(settings):
 def startup(settings):
     entry, stop = trim(settings["SIGNOFF_CORNER"]), 40e-9
     mid = entry["vphase_mid"]
-    # 0.5 ps, because a start-up that ends in the wrong mode drives the amplifier bases 0.9 V past vdd,
-    # where ngspice stops with 'timestep too small' at 1 ps
+    # gear at 0.5 ps, because a start-up that ends in the wrong mode drives the amplifier bases 0.9 V
+    # past vdd, where ngspice stops with 'timestep too small' at 1 ps
     wave = run_deck("startup", settings["SIGNOFF_DIR"], settings_of(entry, 0.0), [(0.0, mid), (stop, mid)], stop, settings,
-                    step=0.5e-12)
+                    step=0.5e-12, method=None)
     settled = measure.settle_time_ns(wave)
     if settled["never"]:
         print(f"# the cores never settled into the 120 degree mode in {stop * 1e9:.0f} ns; settle_ns is the run length, a lower bound")

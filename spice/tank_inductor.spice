@@ -17,10 +17,11 @@ rn tn n 3.351 tc1=3.9e-3
 * thermal noise of the winding loss
 * ngspice resistors are silent in transient, so each half carries a seeded
 * white noise current of 4kT/Rp (Rp = Q w L = 754 ohm at 27 C), drawn every
-* 10 ps: 1.05 uA rms over the 50 GHz that the draw rate covers. It is what
-* starts the free-running cores.
-inoisep ct tp dc 0 trrandom(2 10p 0 1.05u 0)
-inoisen ct tn dc 0 trrandom(2 10p 0 1.05u 0)
+* 50 ps: 0.47 uA rms over the 10 GHz that the draw rate covers. It is what
+* starts the free-running cores. Every draw is a breakpoint, and a 10 ps grid
+* cost a fifth of the run time with no change in the locked figures.
+inoisep ct tp dc 0 trrandom(2 50p 0 0.469u 0)
+inoisen ct tn dc 0 trrandom(2 50p 0 0.469u 0)
 
 * winding capacitance
 cp p vss 15f

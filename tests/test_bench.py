@@ -52,3 +52,4 @@ def test_supply_ramp_and_step():
     assert bench.supply_pwl() == "pwl(0 0 1e-09 {vdd})"
     stepped = bench.supply_pwl(step_at=65e-9, step_v=0.01)
     assert stepped == "pwl(0 0 1e-09 {vdd} 6.5003e-08 {vdd} 6.6003e-08 {vdd+0.01})"
+    assert bench.supply_pwl(step_at=60e-9, ramp=None) == "pwl(0 {vdd} 6.0003e-08 {vdd} 6.1003e-08 {vdd+0.01})"
