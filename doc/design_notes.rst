@@ -150,29 +150,167 @@ Four samples give each sigma to about plus or minus 40 %, so the table ranks the
 Crossed corners
 ---------------
 
-Each block bench was run once outside CI at the crossings that the specification's ranges allow, with the first cut's bias (coarse bank gates at 0.82 vdd) and its 3 um fine bank. Slow and cold (ss, -20 C, 1.08 V, wcs passives) is the ``slow_cold`` corner itself. The other crossings were fast and hot at low supply (``x_fast_low``: ff, 85 C, 1.08 V, bcs passives and npn), and passives against transistors (``x_ss_bcs``: ss with bcs passives, and ``x_ff_wcs``: ff with wcs passives, both at 27 C and 1.2 V). The scratch configuration adds these corners to a copy of the limits file and is not committed.
+The four named corners do not cover every combination that the specification's ranges allow. Slow and cold (ss, -20 C, 1.08 V, wcs passives) is the ``slow_cold`` corner itself. The other crossings are fast and hot at low supply (``x_fast_low``: ff, 85 C, 1.08 V, bcs passives and npn) and the passives against the transistors (``x_ss_bcs``: ss with bcs passives and npn, and ``x_ff_wcs``: ff with wcs passives and npn, both at 27 C and 1.2 V). Each block bench was run once at each crossing with the replica-referenced bias and the 5 um fine bank, by ``signoff sim`` on the schematic and outside CI. The scratch configuration adds the three corners to a copy of the limits file and is not committed. The same benches were run at tt from that configuration for comparison. Core amplitudes come from a scratch copy of the core bench that also measures the tank swings, which leaves the deck's figures unchanged.
 
-.. list-table::
+.. list-table:: Bias block bench (``bias``), schematic, scratch configuration outside CI
    :header-rows: 1
 
-   * - crossing
-     - core, free-running offset with the named corner's coarse tune
-     - output path, 24 GHz power and rejection with one core 3 degrees off
-     - injection current per node
+   * - corner
+     - ``iref_headroom_v`` (V)
+     - ``vvar_v`` (V)
+     - ``vbank_v`` (V)
+     - settling of vvar and vbank at 30 ns (mV)
+     - core tail (mA)
+     - core 1 tail (mA)
+     - injection tail (mA)
+     - amplifier tail (mA)
+   * - tt
+     - 0.769
+     - 0.804
+     - 0.797
+     - 0.07, 0.08
+     - 4.29
+     - 4.09 (0.952)
+     - 0.210
+     - 3.61
    * - ``x_fast_low``
-     - +554 MHz with fast_hot's vcoarse, centred again by 0.587 V (interpolated)
-     - -14.6 dBm, 26.1 dB at 8 GHz, 31.0 dB at 16 GHz
-     - 97.7 uA (-3 % against tt)
+     - 0.692
+     - 0.718
+     - 0.709
+     - 0.01, 0.06
+     - 4.40
+     - 4.23 (0.962)
+     - 0.214
+     - 3.70
    * - ``x_ss_bcs``
-     - +377 MHz with tt's vcoarse, centred again by 0.519 V (interpolated)
-     - -13.8 dBm, 26.5 dB, 30.7 dB
-     - 93.6 uA (-7 %)
+     - 0.728
+     - 0.896
+     - 0.889
+     - 0.02, 0.05
+     - 4.07
+     - 3.89 (0.957)
+     - 0.199
+     - 3.42
    * - ``x_ff_wcs``
-     - -352 MHz with tt's vcoarse, centred again at 0.692 V (run: -1.7 MHz)
-     - -13.6 dBm, 24.3 dB, 29.9 dB
-     - 109.0 uA (+9 %)
+     - 0.808
+     - 0.712
+     - 0.706
+     - 0.04, 0.08
+     - 4.54
+     - 4.30 (0.948)
+     - 0.222
+     - 3.82
 
-The output path and the injection stage work at every crossing. The core oscillates at every crossing and its coarse bank reaches 8 GHz there, but one coarse value for each named corner does not: the crossings move the free-running frequency by 0.35 to 0.55 GHz against a lock range of tens of MHz. The coarse tune is therefore a trim for each part rather than for each corner, and that case is listed in ``signoff/pending``. At ``x_fast_low`` and ``x_ss_bcs`` the fine curve was nearly flat above mid-range (2 to 4 MHz of reach). The crossings were not run again after the replica bias and the 5 um fine bank went in. At the four named corners the trim search's free-running curves now split the fine reach evenly either side of mid-range (34 MHz each way at tt).
+The core bench was run first with the coarse tune that a part at the crossing would carry from its named corner, fast_hot's 0.4392 V at ``x_fast_low`` and tt's 0.4204 V at the other two. The value that centres the fine range on 8 GHz again was interpolated from that run and a second one, and a third run confirmed it (``centre_offset_mhz`` within 0.15 MHz).
+
+.. list-table:: Core block bench (``core``), schematic, scratch configuration outside CI
+   :header-rows: 1
+
+   * - corner
+     - vcoarse (V)
+     - free-running frequency at vphase 0.10, 0.40, 0.70 and 1.00 V (GHz)
+     - reach below and above 8 GHz (MHz)
+     - fine and coarse varactor stress (V)
+     - amplitude per side, core 1 (V)
+   * - tt
+     - 0.4204 (trim table)
+     - 7.968, 7.997, 8.028, 8.030
+     - 31.8, 29.6
+     - 0.89, 0.57
+     - 0.246
+   * - ``x_fast_low``
+     - 0.4392 (fast_hot)
+     - 8.038, 8.065, 8.096, 8.097
+     - none, the range starts 38 MHz above 8 GHz
+     - 0.79, 0.45
+     - 0.232
+   * - ``x_fast_low``
+     - 0.4232 (centred)
+     - 7.971, 7.997, 8.028, 8.029
+     - 29.0, 29.2
+     - 0.79, 0.46
+     - 0.231
+   * - ``x_ss_bcs``
+     - 0.4204 (tt)
+     - 7.922, 7.943, 7.980, 7.981
+     - none, the range ends 19 MHz below 8 GHz
+     - 0.93, 0.61
+     - 0.179
+   * - ``x_ss_bcs``
+     - 0.4297 (centred)
+     - 7.970, 7.991, 8.029, 8.030
+     - 30.2, 29.9
+     - 0.93, 0.60
+     - 0.179
+   * - ``x_ff_wcs``
+     - 0.4204 (tt)
+     - 7.919, 7.953, 7.980, 7.982
+     - none, the range ends 18 MHz below 8 GHz
+     - 0.84, 0.59
+     - 0.303
+   * - ``x_ff_wcs``
+     - 0.4342 (centred)
+     - 7.968, 8.002, 8.030, 8.032
+     - 32.1, 31.8
+     - 0.84, 0.58
+     - 0.304
+
+Amplitudes are read at the end of the stepped run (44 to 48 ns, vphase 1.00 V), where the cores have settled. Cores 2 and 3 swing 6 % more than core 1 at tt and 9 % more at ``x_ss_bcs``. The temperature drift at mid-range is -0.9 MHz/K at tt and ``x_ss_bcs`` and -1.4 MHz/K at the other two crossings.
+
+.. list-table:: Output path block bench (``output_path``), schematic, scratch configuration outside CI
+   :header-rows: 1
+
+   * - corner
+     - 24 GHz power (dBm)
+     - 8 and 16 GHz rejection, core 3 off by 3 degrees (dB)
+     - drive at the core bench's swing: swing per side (V), power (dBm), rejection (dB)
+   * - tt
+     - -14.2
+     - 25.3, 31.6
+     - 0.26, -14.2, 25.3 and 31.8
+   * - ``x_fast_low``
+     - -15.3
+     - 25.8, 31.6
+     - 0.245, -15.3, 25.8 and 32.2
+   * - ``x_ss_bcs``
+     - -14.2
+     - 26.5, 31.2
+     - 0.195, -15.0, 26.2 and 33.2
+   * - ``x_ff_wcs``
+     - -14.8
+     - 23.7, 31.6
+     - 0.32, -15.4, 23.2 and 29.9
+
+The bench drives the amplifiers with 0.27 V per side. The last column repeats it with ``swing`` set to the settled swing of cores 2 and 3 in the core bench at that corner, measured at tt and ``x_ss_bcs`` and scaled from core 1 at the other two.
+
+.. list-table:: Injection block bench (``injection``), schematic, scratch configuration outside CI
+   :header-rows: 1
+
+   * - corner
+     - injection current per node (uA)
+     - ``s11_db``
+   * - tt
+     - 92.6
+     - -29.8
+   * - ``x_fast_low``
+     - 90.6 (-2 % against tt)
+     - -29.6
+   * - ``x_ss_bcs``
+     - 84.6 (-9 %)
+     - -21.8
+   * - ``x_ff_wcs``
+     - 102.6 (+11 %)
+     - -23.4
+
+All four blocks work at the three crossings, and all figures meet their rows. The iref pin keeps 0.69 V of headroom or more (at least 0.25 V), the varactors see at most 0.93 V (at most 1.32 V), the output path gives -15.4 dBm or more (at least -20 dBm) and 23.2 dB of rejection or more (at least 20 dB), and both varactor biases settle within 0.1 mV by 30 ns. The whole-circuit benches (lock, phase, startup) were not run at the crossings.
+
+With the replica-referenced biases a crossing moves the free-running frequency by 49 to 68 MHz from its named corner's coarse tune, against 0.35 to 0.55 GHz with the first cut's bias. That still leaves 8 GHz outside the whole fine range at each crossing, against a lock range of about 22 MHz. The coarse tune is therefore a trim for each part rather than for each corner, and that case is listed in ``signoff/pending``. The values that centre the crossings (0.423 to 0.434 V) lie within the span of the named corners' values (0.417 to 0.439 V), and once centred the fine range reaches 29 to 32 MHz either side of 8 GHz, as at tt.
+
+``x_fast_low`` has the supply and temperature of ``slow_hot``, so ``vcoarse_trim`` in ``build/trim.spice`` returns slow_hot's 0.4318 V there without an error. A run at that crossing must pass ``vcoarse``, as above.
+
+The core amplitude is lowest at ``x_ss_bcs``, 0.18 V per side against 0.25 V at tt. Scratch runs of the core with vphase held at 0.40 V, at 27 C and 1.2 V with one corner changed at a time, place most of it on the kit's resistor corner. Core 1 swings 0.197 V with bcs resistors alone, 0.226 V with ss MOS alone, and 0.246 to 0.247 V with bcs capacitors or npn alone, as at tt. With the cores 120 degrees apart, the two ring resistors on each tank node (``rsil``, about 120 ohm each) load it like one resistor of about 120 ohm to AC ground, against 754 ohm for the winding loss, so the ring is the largest tank load. At bcs ``rsil`` falls by 14 % and ``rppd`` by 10 %. Re-centring vcoarse and vphase for the shifted varactor biases did not recover the swing. The output path still gives -15.0 dBm and 26.2 dB of 8 GHz rejection at that swing.
+
+The bench's ``reach_low_mhz`` and ``reach_high_mhz`` should not be read as the fine curve's shape, because they are taken against ``freq_mid_ghz``, which is read at 20 to 24 ns while the cores are still settling. With vphase held at 0.40 V (a scratch copy of the deck) the frequency falls by 20 MHz at tt and 27 MHz at ``x_fast_low`` between the 20 ns and the 44 ns window, while the core tail gate rises by 5 and 8 mV. ``reach_high_mhz`` therefore reads 6 to 18 MHz at the centred crossings, while the stepped points rise by 29 to 39 MHz from 0.40 to 1.00 V. The 0.10 V point, read at 26 to 30 ns, is still 6 to 9 MHz high from the same settling, so ``centre_offset_mhz`` reads 3 to 4 MHz high and each centring value is about 1 mV low.
 
 Open misses
 -----------
