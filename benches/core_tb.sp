@@ -42,12 +42,6 @@ xoutput sum out vdd 0 output_stage
 rload out 0 50
 
 * estimated wire loads, as in phase_shifter
-cwire_p1 p1 0 8f
-cwire_n1 n1 0 8f
-cwire_p2 p2 0 8f
-cwire_n2 n2 0 8f
-cwire_p3 p3 0 8f
-cwire_n3 n3 0 8f
 cwire_sum sum 0 20f
 cwire_out out 0 15f
 cwire_ref_in ref_in 0 10f

@@ -115,6 +115,29 @@ Control edges on the noise grid stopped ngspice
 More injection traded against rejection at the lock edge
    With the injection tail at 15 unit fingers the trim sweep at tt was still locked 0.10 V below mid-range at -102 degrees, a lock range near plus or minus 33 MHz against 22 MHz at 10 fingers. The spacing error grows with the detuning that the ring must carry to cores 2 and 3. In the first cut 4 degrees of error at the +120 degree point gave 25.9 dB of 8 GHz rejection and 20 dB corresponds to about 8 degrees, so at 0.95 of a 33 MHz lock range the phase sweep's outermost locked points would read about 18 dB (estimate scaled from those lock-window runs, not simulated). The tail went back to 10 fingers and core 1's trim device back to 6 um.
 
+Drawn core
+----------
+
+The figures in this section are from the drawn core: Magic's C-only extraction, merged as the first note describes, unless a note names the per-finger netlist. The centre runs are ``signoff sim signoff/phase_shifter.toml centre --corner tt``, with vcoarse set in a working copy of the trim table for each run.
+
+Extracted core too slow for the whole circuit
+   Magic extracts every finger of the drawn core as a transistor of its own, 1,062 in place of the schematic's 21 (each core has 176 tail fingers, 60 in each coarse varactor, 24 in each side of the pair and 5 in each fine varactor). A whole-circuit free-running run of 67 ns did not finish in 20 minutes on that netlist. ``make extracted`` takes Magic's extraction from ``signoff extract`` and merges, with ``layout/merge_fingers.py``, the fingers that share model, length, gate, bulk and pair of diffusion nets into one transistor with their summed width and finger count. Each finger's drain and source area and perimeter are added to the side of the merged transistor that its net is on, and every wiring capacitor is kept. The main configuration names the result as the core's ``extracted`` netlist. The centre bench at tt then took 235 s of wall time (233 s of CPU) against 208 s (206 s) on the schematic core, the two runs side by side.
+
+Magic's own merge miscounts the junctions
+   ``ext2spice merge aggressive`` writes one line for each group of fingers, with ``M`` set to their count and the areas of the first finger. Magic puts the whole diffusion of a net on one finger (207 um2 and 1.6 mm of perimeter of the vcoarse diffusion on one coarse varactor finger), so that line carried the junction 60 times over, and the groups whose first finger had no area fell back on the kit's own estimate. ``layout/merge_fingers.py`` adds the areas up instead. Where drain and source are one net (the varactors) it splits the sum evenly between them, because the kit model takes a source area of zero as not given and then estimates both sides itself.
+
+Per-finger netlist loaded each tank node with 65 fF too much
+   The kit divides the outer fringe capacitance of an sg13_lv transistor by its finger count (``cfrw`` in ``sg13g2_moslv_parm.lib``), so a transistor extracted as single fingers carries that fringe once for every finger. The tank capacitance deck (``benches/oscillator_core_caps.sp``) at tt read 383.8 fF per node on Magic's per-finger netlist of the first layout and 318.9 fF on the same netlist merged, and splitting the merged transistors back into equal single fingers gave 383.8 fF again. The schematic core reads 267.6 fF in the same deck. The 70 fF of wiring per node is real, but the per-finger netlist added another 65 fF of device fringe that the kit's model of the drawn multi-finger transistors does not have. The ``tank_cap_spread`` row of ``signoff/oscillator_core.toml`` still runs on the per-finger netlist, which does not change the spread it measures.
+
+Tank wiring
+   Each tank node carried 70.7 fF of wiring in the first layout. Of that, 18.9 fF is drain to source inside the pair, between the first-metal strips over the finger contacts (0.63 fF for each gap, so it follows the pair's width and not its finger count). About 24 fF is the rest of the core (the cross-coupling wires, the tank spine and the feeds of the capacitor plates), and 27.8 fF is the routing channel. The six M3 tracks alone gave 26.6 fF there, roughly half of it to their neighbours, a quarter to the substrate and the rest at the crossings with the trunks and ring leads. The tracks ran 176 um, out to the vss drop at the left. They now end 1.5 um past the outer trunks and sit on a 2.5 um pitch in place of 2 um, which gives 67.1 fF per node. The tank capacitance deck reads 315.3 fF per node at tt on the merged netlist, and the ``tank_cap_spread`` row 0.16 fF at tt and 0.18 fF at slow_cold (``signoff run signoff/oscillator_core.toml``). A 4 um pitch gave 68.1 fF, because the leads and trunks that cross the channel grow longer. Tracks of 0.6 um (65.6 fF) were left out, because the C-only extraction does not see the resistance they add in series with the 125 ohm ring resistors.
+
+Ring fault no longer reached the simulated core
+   Once the extracted core is simulated, the schematic's ``coupling_ring`` is no longer in the whole circuit, so the planted fault that wired only the schematic's ring straight could not reach the start-up bench, and signoff refuses to simulate an extraction that does not match the patched schematic. The fault now wires the ring straight in ``xschem/coupling_ring.sch`` and in ``layout/oscillator_core.tcl`` alike, and its build runs ``make netlists layout extracted``. In a patched copy the start-up bench at tt read 40 ns (never settled) against 19.6 ns on the clean extracted core.
+
+Coarse tune on the extracted core
+   With the committed trim table (vcoarse 0.4204 V) the centre bench at tt read 7.724 and 7.776 GHz at vphase 0.10 and 1.00 V on the extracted core, 250 MHz low, against 8.046 and 8.117 GHz on the schematic core, which no longer carries the 8 fF estimates. Runs at 0.358 and 0.340 V went the wrong way (7.539 and 7.482 GHz mean), because the trim search's docstring said that the frequency rises as vcoarse falls. It rises with vcoarse, by 3.1 to 3.4 GHz/V here, and the docstring is corrected. Runs at 0.485 and 0.500 V gave centre errors of -32.5 and +13.9 MHz, and 0.4955 V, interpolated between them, gave 7.972 and 8.029 GHz, a centre error of 0.17 MHz and a reach balance of 0.99. The fine reach over the control range is 56.8 MHz against 71.0 MHz on the schematic core, because the extracted tank is heavier and each fine varactor gate carries 5.6 fF of wiring. The trim table has not been searched again on the extracted core.
+
 Common frequency spread
 -----------------------
 

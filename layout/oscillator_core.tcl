@@ -271,18 +271,6 @@ dict for {net y} $bus_y {
     }
 }
 
-# routing channel: one M3 track per tank node between two vss shields, and M4 and M2
-# verticals that all cross the whole channel, so that every node has the same wiring
-set tracks {p1 -5 n1 -7 p2 -9 n2 -11 p3 -13 n3 -15}
-set shields {-3 -17}
-set channel_top -2.6
-set channel_bottom -17.4
-set channel_left -33
-set channel_right [expr {2 * $core_pitch + 11}]
-foreach y [concat [dict values $tracks] $shields] {
-    hwire m3 $channel_left $channel_right $y 0.8
-}
-
 # tank trunks from each core
 set trunks {}
 for {set core 0} {$core < 3} {incr core} {
@@ -290,6 +278,30 @@ for {set core 0} {$core < 3} {incr core} {
     dict set trunks p$number [expr {$core * $core_pitch - 8}]
     dict set trunks n$number [expr {$core * $core_pitch + 8}]
 }
+
+# routing channel: one M3 track per tank node between two vss shields, and M4 and M2
+# verticals that all cross the whole channel, so that every node has the same wiring.
+# The tracks end just past the outer trunks, and the shields run on to the vss drop.
+set track_pitch 2.5
+set tracks {}
+foreach net {p1 n1 p2 n2 p3 n3} {
+    dict set tracks $net [expr {-3 - $track_pitch * ([dict size $tracks] + 1)}]
+}
+set shields [list -3 [expr {-3 - 7 * $track_pitch}]]
+set channel_top -2.6
+set channel_bottom [expr {[lindex $shields 1] - 0.4}]
+set channel_left -33
+set channel_right [expr {2 * $core_pitch + 11}]
+set track_left [expr {[tcl::mathfunc::min {*}[dict values $trunks]] - 1.5}]
+set track_right [expr {[tcl::mathfunc::max {*}[dict values $trunks]] + 1.5}]
+foreach y [dict values $tracks] {
+    hwire m3 $track_left $track_right $y 0.8
+}
+foreach y $shields {
+    hwire m3 $channel_left $channel_right $y 0.8
+}
+
+# trunks down across the whole channel
 dict for {net x} $trunks {
     vwire m4 $x $channel_bottom 0 0.8
     stack $x [dict get $tracks $net] 3 4

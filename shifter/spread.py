@@ -15,12 +15,21 @@ from . import bench, measure
 
 BLOCKS = ("lc_core", "coupling_ring", "injection_stage", "output_amplifier", "output_stage", "bias_mirror")
 DEVICES = re.compile(r"\s(sg13_lv_nmos|sg13_lv_pmos|rppd|rsil|rhigh|npn13G2)\s", re.I)
+RING = re.compile(r"\srsil\s", re.I)
 SETTLE = 25e-9
 SPAN = 10e-9
 
 
+def block_of(subcircuit, line):
+    """The block that a device line belongs to. The extracted oscillator_core is flat, so its
+    ring resistors are counted to coupling_ring and every other device to lc_core."""
+    if subcircuit.lower() == "oscillator_core":
+        return "coupling_ring" if RING.search(line + " ") else "lc_core"
+    return subcircuit
+
+
 def netlist_with(text, mismatched):
-    """The netlist with mm_ok=0 on every kit device outside the subcircuits in mismatched."""
+    """The netlist with mm_ok=0 on every kit device outside the blocks in mismatched."""
     lines, inside = [], None
     for line in text.splitlines():
         words = line.split()
@@ -28,7 +37,7 @@ def netlist_with(text, mismatched):
             inside = words[1]
         elif words and words[0].lower() == ".ends":
             inside = None
-        if inside and inside not in mismatched and line[:1] in "xX" and DEVICES.search(line + " "):
+        if inside and line[:1] in "xX" and DEVICES.search(line + " ") and block_of(inside, line) not in mismatched:
             line += " mm_ok=0"
         lines.append(line)
     return "\n".join(lines) + "\n"

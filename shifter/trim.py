@@ -20,7 +20,7 @@ MID_LEVELS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 
 
 def search_coarse(settings, start):
-    """Secant search on the mean of the two free-running frequencies; it rises as vcoarse falls."""
+    """Secant search on the mean of the two free-running frequencies; it rises with vcoarse."""
     tried = []
 
     def centre_error(vcoarse):

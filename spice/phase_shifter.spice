@@ -15,12 +15,6 @@ xamp3 p3 n3 sum vtail_amp vdd vss output_amplifier
 xoutput sum out vdd vss output_stage
 
 * estimated wire loads, removed net by net once drawn
-cwire_p1 p1 vss 8f
-cwire_n1 n1 vss 8f
-cwire_p2 p2 vss 8f
-cwire_n2 n2 vss 8f
-cwire_p3 p3 vss 8f
-cwire_n3 n3 vss 8f
 cwire_sum sum vss 20f
 cwire_out out vss 15f
 cwire_ref_in ref_in vss 10f

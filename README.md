@@ -34,7 +34,7 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-20, and comes from the schematic: leaf cells netlisted from xschem, with the estimated wire loads of `spice/phase_shifter.spice`. The drawn core is signed off on its own (`signoff/oscillator_core.toml`), but no row here is taken on its extracted netlist yet, and none comes from the model.
+Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-20, and comes from the schematic: leaf cells netlisted from xschem, with the estimated wire loads of `spice/phase_shifter.spice`. The drawn core was signed off on its own (`signoff/oscillator_core.toml`), and none of these rows comes from the model. The main configuration has since moved to the extracted core (below). With the committed coarse tune the extracted cores run free 250 MHz low at tt (`signoff sim signoff/phase_shifter.toml centre --corner tt`), so this table has not been repeated on it.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
 `make trim` searches, at one corner (`CORNER=tt` by default), the coarse-tune value that centres the fine range on 8 GHz, the mid-range control at which the cores run free at 8 GHz, and the two ends of the published control range (the output turned by minus and plus 130 degrees from mid-range), and writes them to `signoff/trim.toml`. It takes about 40 minutes a corner.
 
-`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
+`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py`. `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
 
 Run one block bench at one corner:
 
@@ -106,7 +106,7 @@ The coarse tune of the core bench comes from `build/trim.spice`, which `make net
 |---|---|
 | `xschem/` | leaf schematics: `lc_core`, `coupling_ring`, `injection_stage`, `output_amplifier`, `output_stage`, `bias_mirror` |
 | `spice/` | `oscillator_core` and `phase_shifter` above the leaves, and the `tank_inductor` model |
-| `layout/` | the Magic script that draws `oscillator_core` (`make layout`) and its GDS and plot helpers |
+| `layout/` | the Magic script that draws `oscillator_core` (`make layout`), its GDS and plot helpers, and the finger merge of its extraction (`make extracted`) |
 | `benches/` | the whole-circuit testbench that the command benches run, and the block benches |
 | `shifter/` | measurement code, bench runner and trim search |
 | `signoff/` | configuration, locked limits, trim table and pending list |
