@@ -90,7 +90,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
    * - R11
      - Mismatch moved a control point to the lock edge in 3 of 10 samples at tt.
      - high
-     - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step, and the injection tail grew to 15 fingers.
+     - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step. A 15-finger injection tail widened the lock range but was returned to 10 fingers, because it lowers the 8 GHz rejection at the lock edge (design notes).
      - ``mismatch`` at every corner and the project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed
    * - R12
      - One trim held lock over about plus or minus 10 C at tt.
@@ -120,7 +120,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
    * - R17
      - A sample's locked span had little margin, and an end at x = 0.95 could not read as locked after 15 ns.
      - high
-     - Ends at plus and minus 130 degrees from the trim search, a 15-finger injection tail, and jumps settled for 40 ns.
+     - Ends at plus and minus 130 degrees from the trim search, and jumps settled for 40 ns.
      - Project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed
    * - R18
      - No headroom for a varactor bias at slow_cold.
@@ -130,7 +130,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
    * - R19
      - A fixed cut of core 1's tail cancels the injection's amplitude step only at mid-range, and a smaller tail in core 1's cell would fail LVS.
      - medium
-     - Identical cells, with core 1's tail on its own line at 0.94 of the others, set by one device width.
+     - Identical cells, with core 1's tail on its own line at 0.95 of the others, set by one device width.
      - Project row ``spacing_offset`` at every corner: 0.42 to 0.56 degree, missed at slow_cold and fast_hot and listed; rejection at both ends in ``mismatch``.
    * - R20
      - The start-up row could not see a coarse bias still settling after the ramp.
