@@ -1,7 +1,7 @@
 LESTRA 24 GHz LO phase shifter
 ==============================
 
-LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz reference, whose phase is set by one analog voltage (``vphase``). It is hard IP in IHP SG13G2 for the receive channels of a radar array. This edition describes the schematic: every figure is from ngspice on the leaf schematics with estimated wire loads. The oscillator core is drawn and signed off on its own (DRC, LVS, C extraction), but the whole-circuit figures are not yet taken on its extracted netlist.
+LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz reference, whose phase is set by one analog voltage (``vphase``). It is hard IP in IHP SG13G2 for the receive channels of a radar array. This edition describes the drawn oscillator core in the whole circuit: every figure is from ngspice, with the core (three oscillators and the coupling ring) simulated from Magic's C-only extraction of its layout and the other blocks from their schematics.
 
 Operation
 ---------
@@ -41,7 +41,7 @@ Ports
 Published control range
 -----------------------
 
-The operating range of ``vphase`` turns the output by minus and plus 130 degrees from mid-range on nominal devices. The values come from the trim search on the schematic (``make trim``); fast_hot's ends are interpolated from its trim sweep.
+The operating range of ``vphase`` turns the output by minus and plus 130 degrees from mid-range on nominal devices. The values come from the trim search on the extracted core (``make trim``) at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -52,27 +52,27 @@ The operating range of ``vphase`` turns the output by minus and plus 130 degrees
      - ``vphase_mid`` (V)
      - ``vphase_high`` (V)
    * - tt
-     - 0.420
-     - 0.299
-     - 0.392
-     - 0.492
+     - 0.496
+     - 0.274
+     - 0.390
+     - 0.510
    * - slow_cold
-     - 0.417
-     - 0.292
-     - 0.386
-     - 0.483
+     - 0.485
+     - 0.275
+     - 0.390
+     - 0.511
    * - slow_hot
-     - 0.432
-     - 0.309
-     - 0.408
-     - 0.513
+     - 0.527
+     - 0.289
+     - 0.409
+     - 0.538
    * - fast_hot
-     - 0.439
-     - 0.316
-     - 0.408
-     - 0.515
+     - 0.524
+     - 0.283
+     - 0.404
+     - 0.527
 
-The output turns about 1.3 degrees per mV of ``vphase`` near mid-range at tt (trim sweep: 53 degrees for 40 mV).
+The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the first run on the extracted core: 106 degrees between 0.342 and 0.440 V).
 
 Changes from the published design
 ---------------------------------
@@ -96,7 +96,7 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
      - sg13_lv NMOS cross-coupled pairs and AC-coupled sg13_lv NMOS varactors, which the layout extraction handles
    * - tank swing
      - several hundred mV per side at 3 V
-     - 0.23 to 0.31 V per side over the corners at about 4.2 mA per core, which keeps the varactors and pairs below the 1.32 V stress limit
+     - 0.21 to 0.30 V per side over the corners at about 4.2 mA per core, which keeps the varactors and pairs below the 1.32 V stress limit
    * - output stage
      - emitter followers into one node
      - collector currents summed in one load, then one follower, because followers on one emitter node select the highest base instead of adding

@@ -342,24 +342,24 @@ Open misses
 -----------
 
 Rejection and span at the published ends under mismatch
-   Attempt 1 (first cut, 0.5 mA injection) and attempt 2 (0.25 mA, plus and minus 120 degree points) are above in this file: 3 of 10 samples at tt did not lock at a control point. Attempt 3 is the second stage: the biases without a supply path and with 0.7 to 0.8 mV sigma, npn pairs at nx=2, core 1's own tail line, ends at plus and minus 130 degrees, and every corner sampled. In the final run 3 of 10 samples at tt, slow_hot and fast_hot and 2 of 10 at slow_cold did not lock at one published end (usually the upper one), so both rejection rows and the span row read 0 there. The locked samples spanned 251 to 290 degrees and gave at least 16.3 dB of 8 GHz and 18.2 dB of 16 GHz rejection (slow_cold and slow_hot). The common frequency spread that remains (cores and amplifiers, about 4 MHz sigma each in the spread table) is a third of the lock range of about 22 MHz, so a sample's end lands near the lock edge in roughly one case in five. More lock range would hold those samples but raises the spacing error at the outermost locked points of the phase sweep, where 8 GHz rejection on nominal devices is already 20.3 dB at slow_hot.
+   Attempt 1 (first cut, 0.5 mA injection) and attempt 2 (0.25 mA, plus and minus 120 degree points) are above in this file: 3 of 10 samples at tt did not lock at a control point. Attempt 3 is the second stage: the biases without a supply path and with 0.7 to 0.8 mV sigma, npn pairs at nx=2, core 1's own tail line, ends at plus and minus 130 degrees, and every corner sampled. In the final run 3 of 10 samples at tt, slow_hot and fast_hot and 2 of 10 at slow_cold did not lock at one published end (usually the upper one), so both rejection rows and the span row read 0 there. The locked samples spanned 251 to 290 degrees and gave at least 16.3 dB of 8 GHz and 18.2 dB of 16 GHz rejection (slow_cold and slow_hot). The common frequency spread that remains (cores and amplifiers, about 4 MHz sigma each in the spread table) is a third of the lock range of about 22 MHz, so a sample's end lands near the lock edge in roughly one case in five. More lock range would hold those samples but raises the spacing error at the outermost locked points of the phase sweep, where 8 GHz rejection on nominal devices is already 20.3 dB at slow_hot. On the extracted core (first run on it) 5 of 10 samples at tt, slow_hot and fast_hot and 3 of 10 at slow_cold did not lock at a published end, and the locked samples gave at least 15.6 dB of 8 GHz and 19.1 dB of 16 GHz rejection, with the systematic spacing error of the note on unequal ring-link coupling added.
 
 Spacing error sigma at mid-range
-   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz).
+   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma is 2.56 degrees (first run on it).
 
 8 GHz rejection at the lock edge, slow_cold
-   The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure.
+   The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error.
 
 Supply pushing
-   The ``pushing`` bench turned the output by 17.8 degrees at tt, 24.0 at slow_cold, 36.4 at slow_hot and 21.9 at fast_hot for a 10 mV step, with lock kept (runs of the committed benches at each corner). ``vbank`` still moves about 0.49 mV for 10 mV of supply (DC runs of the bias block), because its pull-up is a plain PMOS current source whose output conductance sets the follower's current, and through the coarse bank's 4 GHz/V that is about 2 MHz, a tenth of the lock range. A cascoded source, or a pull-up copied from a replica of the same drain voltage, is the next step.
+   The ``pushing`` bench turned the output by 17.8 degrees at tt, 24.0 at slow_cold, 36.4 at slow_hot and 21.9 at fast_hot for a 10 mV step, with lock kept (runs of the committed benches at each corner), and by 18.4, 22.4, 35.3 and 21.7 degrees on the extracted core (first run on it). ``vbank`` still moves about 0.49 mV for 10 mV of supply (DC runs of the bias block), because its pull-up is a plain PMOS current source whose output conductance sets the follower's current, and through the coarse bank's 4 GHz/V that is about 2 MHz, a tenth of the lock range. A cascoded source, or a pull-up copied from a replica of the same drain voltage, is the next step.
 
-Spacing offset at slow_cold and fast_hot
-   Core 1's tail line was set at tt (0.95 of the others), which leaves 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. One attempt is recorded.
+Spacing offset at mid-range
+   Core 1's tail line was set at tt (0.95 of the others), which left 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. With the present benches the schematic reads 0.39, 0.41, 0.40 and 0.74 degree (lock bench at each corner). At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. On the extracted core the row reads 1.82, 1.96, 1.54 and 1.40 degrees, mostly from the unequal ring-link coupling of the drawn routing (note under Drawn core). One attempt is recorded.
 
 CPU rate and run times
 ----------------------
 
-The final run was ``bash .ci/run`` in a fresh clone of the commit before the records (the same circuit, benches and trim table) with a copy of the shared folder beside it and an empty HOME, on 8 cores, started at 06:35. Its spec check alone took 5,410 s (90 minutes) of wall time, against the 30 minute aim and over the 60 minute limit set for it, and the whole run more than that: 94 minutes of wall time and 692 CPU minutes (``time``: 687.5 user and 4.5 system). That run ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF FAIL for ``phase_shifter``, because four rows it missed (``reject_8g`` at slow_cold, ``spacing_sigma``, ``spacing_offset`` and ``pushing``) were not yet in that commit's pending list; the list now names each with the figure of that run. The run was not repeated with the new list, so a green ``bash .ci/run`` on this commit has not been seen here; its simulations use fixed seeds and give the same figures. Four runs of the ``pushing`` bench outside CI shared the machine for about 12 minutes of it. The table gives each bench's simulated time and the wall time of its runs in that run, taken from the run folders' file times. signoff keeps more ngspice runs than cores busy (each phase bench runs its two half-sweeps at once), so a run's wall time is up to twice its CPU time, and the whole-circuit testbench ran at about 4.5 to 5.5 s of wall time per simulated ns.
+The run of ``bash .ci/run`` before the changes of the note "Whole-circuit runs cost twice what they needed" took 94 minutes of wall time and 692 CPU minutes on 8 cores (fresh clone, empty HOME, a copy of the shared folder beside it), and its landing run took 83 minutes. The first run with those changes and the extracted core, in the same kind of clone, took 80.8 minutes of wall time and 412 CPU minutes (``time``: 411.8 user and 2.7 system), while scratch runs of the supply-rejection work on the bias block kept three or four more ngspice runs busy on the same 8 cores for the whole of it, so its wall time is no measure of the run alone. The table gives each bench's simulated time and the wall time of its runs in that run, taken from the run folders' file times. signoff keeps more ngspice runs than cores busy (each phase bench runs its two half-sweeps at once), so a run's wall time is up to twice its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -371,40 +371,40 @@ The final run was ``bash .ci/run`` in a fresh clone of the commit before the rec
      - wall time of all runs (min)
    * - ``mismatch``
      - 40
-     - 175 ns (80 ns to lock at mid-range, two 40 ns jumps, three 5 ns windows)
-     - 724
-     - 483
+     - 150 ns (55 ns to lock at mid-range, two 40 ns jumps, three 5 ns windows)
+     - 528
+     - 352
    * - ``phase``
      - 4
-     - two half-sweeps of 325 ns at once
-     - 1,729
-     - 115
-   * - ``pushing``
-     - 4
-     - 130 ns
-     - 487
-     - 33
-   * - ``lock``
-     - 4
-     - 90 ns
-     - 426
-     - 28
+     - two half-sweeps of 295 ns at once
+     - 1,821
+     - 121
    * - ``core``
      - 4
-     - 48 ns and two of 24 ns, the core and its loads alone
-     - 329
+     - 48 ns and two of 24 ns, the core and its loads alone, gear at 1 ps
+     - 405
+     - 27
+   * - ``pushing``
+     - 4
+     - 105 ns
+     - 384
+     - 26
+   * - ``lock``
+     - 4
+     - 65 ns
+     - 380
+     - 25
+   * - ``startup``
+     - 4, and 4 more for the planted ring fault
+     - 40 ns, gear at 0.5 ps
+     - 331
      - 22
    * - ``centre``
      - 4
      - 67 ns
-     - 239
-     - 16
-   * - ``startup``
-     - 4, and 4 more for the planted ring fault
-     - 40 ns at a 0.5 ps step
-     - 232
-     - 16
+     - 203
+     - 14
 
-The mismatch rows cost two thirds of the run. Every sample needs its 80 ns to power up and lock, because the lock time constant at mid-range is about 7 ns with a lock range near 22 MHz and the bias settles for 30 ns. Cutting the run below 60 minutes needs a wider lock range (shorter settles), which the rejection at the lock edge does not allow today, or fewer simulated ns per sample. The first cut's run took 886 s on another machine and 38.5 minutes here.
+The mismatch rows are still the largest part. Every sample needs its 55 ns to lock at mid-range and 40 ns for each jump, because the lock time constant is 7 to 10 ns.
 
-Design runs outside CI, for scale: ``make spread`` with four samples at tt took 14.4 minutes of wall time and 49.5 CPU minutes (``time``), the trim search about 40 minutes a corner with the four corners side by side (three or four free-running runs of 67 ns, a 135 ns free-running staircase and two 325 ns half-sweeps), and a lock bench at tt about 3.3 minutes alone on the machine.
+Design runs outside CI, for scale: ``make spread`` with four samples at tt took 14.4 minutes of wall time and 49.5 CPU minutes before these changes, and the trim search on the extracted core took 26 to 30 minutes a corner with the four corners side by side.

@@ -81,7 +81,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A 10 mV supply step unlocked the output at tt, because the coarse bank's gates sat on a supply divider (about 3 GHz/V against a lock range of plus or minus 20 MHz).
      - high
      - Both varactor gate biases are made from the reference and a replica threshold by followers, with no resistive path from vdd. vbank moves 0.49 mV per 10 mV of supply, against 3.4 mV before (DC runs of the block).
-     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: missed, 17.8 to 36.4 degrees for 10 mV with lock kept (final run), listed in ``signoff/pending``
+     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: missed, 18.4 to 35.3 degrees for 10 mV with lock kept (run on the extracted core), listed in ``signoff/pending``
    * - R10
      - At slow_cold the iref pin sat 10 mV above vdd, where a PMOS mirror cannot deliver.
      - high
@@ -91,7 +91,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - Mismatch moved a control point to the lock edge in 3 of 10 samples at tt.
      - high
      - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step. A 15-finger injection tail widened the lock range but was returned to 10 fingers, because it lowers the 8 GHz rejection at the lock edge (design notes).
-     - ``mismatch`` at every corner and the project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed
+     - ``mismatch`` at every corner and the project row ``locked_span``: missed on the extracted core, 3 to 5 samples of 10 unlocked at a published end read 0 degrees while the locked samples span 259 to 286 degrees; listed
    * - R12
      - One trim held lock over about plus or minus 10 C at tt.
      - medium
@@ -121,7 +121,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A sample's locked span had little margin, and an end at x = 0.95 could not read as locked after 15 ns.
      - high
      - Ends at plus and minus 130 degrees from the trim search, and jumps settled for 40 ns.
-     - Project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed
+     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 259 to 286 degrees; listed
    * - R18
      - No headroom for a varactor bias at slow_cold.
      - high
@@ -131,7 +131,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A fixed cut of core 1's tail cancels the injection's amplitude step only at mid-range, and a smaller tail in core 1's cell would fail LVS.
      - medium
      - Identical cells, with core 1's tail on its own line at 0.95 of the others, set by one device width.
-     - Project row ``spacing_offset`` at every corner: 0.42 to 0.56 degree, missed at slow_cold and fast_hot and listed; rejection at both ends in ``mismatch``.
+     - Project row ``spacing_offset`` at every corner: 0.39 to 0.74 degree on the schematic, 1.40 to 1.96 degrees on the extracted core, where the drawn routing couples the ring links unequally; missed and listed. Rejection at both ends in ``mismatch``.
    * - R20
      - The start-up row could not see a coarse bias still settling after the ramp.
      - medium
@@ -146,4 +146,4 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - The published control range included unlocked voltages.
      - medium
      - The published range is ``vphase_low`` to ``vphase_high`` for each corner, and the mismatch run checks lock at both ends and prints the span.
-     - Project row ``locked_span``: missed, samples unlocked at a published end read 0 degrees while the locked samples span 250 to 271 degrees; listed
+     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 259 to 286 degrees; listed

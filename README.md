@@ -20,46 +20,46 @@ The architecture is carried from a published 0.25 um SiGe:C BiCMOS design at 3 V
 | `ref_in` | input | 8.000 GHz, -5 dBm available from 50 ohm, terminated in 50 ohm, AC-coupled |
 | `out` | output | 24.000 GHz into an external 50 ohm load, AC-coupled |
 | `vphase` | input | phase control within 0.10 to 1.00 V; the operating range and mid-range of each corner are in the table below |
-| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.417 to 0.439 V over the four corners) |
+| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.485 to 0.527 V over the four corners); a trim for each part, because a part between the named corners may need another value |
 | `iref` | input | 100 uA reference current into a diode; the pin sits at 0.39 to 0.47 V |
 
-The published control range runs from `vphase_low` to `vphase_high`, which turn the output by minus and plus 130 degrees from mid-range on nominal devices. The values are those of `signoff/trim.toml` (`make trim`, schematic); fast_hot's ends are interpolated from its trim sweep.
+The published control range runs from `vphase_low` to `vphase_high`, which turn the output by minus and plus 130 degrees from mid-range on nominal devices. The values are those of `signoff/trim.toml`, searched by `make trim` on the extracted core at each corner.
 
 | corner | `vcoarse` (V) | `vphase_low` (V) | `vphase_mid` (V) | `vphase_high` (V) |
 |---|---|---|---|---|
-| tt | 0.420 | 0.299 | 0.392 | 0.492 |
-| slow_cold | 0.417 | 0.292 | 0.386 | 0.483 |
-| slow_hot | 0.432 | 0.309 | 0.408 | 0.513 |
-| fast_hot | 0.439 | 0.316 | 0.408 | 0.515 |
+| tt | 0.496 | 0.274 | 0.390 | 0.510 |
+| slow_cold | 0.485 | 0.275 | 0.390 | 0.511 |
+| slow_hot | 0.527 | 0.289 | 0.409 | 0.538 |
+| fast_hot | 0.524 | 0.283 | 0.404 | 0.527 |
 
 ## Results
 
-Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-20, and comes from the schematic: leaf cells netlisted from xschem, with the estimated wire loads of `spice/phase_shifter.spice`. The drawn core was signed off on its own (`signoff/oscillator_core.toml`), and none of these rows comes from the model. The main configuration has since moved to the extracted core (below). With the committed coarse tune the extracted cores run free 250 MHz low at tt (`signoff sim signoff/phase_shifter.toml centre --corner tt`), so this table has not been repeated on it.
+Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-20, the first run on the extracted core. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers merged, and every other block from its schematic, so signoff's own table labels the rows as schematic. No row comes from the model. The final run on the last commit gave the same figures, because every run has fixed seeds.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| lock frequency error (MHz) | at most 1 | 0.050 | 0.039 | 0.015 | 0.037 | met |
-| output phase range (deg) | at least 240 (stretch 300) | 339 | 411 | 322 | 333 | met, stretch met |
-| lowest 24 GHz output (dBm) | at least -20 | -14.4 | -17.1 | -17.1 | -14.2 | met |
-| output ripple over the range (dB) | at most 3 | 0.07 | 0.14 | 0.08 | 0.03 | met |
-| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 22.6 | 19.6 | 20.3 | 24.8 | missed at slow_cold (met in the first cut), pending |
-| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 28.2 | 25.1 | 25.3 | 33.7 | met; stretch missed |
+| lock frequency error (MHz) | at most 1 | 0.011 | 0.015 | 0.017 | 0.011 | met |
+| output phase range (deg) | at least 240 (stretch 300) | 378 | 402 | 434 | 384 | met, stretch met |
+| lowest 24 GHz output (dBm) | at least -20 | -14.2 | -16.7 | -16.8 | -14.2 | met |
+| output ripple over the range (dB) | at most 3 | 0.11 | 0.16 | 0.19 | 0.06 | met |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 19.6 | 17.7 | 15.7 | 20.9 | missed at three corners, pending |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 24.4 | 21.7 | 19.3 | 28.5 | missed at slow_hot (met on the schematic), pending |
 | start-up into the 120 degree mode (ns) | at most 30 | 19.4 | 21.2 | 23.5 | 18.0 | met |
-| supply power (mW) | at most 50 at tt | 39.5 | 27.3 | 29.4 | 54.1 | met (tt only is bounded) |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (3 of 10 unlocked at an end; locked worst 19.2) | 0.0 (2 of 10 unlocked at an end; locked worst 16.3) | 0.0 (3 of 10 unlocked at an end; locked worst 16.5) | 0.0 (3 of 10 unlocked at an end; locked worst 20.3) | missed, pending |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 22.9) | 0.0 (locked worst 18.9) | 0.0 (locked worst 18.2) | 0.0 (locked worst 22.7) | missed, pending |
-| spacing error sigma, 10 samples (deg) | at most 2 | 2.37 | | | | missed, pending |
+| supply power (mW) | at most 50 at tt | 39.5 | 27.4 | 29.5 | 54.2 | met (tt only is bounded) |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (5 of 10 unlocked at an end; locked worst 17.9) | 0.0 (3 of 10; locked worst 15.6) | 0.0 (5 of 10; locked worst 18.5) | 0.0 (5 of 10; locked worst 22.1) | missed, pending |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 20.8) | 0.0 (locked worst 19.1) | 0.0 (locked worst 19.3) | 0.0 (locked worst 22.9) | missed, pending |
+| spacing error sigma, 10 samples (deg) | at most 2 | 2.56 | | | | missed, pending |
 | model agreement (deg) | at most 10 | | | | | model not built, pending |
 | iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met |
-| spacing offset at mid-range (deg), project row | at most 0.5 | 0.47 | 0.52 | 0.42 | 0.56 | missed at slow_cold and fast_hot, pending |
-| supply pushing, 10 mV step (deg), project row | at most 3 | 17.8 | 24.0 | 36.4 | 21.9 | missed, pending |
-| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 251 to 271) | 0 (locked 253 to 290) | 0 (locked 253 to 267) | 0 (locked 251 to 266) | missed, pending |
-| trim centre error (MHz), project row | at most 5 | 0.88 | 1.24 | 0.95 | 3.34 | met |
-| fine reach balance, project row | at least 0.7 | 0.95 | 0.93 | 0.94 | 0.82 | met |
-| fine varactor stress (V), project row | at most 1.32 | 0.89 | 0.92 | 0.94 | 0.84 | met |
-| coarse varactor stress (V), project row | at most 1.32 | 0.57 | 0.61 | 0.61 | 0.50 | met |
+| spacing offset at mid-range (deg), project row | at most 0.5 | 1.82 | 1.96 | 1.54 | 1.40 | missed, pending |
+| supply pushing, 10 mV step (deg), project row | at most 3 | 18.4 | 22.4 | 35.3 | 21.7 | missed, pending |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 261 to 273) | 0 (locked 261 to 286) | 0 (locked 261 to 274) | 0 (locked 259 to 266) | missed, pending |
+| trim centre error (MHz), project row | at most 5 | 0.12 | 1.63 | 1.19 | 0.39 | met |
+| fine reach balance, project row | at least 0.7 | 0.99 | 0.89 | 0.92 | 0.97 | met |
+| fine varactor stress (V), project row | at most 1.32 | | | 0.95 | | met at every corner (worst shown) |
+| coarse varactor stress (V), project row | at most 1.32 | | 0.56 | | | met at every corner (worst shown) |
 
-Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end. The start-up bench catches the planted fault that wires the ring straight, and LVS of the drawn core catches the planted fault that draws a ring resistor to the wrong core node.
+The rejection and spacing rows that the schematic met or nearly met are missed on the extracted core, because the drawn routing couples the three ring links unequally (`doc/design_notes.rst`, section Drawn core). Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end. The start-up bench catches the planted fault that wires the ring straight, and LVS of the drawn core catches the planted fault that draws a ring resistor to the wrong core node.
 
 ![output phase and 8 GHz rejection against vphase](doc/phase_curve.png)
 
@@ -79,7 +79,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     make test
 
-`make trim` searches, at one corner (`CORNER=tt` by default), the coarse-tune value that centres the fine range on 8 GHz, the mid-range control at which the cores run free at 8 GHz, and the two ends of the published control range (the output turned by minus and plus 130 degrees from mid-range), and writes them to `signoff/trim.toml`. It takes about 40 minutes a corner.
+`make trim` searches, at one corner (`CORNER=tt` by default), the coarse-tune value that centres the fine range on 8 GHz, the mid-range control at which the cores run free at 8 GHz, and the two ends of the published control range (the output turned by minus and plus 130 degrees from mid-range), and writes them to `signoff/trim.toml`. It takes about 30 minutes a corner.
 
 `make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py`. `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
 
