@@ -353,6 +353,8 @@ Spacing error sigma at mid-range
 Supply pushing
    The ``pushing`` bench turned the output by 17.8 degrees at tt, 24.0 at slow_cold, 36.4 at slow_hot and 21.9 at fast_hot for a 10 mV step, with lock kept (runs of the committed benches at each corner), and by 18.4, 22.4, 35.3 and 21.7 degrees on the extracted core (first run on it). ``vbank`` still moves about 0.49 mV for 10 mV of supply (DC runs of the bias block), because its pull-up is a plain PMOS current source whose output conductance sets the follower's current, and through the coarse bank's 4 GHz/V that is about 2 MHz, a tenth of the lock range. A cascoded source, or a pull-up copied from a replica of the same drain voltage, is the next step.
 
+   Attempt 2, run on the schematic core with the earlier bench settings (gear at 1 ps, power-up from a ramp) and not taken into the committed bias block. A cascode does not fit in the 0.21 V across the pull-ups at slow_cold. Each follower instead drained into a degenerated NMOS sink set from the iref pin (288u/0.5u with 8u by 10.17u rppd for the bank, 54u/0.5u with 2u by 34.6u for vvar), and an NMOS shunt driven from that drain (80u/0.5u and 8u/0.5u) took whatever the pull-up gave beyond the sink current, so the supply reached the follower current only through the drain node. The replica took its current from ``vbank`` through a 121.5u/1u copy of the bank follower, the pull-up line's feed was cascoded from ``bias`` (160u/0.5u), and a 40 by 40 um MIM capacitor held the line low at the ramp so that the pull-ups started fully on. For 10 mV ``vbank`` then moved 0.069, 0.11, 0.18 and 0.065 mV at tt, slow_cold, slow_hot and fast_hot, against 0.50, 0.78, 1.26 and 0.45 mV (bias block bench with a supply step), and with an ideal reference 0.025 to 0.073 mV. The pushing bench read -5.5 degrees at tt. The levels moved by +12 mV at 1.08 V and -15 mV at fast_hot, so the committed trim table lost lock at slow_hot, and a scratch table moved by the level shift gave -8.4 degrees there. Scratch runs at tt with the block's outputs replaced by ideal sources at their levels turned the output by -0.25 degree with every output held, by -3.2 with ``vbank`` and ``vvar`` held (-4.0 at slow_hot), and by -3.1 with an ideal reference as well. The tail lines therefore carry about 3 degrees alone (``vtail_core`` rises 0.32 mV for 10 mV at tt, because the tail feed's drain follows the supply), and the testbench's PMOS reference mirror, which raises iref by about 0.1 % for 10 mV, moves ``vbank`` by up to 0.11 mV. The row needs the tail lines' supply rejection as well as the varactor biases', and the new block with a trim search at three corners on the extracted core, which was not run here.
+
 Spacing offset at mid-range
    Core 1's tail line was set at tt (0.95 of the others), which left 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. With the present benches the schematic reads 0.39, 0.41, 0.40 and 0.74 degree (lock bench at each corner). At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. On the extracted core the row reads 1.82, 1.96, 1.54 and 1.40 degrees, mostly from the unequal ring-link coupling of the drawn routing (note under Drawn core). One attempt is recorded.
 
