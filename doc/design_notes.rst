@@ -361,7 +361,7 @@ Spacing offset at mid-range
 CPU rate and run times
 ----------------------
 
-The run of ``bash .ci/run`` before the changes of the note "Whole-circuit runs cost twice what they needed" took 94 minutes of wall time and 692 CPU minutes on 8 cores (fresh clone, empty HOME, a copy of the shared folder beside it), and its landing run took 83 minutes. The first run with those changes and the extracted core, in the same kind of clone, took 80.8 minutes of wall time and 412 CPU minutes (``time``: 411.8 user and 2.7 system), while scratch runs of the supply-rejection work on the bias block kept three or four more ngspice runs busy on the same 8 cores for the whole of it, so its wall time is no measure of the run alone. The table gives each bench's simulated time and the wall time of its runs in that run, taken from the run folders' file times. signoff keeps more ngspice runs than cores busy (each phase bench runs its two half-sweeps at once), so a run's wall time is up to twice its CPU time.
+The run of ``bash .ci/run`` before the changes of the note "Whole-circuit runs cost twice what they needed" took 94 minutes of wall time and 692 CPU minutes on 8 cores (fresh clone, empty HOME, a copy of the shared folder beside it), and its landing run took 83 minutes. The first run with those changes and the extracted core, in the same kind of clone, took 80.8 minutes of wall time and 412 CPU minutes (``time``: 411.8 user and 2.7 system), while scratch runs of the supply-rejection work on the bias block kept three or four more ngspice runs busy on the same 8 cores for the whole of it, so its wall time is no measure of the run alone. It failed only on ``reject_16g``, which was then listed. The final run, on the commit that listed it, took 59.2 minutes of wall time and 387 CPU minutes (``time``: 384.4 user and 2.5 system) and ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, with the ring fault caught, the same figures as the first run and the spec check alone 54.5 minutes. Two scratch ngspice runs of the bias block shared the machine for its first 25 minutes. The table gives each bench's simulated time and the wall time of its runs in that run, taken from the run folders' file times. signoff keeps more ngspice runs than cores busy (each phase bench runs its two half-sweeps at once), so a run's wall time is up to twice its CPU time.
 
 .. list-table::
    :header-rows: 1
