@@ -106,7 +106,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - One whole run took 38.5 minutes and 286 CPU minutes.
      - high
      - Each mismatch sample is one run from one power-up with its three points, the tolerance and step were chosen by comparing phase figures, and every run's time is recorded.
-     - The CI time and the table of simulated ns per bench in the design notes: 94 minutes of wall time and 692 CPU minutes, over the 60 minute limit
+     - The CI time and the table of simulated ns per bench in the design notes: 59.2 minutes of wall time and 387 CPU minutes in the final run on the extracted core, within the 60 minute limit and over the 30 minute aim
    * - R15
      - Block benches quoted in the notes were not in the repository.
      - low
@@ -116,7 +116,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - Mismatch at four corners could not fit 30 minutes.
      - high
      - One power-up per sample, settles from the measured lock time constant, reltol 1e-3.
-     - Missed: the mismatch rows alone took two thirds of the 94 minute run (design notes)
+     - Trapezoidal integration at 2 ps, tank noise drawn every 50 ps and locked runs started from the operating point halved the CPU of a run; the mismatch rows are still about 60 % of it (design notes)
    * - R17
      - A sample's locked span had little margin, and an end at x = 0.95 could not read as locked after 15 ns.
      - high
