@@ -89,7 +89,7 @@ def merge(fingers):
 
 
 def merged_netlist(text):
-    lines, groups, order = [], {}, []
+    lines, groups = [], {}
     for line in joined_lines(text):
         device = parse_mos(line) if line[:1] in "xX" else None
         if device is None:
@@ -101,7 +101,6 @@ def merged_netlist(text):
         key = (device["model"].lower(), device["values"]["l"], gate, bulk, frozenset((drain, source)))
         if key not in groups:
             groups[key] = []
-            order.append(key)
             lines.append(key)
         groups[key].append(device)
     if not groups:

@@ -97,17 +97,18 @@ def supply_pwl(step_at=None, step_v=PUSH_STEP_V, ramp=1e-9, edge=1e-9):
     return "pwl(" + " ".join(points) + ")"
 
 
-def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply=None, powered=False, method=METHOD):
+def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply_step=None, powered=False, method=METHOD):
     """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms.
 
     A powered run starts from the operating point with vdd and iref on, where the bias has
-    settled, so a locked run needs no power-up. method None keeps the configuration's gear.
+    settled, so a locked run needs no power-up. supply_step steps vdd by PUSH_STEP_V at that time.
+    method None keeps the configuration's gear.
     """
     folder = Path(folder)
     text = DECK.read_text().replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
     substitutions = (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}"),
-                     ("@STEP@", f"{step:.6g}"), ("@SUPPLY@", supply or supply_pwl(ramp=None if powered else 1e-9)),
+                     ("@STEP@", f"{step:.6g}"), ("@SUPPLY@", supply_pwl(step_at=supply_step, ramp=None if powered else 1e-9)),
                      ("@IREF@", "dc {iref}" if powered else "pwl(0 0 1n {iref})"))
     for key, value in substitutions:
         if key not in body:
@@ -271,7 +272,7 @@ def pushing(settings):
     before = (FIRST_SETTLE, FIRST_SETTLE + WINDOW)
     after = (before[1] + PUSH_SETTLE, before[1] + PUSH_SETTLE + WINDOW)
     wave = run_deck("pushing", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), [(0.0, mid), (after[1], mid)],
-                    after[1], settings, supply=supply_pwl(step_at=before[1], ramp=None), powered=True)
+                    after[1], settings, supply_step=before[1], powered=True)
     locked = [measure.is_locked(wave, *window) for window in (before, after)]
     track = measure.phase_track(wave, before[0], after[1])
     change = measure.track_mean_deg(track, *after) - measure.track_mean_deg(track, *before)
