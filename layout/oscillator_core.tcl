@@ -22,10 +22,12 @@ set ring_res_w 2
 set ring_res_l 35
 
 # placement
-set core_pitch 66
+# 8 um between neighbouring cores: at 2 um the facing halves (n1 and p2, n2 and p3)
+# coupled 0.6 fF more than the wrap's n3 and p1, which are never side by side
+set core_pitch 72
 set core_half 32
 set ring_pitch 4
-set ring_centre 33
+set ring_centre [expr {$core_pitch / 2.0}]
 set spine 15.5
 
 # the fine capacitor's Metal5 plate, 0.6 um wider than the MIM, keeps 0.6 um from the
@@ -279,17 +281,18 @@ for {set core 0} {$core < 3} {incr core} {
     dict set trunks n$number [expr {$core * $core_pitch + 8}]
 }
 
-# routing channel: one M3 track per tank node between two vss shields, and M4 and M2
+# routing channel: one M3 track per tank node with a vss shield on either side, and M4 and M2
 # verticals that all cross the whole channel, so that every node has the same wiring.
 # The tracks end just past the outer trunks, and the shields run on to the vss drop.
 set track_pitch 2.5
 set tracks {}
+set shields {-3}
 foreach net {p1 n1 p2 n2 p3 n3} {
-    dict set tracks $net [expr {-3 - $track_pitch * ([dict size $tracks] + 1)}]
+    dict set tracks $net [expr {-3 - $track_pitch * (2 * [dict size $tracks] + 1)}]
+    lappend shields [expr {-3 - $track_pitch * 2 * [dict size $tracks]}]
 }
-set shields [list -3 [expr {-3 - 7 * $track_pitch}]]
 set channel_top -2.6
-set channel_bottom [expr {[lindex $shields 1] - 0.4}]
+set channel_bottom [expr {[lindex $shields end] - 0.4}]
 set channel_left -33
 set channel_right [expr {2 * $core_pitch + 11}]
 set track_left [expr {[tcl::mathfunc::min {*}[dict values $trunks]] - 1.5}]
@@ -343,6 +346,17 @@ foreach {top bottom} $ring {
     stack $x $top_y 2 3
     stack $x $bottom_y 3 4
     incr index
+}
+
+# vss between neighbouring resistors on both lead layers, so that every lead has the same
+# neighbours; the row is not a ring, and without them the middle link couples most
+for {set gap 1} {$gap < $count} {incr gap} {
+    set x [expr {$ring_centre + ($gap - $count / 2.0) * $ring_pitch}]
+    vwire m2 $x $bottom_end [lindex $shields 0] 0.8
+    vwire m4 $x $bottom_end [lindex $shields 0] 0.8
+    foreach y $shields {
+        stack $x $y 2 4
+    }
 }
 
 # ports, in the order of spice/oscillator_core.spice
