@@ -139,7 +139,9 @@ Coarse tune on the extracted core
    With the committed trim table (vcoarse 0.4204 V) the centre bench at tt read 7.724 and 7.776 GHz at vphase 0.10 and 1.00 V on the extracted core, 250 MHz low, against 8.046 and 8.117 GHz on the schematic core, which no longer carries the 8 fF estimates. Runs at 0.358 and 0.340 V went the wrong way (7.539 and 7.482 GHz mean), because the trim search's docstring said that the frequency rises as vcoarse falls. It rises with vcoarse, by 3.1 to 3.4 GHz/V here, and the docstring is corrected. Runs at 0.485 and 0.500 V gave centre errors of -32.5 and +13.9 MHz, and 0.4955 V, interpolated between them, gave 7.972 and 8.029 GHz, a centre error of 0.17 MHz and a reach balance of 0.99. The fine reach over the control range is 56.8 MHz against 71.0 MHz on the schematic core, because the extracted tank is heavier and each fine varactor gate carries 5.6 fF of wiring. The trim table has not been searched again on the extracted core.
 
 Unequal coupling between the ring-linked tank nodes
-   On the extracted core the lock bench read a spacing error of -1.82 degrees at tt, -1.96 at slow_cold, -1.54 at slow_hot and +1.40 at fast_hot (the first ``bash .ci/run`` on the extracted core), against 0.39 to 0.74 degree on the schematic, and core 3 swung 1.3 % above core 2 (0.2686 against 0.2651 V at tt). The rejection at the outermost locked points of the phase sweep fell with it, to 15.7 dB at 8 GHz and 19.3 dB at 16 GHz at slow_hot. The extraction holds a wiring capacitance between each pair of tank nodes that a ring resistor joins, and the three links differ: 1.50 and 6.39 fF on the link from core 1 to core 2 (p1 to n2 and n1 to p2), 2.40 and 6.40 fF from core 2 to core 3, and 2.41 and 2.11 fF on the wrap from core 3 to core 1. In the 120 degree mode half of such a capacitance acts to ground and the other half as a quadrature coupling, so each link couples its cores differently. In a scratch copy of the extracted netlist with the six capacitances set to their mean for each polarity, and each node's capacitance to ground corrected to hold its effective load, the lock bench at tt read +0.85 degree, and cores 2 and 3 swung within 0.2 %. The large two are the neighbouring tracks of the routing channel, which runs the six M3 tracks in the order p1, n1, p2, n2, p3, n3 (``layout/oscillator_core.tcl``), so that n1 lies beside p2 and n2 beside p3 for the whole channel length while the wrap's pairs are never neighbours. In a scratch copy of the layout with a vss shield between every two tracks, the extraction alone (not simulated) gave 5.3, 6.4 and 5.4 fF on the three links in place of 7.9, 8.8 and 4.5 fF, at 72 fF of wiring per node, so the shields take out most of the difference and the rest lies in the leads of the resistor row. Core 1's tail line must then be set again, because the extracted tank leaves core 1 1.2 % below the others. Neither is done, and the rows are listed with their figures.
+   On the extracted core the lock bench read a spacing error of -1.82 degrees at tt, -1.96 at slow_cold, -1.54 at slow_hot and +1.40 at fast_hot (the first ``bash .ci/run`` on the extracted core), against 0.39 to 0.74 degree on the schematic, and core 3 swung 1.3 % above core 2 (0.2686 against 0.2651 V at tt). The rejection at the outermost locked points of the phase sweep fell with it, to 15.7 dB at 8 GHz and 19.3 dB at 16 GHz at slow_hot. The extraction holds a wiring capacitance between each pair of tank nodes that a ring resistor joins, and the three links differ: 1.50 and 6.39 fF on the link from core 1 to core 2 (p1 to n2 and n1 to p2), 2.40 and 6.40 fF from core 2 to core 3, and 2.41 and 2.11 fF on the wrap from core 3 to core 1. In the 120 degree mode half of such a capacitance acts to ground and the other half as a quadrature coupling, so each link couples its cores differently. In a scratch copy of the extracted netlist with the six capacitances set to their mean for each polarity, and each node's capacitance to ground corrected to hold its effective load, the lock bench at tt read +0.85 degree, and cores 2 and 3 swung within 0.2 %. The large two are the neighbouring tracks of the routing channel, which runs the six M3 tracks in the order p1, n1, p2, n2, p3, n3 (``layout/oscillator_core.tcl``), so that n1 lies beside p2 and n2 beside p3 for the whole channel length while the wrap's pairs are never neighbours. In a scratch copy of the layout with a vss shield between every two tracks, the extraction alone (not simulated) gave 5.3, 6.4 and 5.4 fF on the three links in place of 7.9, 8.8 and 4.5 fF, at 72 fF of wiring per node, so the shields take out most of the difference and the rest lies in the leads of the resistor row.
+
+   The layout now runs a vss shield on either side of every track, and a vss wire on M2 and on M4 between every two resistors of the row, because the row is a line and not a ring, so its middle link had the most neighbouring leads. With those alone the links read 3.26, 3.29 and 2.71 fF, and the rest came from the facing halves of neighbouring cores (n1 beside p2 and n2 beside p3, 2 um apart). The cores now sit 8 um apart (a 72 um pitch), and the three links read 2.70, 2.73 and 2.71 fF, each node carrying 78.1 fF of wiring (extraction of ``make extracted``, read by summing the wiring capacitors between each pair of tank nodes). DRC, LVS and the block's rows pass (``signoff run signoff/oscillator_core.toml``). The extra 11 fF per node lowered the free-running frequency by about 1.7 %, and the trim search on the new extraction moved vcoarse up by 32 to 42 mV at the four corners. With that table the lock bench read a spacing error of +0.37, +0.45, +0.51 and -0.28 degree at tt, slow_cold, slow_hot and fast_hot (``signoff sim ... lock`` at each corner), the swings of the three cores within 0.9 % of each other at every corner. The phase bench at slow_hot stayed locked from -170 to +165 degrees about mid-range and read 20.3 dB of 8 GHz and 24.0 dB of 16 GHz rejection at the outermost locked points, against 15.7 and 19.3 dB with the unequal links.
 
 Common frequency spread
 -----------------------
