@@ -1,9 +1,9 @@
-bias_mirror testbench: real tail and varactor loads, reference through a PMOS mirror, 1 ns supply ramp
+bias_mirror testbench: real tail and varactor loads, reference through a PMOS mirror, 1 ns supply ramp, 10 mV supply step
 .include "$ROOT/spice/tank_inductor.spice"
 .options method=gear reltol=1e-4
 
-* supply ramp
-vsupply vdd 0 pwl(0 0 1n {vdd})
+* supply ramp, then 10 mV up at 50 ns
+vsupply vdd 0 pwl(0 0 1n {vdd} 50n {vdd} 51n {vdd+0.01})
 
 * reference current through a PMOS mirror
 * the mirror devices carry no mismatch, so that samples vary the block alone
@@ -52,10 +52,10 @@ xamp_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=160u l=0.25u ng=160 mm_ok=0
 vamp_copy amp_drain 0 0.35
 
 .control
-save v(vdd) v(iref) v(vvar) v(vbank) v(vinj) i(vblock) i(vcore_copy) i(vcore1_copy) i(vinj_copy) i(vamp_copy)
-tran 1p 50n 0 1p
+save v(vdd) v(iref) v(vvar) v(vbank) v(vinj) v(vtail_core) v(vtail_core1) v(vtail_inj) v(vtail_amp) i(vblock) i(vcore_copy) i(vcore1_copy) i(vinj_copy) i(vamp_copy)
+tran 1p 80n 0 1p
 
-* final values over the last 5 ns, settling over 1 ns around 30 ns
+* final values over the 5 ns before the step, settling over 1 ns around 30 ns
 meas tran vdd_final avg v(vdd) from=45n to=50n
 meas tran pin_final avg v(iref) from=45n to=50n
 meas tran vvar_final avg v(vvar) from=45n to=50n
@@ -63,11 +63,25 @@ meas tran vbank_final avg v(vbank) from=45n to=50n
 meas tran vvar_30ns avg v(vvar) from=29.5n to=30.5n
 meas tran vbank_30ns avg v(vbank) from=29.5n to=30.5n
 meas tran vinj_final avg v(vinj) from=45n to=50n
+meas tran vtail_core_final avg v(vtail_core) from=45n to=50n
+meas tran vtail_core1_final avg v(vtail_core1) from=45n to=50n
+meas tran vtail_inj_final avg v(vtail_inj) from=45n to=50n
+meas tran vtail_amp_final avg v(vtail_amp) from=45n to=50n
 meas tran core_final avg i(vcore_copy) from=45n to=50n
 meas tran core1_final avg i(vcore1_copy) from=45n to=50n
 meas tran inj_final avg i(vinj_copy) from=45n to=50n
 meas tran amp_final avg i(vamp_copy) from=45n to=50n
 meas tran block_final avg i(vblock) from=45n to=50n
+
+* every line again over 5 ns, 24 ns after the supply step
+* a line that is still settling at 50 ns adds its drift to its push, as vinj does
+meas tran vvar_pushed avg v(vvar) from=75n to=80n
+meas tran vbank_pushed avg v(vbank) from=75n to=80n
+meas tran vinj_pushed avg v(vinj) from=75n to=80n
+meas tran vtail_core_pushed avg v(vtail_core) from=75n to=80n
+meas tran vtail_core1_pushed avg v(vtail_core1) from=75n to=80n
+meas tran vtail_inj_pushed avg v(vtail_inj) from=75n to=80n
+meas tran vtail_amp_pushed avg v(vtail_amp) from=75n to=80n
 
 let iref_headroom_v = vdd_final - pin_final
 let vvar_v = vvar_final
@@ -81,6 +95,13 @@ let core1_ratio = core1_final / core_final
 let itail_inj_ma = -1e3 * inj_final
 let itail_amp_ma = -1e3 * amp_final
 let bias_supply_ma = 1e3 * block_final
+let vvar_push_mv = 1e3 * (vvar_pushed - vvar_final)
+let vbank_push_mv = 1e3 * (vbank_pushed - vbank_final)
+let vinj_push_mv = 1e3 * (vinj_pushed - vinj_final)
+let vtail_core_push_mv = 1e3 * (vtail_core_pushed - vtail_core_final)
+let vtail_core1_push_mv = 1e3 * (vtail_core1_pushed - vtail_core1_final)
+let vtail_inj_push_mv = 1e3 * (vtail_inj_pushed - vtail_inj_final)
+let vtail_amp_push_mv = 1e3 * (vtail_amp_pushed - vtail_amp_final)
 echo "iref_headroom_v = $&iref_headroom_v"
 echo "vvar_v = $&vvar_v"
 echo "vbank_v = $&vbank_v"
@@ -93,5 +114,12 @@ echo "core1_ratio = $&core1_ratio"
 echo "itail_inj_ma = $&itail_inj_ma"
 echo "itail_amp_ma = $&itail_amp_ma"
 echo "bias_supply_ma = $&bias_supply_ma"
+echo "vvar_push_mv = $&vvar_push_mv"
+echo "vbank_push_mv = $&vbank_push_mv"
+echo "vinj_push_mv = $&vinj_push_mv"
+echo "vtail_core_push_mv = $&vtail_core_push_mv"
+echo "vtail_core1_push_mv = $&vtail_core1_push_mv"
+echo "vtail_inj_push_mv = $&vtail_inj_push_mv"
+echo "vtail_amp_push_mv = $&vtail_amp_push_mv"
 .endc
 .end

@@ -353,9 +353,82 @@ Spacing error sigma at mid-range
    The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error.
 
 Supply pushing
-   The ``pushing`` bench turned the output by 17.8 degrees at tt, 24.0 at slow_cold, 36.4 at slow_hot and 21.9 at fast_hot for a 10 mV step, with lock kept (runs of the committed benches at each corner), and by 18.4, 22.4, 35.3 and 21.7 degrees on the extracted core (first run on it). ``vbank`` still moves about 0.49 mV for 10 mV of supply (DC runs of the bias block), because its pull-up is a plain PMOS current source whose output conductance sets the follower's current, and through the coarse bank's 4 GHz/V that is about 2 MHz, a tenth of the lock range. A cascoded source, or a pull-up copied from a replica of the same drain voltage, is the next step.
+   The ``pushing`` bench steps vdd by 10 mV once the output has locked at mid-range (table of results below). With the committed bias block every output follows the supply, because the bank pull-up is a plain PMOS current source and the tail feed and the PMOS copy of the master sit at drains that follow vdd.
 
-   Attempt 2, run on the schematic core with the earlier bench settings (gear at 1 ps, power-up from a ramp) and not taken into the committed bias block. A cascode does not fit in the 0.21 V across the pull-ups at slow_cold. Each follower instead drained into a degenerated NMOS sink set from the iref pin (288u/0.5u with 8u by 10.17u rppd for the bank, 54u/0.5u with 2u by 34.6u for vvar), and an NMOS shunt driven from that drain (80u/0.5u and 8u/0.5u) took whatever the pull-up gave beyond the sink current, so the supply reached the follower current only through the drain node. The replica took its current from ``vbank`` through a 121.5u/1u copy of the bank follower, the pull-up line's feed was cascoded from ``bias`` (160u/0.5u), and a 40 by 40 um MIM capacitor held the line low at the ramp so that the pull-ups started fully on. For 10 mV ``vbank`` then moved 0.069, 0.11, 0.18 and 0.065 mV at tt, slow_cold, slow_hot and fast_hot, against 0.50, 0.78, 1.26 and 0.45 mV (bias block bench with a supply step), and with an ideal reference 0.025 to 0.073 mV. The pushing bench read -5.5 degrees at tt. The levels moved by +12 mV at 1.08 V and -15 mV at fast_hot, so the committed trim table lost lock at slow_hot, and a scratch table moved by the level shift gave -8.4 degrees there. Scratch runs at tt with the block's outputs replaced by ideal sources at their levels turned the output by -0.25 degree with every output held, by -3.2 with ``vbank`` and ``vvar`` held (-4.0 at slow_hot), and by -3.1 with an ideal reference as well. The tail lines therefore carry about 3 degrees alone (``vtail_core`` rises 0.32 mV for 10 mV at tt, because the tail feed's drain follows the supply), and the testbench's PMOS reference mirror, which raises iref by about 0.1 % for 10 mV, moves ``vbank`` by up to 0.11 mV. The row needs the tail lines' supply rejection as well as the varactor biases', and the new block with a trim search at three corners on the extracted core, which was not run here.
+   Attempt 2 gave each varactor bias a follower that drains into a degenerated NMOS sink set from the iref pin, with an NMOS shunt that takes the rest of the pull-up current, took the replica current from ``vbank`` through a 121.5u/1u copy of the bank follower, and cascoded the pull-up line's feed from ``bias``. It cut the step of ``vbank`` and ``vvar`` sevenfold. Runs of the pushing bench with block outputs replaced by ideal sources at their levels split what was left at tt into 5.1 degrees from the tail lines, 1.6 from ``vbank`` and ``vvar`` and none from ``vinj``, and 3.05 degrees reach the output with every output held (0.25 degree on the schematic core). Its ``vvar`` was still 0.43 mV from its final value 30 ns after the ramp at slow_cold (bias block bench).
+
+   Attempt 3 keeps attempt 2's varactor biases and cascodes the tail chain. The feed is cascoded from ``bias``, and a small device gated from the pin keeps the feed conducting while ``bias`` is low, so that the loop has no zero-current state. The PMOS mirror (29.1u and 288u, both 0.5 um long) is cascoded on both sides. The cascode gate sits one Vsg and the drop of 100 uA in 7 um of rppd below vdd, and a 30 by 30 um MIM capacitor holds it low at the ramp. The tail diode's own capacitor was cut to 20 by 20 um, because at 30 by 30 um the tails overshot at the ramp and ``vvar`` was still 0.66 mV off 30 ns after it at slow_cold. The tail step falls fourfold at tt and twofold at slow_hot. Of the 0.090 mV left at tt, 0.057 mV comes from the testbench's PMOS reference mirror, which raises iref by about 0.1 % for 10 mV, and that mirror also gives most of what is left on ``vbank`` and ``vvar``. At tt the -5.8 degrees of the pushing bench are the 3.05 degrees with every output held, 1.6 from ``vbank`` and ``vvar`` and, by difference, 1.2 from the tail lines. At slow_hot the -14.2 degrees split into 5.35 with every output held, 3.6 from ``vbank`` and ``vvar`` and 5.3 from the tail lines (scratch runs with held outputs, extracted core).
+
+   .. list-table:: Step of each output for 10 mV of supply at tt, slow_cold, slow_hot and fast_hot, mV (DC runs of the block with the bias bench's tail copies and reference mirror, schematic)
+      :header-rows: 1
+
+      * - output
+        - committed block
+        - attempt 2
+        - attempt 3
+      * - tail lines (within 0.006 mV of each other)
+        - 0.37, 0.49, 0.54, 0.30
+        - 0.37, 0.49, 0.54, 0.30
+        - 0.090, 0.143, 0.234, 0.074
+      * - tail lines, ideal reference
+        - 0.32, 0.42, 0.42, 0.26
+        - 0.32, 0.42, 0.42, 0.26
+        - 0.033, 0.058, 0.110, 0.032
+      * - ``vbank``
+        - 0.50, 0.80, 1.27, 0.45
+        - 0.070, 0.110, 0.189, 0.067
+        - 0.070, 0.109, 0.187, 0.065
+      * - ``vvar``
+        - 0.51, 0.85, 1.37, 0.46
+        - 0.068, 0.106, 0.188, 0.074
+        - 0.067, 0.106, 0.186, 0.072
+      * - ``vinj``
+        - 1.28, 2.15, 1.92, 0.86
+        - 1.28, 2.15, 1.92, 0.86
+        - 1.28, 2.15, 1.92, 0.86
+
+   .. list-table:: Output phase change of the ``pushing`` bench for +10 mV, degrees, lock kept in every run
+      :header-rows: 1
+
+      * - block and run
+        - tt
+        - slow_cold
+        - slow_hot
+        - fast_hot
+      * - committed, schematic core (committed benches)
+        - 17.8
+        - 24.0
+        - 36.4
+        - 21.9
+      * - committed, extracted core (first run on it)
+        - 18.4
+        - 22.4
+        - 35.3
+        - 21.7
+      * - attempt 2, schematic core, gear at 1 ps and power-up from a ramp
+        - -5.5
+        - not run
+        - -8.4 (scratch trim table)
+        - not run
+      * - attempt 2, extracted core (scratch run)
+        - -9.7
+        - not run
+        - not run
+        - not run
+      * - attempt 3, extracted core
+        - -5.8
+        - not run
+        - -14.2
+        - not run
+      * - every output held ideal, extracted core (scratch runs)
+        - -3.05
+        - not run
+        - -5.35
+        - not run
+
+   The bias block bench prints the same steps 24 ns after the step. Its tail figures carry up to 0.4 mV of drift that is still settling at 50 ns, and ``vinj`` has not settled by then in any of the three blocks (its bench figure is 4 to 24 mV, against 0.9 to 2.1 mV in DC), which did not matter to the output because holding ``vinj`` ideal changed nothing. In the bias block bench attempt 3 holds the tails at tt within 0.1 % and core 1's ratio at 0.9525, settles ``vbank`` and ``vvar`` within 0.17 mV at 30 ns at every corner and leaves the pin 0.61 V or more below vdd. The block takes 2.11 mA at tt, against 1.79 mA committed and 2.02 mA in attempt 2. Over 10 samples at tt ``vvar`` spreads 0.94 mV and ``vbank`` 0.85 mV sigma, and the core tail 1.13 %. The supply no longer sets the tail currents between corners, so they move by +4.8 % at slow_cold, +5.6 % at slow_hot and -3.3 % at fast_hot against the committed block. Attempts 2 and 3 put ``vbank`` and ``vvar`` 12 to 13 mV higher at the 1.08 V corners and 15 to 17 mV lower at fast_hot. About half of that is the committed block's own supply dependence (its ``vbank`` falls 7.1 mV from 1.2 to 1.08 V at tt, against 1.0 mV in attempt 2) and the rest is the sinks' process dependence (+6, +3 and -10 mV at 1.2 V for slow cold, slow hot and fast hot).
+
+   Not run: the pushing bench at slow_cold and fast_hot with attempts 2 and 3, a trim search for attempt 3's levels, the lock, phase, mismatch and start-up benches with attempt 3, and the held-output runs at slow_cold and fast_hot.
 
 Spacing offset at mid-range
    Core 1's tail line was set at tt (0.95 of the others), which left 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. With the present benches the schematic reads 0.39, 0.41, 0.40 and 0.74 degree (lock bench at each corner). At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. On the extracted core the row reads 1.82, 1.96, 1.54 and 1.40 degrees, mostly from the unequal ring-link coupling of the drawn routing (note under Drawn core). One attempt is recorded.

@@ -95,7 +95,7 @@ The block benches are plain decks that `signoff sim` runs at any corner. Each bl
 |---|---|---|---|
 | `core` | `benches/core_tb.sp` | `oscillator_core` with three `tank_inductor` models, loaded by the injection stage (input terminated, no tone), the three amplifiers and the output stage. Free-running, `vphase` at 0.40 V (near every corner's mid-range) to 24 ns and then 0.10, 0.40, 0.70 and 1.00 V for 6 ns each, 26 cycles counted from the start of the last 4 ns of each level. Two further runs of 24 ns at 10 K below and above the corner temperature. | `freq_low_ghz`, `freq_040_ghz`, `freq_mid_ghz`, `freq_070_ghz`, `freq_high_ghz`, `fine_reach_mhz`, `reach_low_mhz`, `reach_high_mhz`, `centre_offset_mhz`, `fine_vgc_max_v`, `coarse_vgc_max_v`, `freq_drift_mhz_per_k` |
 | `output_path` | `benches/output_path_tb.sp` | the three `output_amplifier` cells and `output_stage` into 50 ohm, driven by 8 GHz sources of 0.27 V per side, 120 degrees apart, through 20 ohm per side, once as they are and once with core 3 turned by 3 degrees. 40 ns each, spectrum over the last 5 ns. | `pout_dbm`, `amp_supply_ma` (amplifiers and output stage), `reject_8g_db`, `reject_16g_db`, `pout_3deg_dbm` |
-| `bias` | `benches/bias_mirror_tb.sp` | `bias_mirror` fed through a kit PMOS mirror and loaded by the three cores with their tanks and ring, the injection stage and the three amplifiers, supply ramped in 1 ns. Tail currents are read from bench-side copies of the tail devices. | `iref_headroom_v`, `vvar_v`, `vbank_v`, `vvar_settle_mv` and `vbank_settle_mv` (distance from the final value 30 ns after the ramp), `itail_core_ma`, `itail_core1_ma`, `itail_inj_ma`, `itail_amp_ma`, `bias_supply_ma` |
+| `bias` | `benches/bias_mirror_tb.sp` | `bias_mirror` fed through a kit PMOS mirror and loaded by the three cores with their tanks and ring, the injection stage and the three amplifiers, supply ramped in 1 ns and stepped up 10 mV at 50 ns. Tail currents are read from bench-side copies of the tail devices. | `iref_headroom_v`, `vvar_v`, `vbank_v`, `vvar_settle_mv` and `vbank_settle_mv` (distance from the final value 30 ns after the ramp), `itail_core_ma`, `itail_core1_ma`, `itail_inj_ma`, `itail_amp_ma`, `bias_supply_ma`, and the step of each output over the 10 mV (`vtail_core_push_mv`, `vtail_core1_push_mv`, `vtail_inj_push_mv`, `vtail_amp_push_mv`, `vinj_push_mv`, `vvar_push_mv`, `vbank_push_mv`, 24 ns after the step) |
 | `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
 
 The coarse tune of the core bench comes from `build/trim.spice`, which `make netlists` writes from `signoff/trim.toml`. A deck is told only the supply and the temperature, so the corner is recognised by those two, and a supply and temperature that match no entry stop the run with an error. A scratch corner can set `vcoarse` among its params instead, which also overrides the table.
