@@ -46,7 +46,7 @@ Varactor biases slow and spread under mismatch
    In the first version of the replica biases V_mid was a current copy through 10 kohm, so every 0.25 % of copy error moved the bias by 1 mV: over 10 samples at tt ``vvar`` spread 7.3 mV and ``vbank`` 9.3 mV sigma, which through the coarse bank's 4 GHz/V is some 37 MHz of common frequency error. The reference node also settled with an 8 ns time constant, so ``vbank`` was still 1.5 to 3.3 mV from its final value 30 ns after the supply ramp.
 
 Tail current moves over the corners
-   The core tails carry 3.85 mA at slow_cold and 4.69 mA at fast_hot against 4.29 mA at tt, because the NMOS feed and the PMOS copy of the master sit at drain voltages unlike their diodes'. It is within the cores' start-up and swing margins, and is left.
+   With the first bias block the core tails carried 3.85 mA at slow_cold and 4.69 mA at fast_hot against 4.29 mA at tt, because the NMOS feed and the PMOS copy of the master sat at drain voltages unlike their diodes'. The cascoded tail chain of the third pushing attempt (note under Open misses) gives 4.03, 4.15 and 4.54 mA at slow_cold, slow_hot and fast_hot (bias block bench), and its common tail sigma over 10 samples at tt is 1.13 % against 0.75 %, because the PMOS mirror diode has less gate area.
 
 Bias bench stopped without the ring
    Without ``coupling_ring`` in the bias block bench an amplifier npn13G2 stopped the run with 'timestep too small' at 41 ns. The bench carries the ring.
@@ -353,11 +353,11 @@ Spacing error sigma at mid-range
    The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error.
 
 Supply pushing
-   The ``pushing`` bench steps vdd by 10 mV once the output has locked at mid-range (table of results below). With the committed bias block every output follows the supply, because the bank pull-up is a plain PMOS current source and the tail feed and the PMOS copy of the master sit at drains that follow vdd.
+   The ``pushing`` bench steps vdd by 10 mV once the output has locked at mid-range. With the committed bias block every output follows the supply, because the bank pull-up is a plain PMOS current source and the tail feed and the PMOS copy of the master sit at drains that follow vdd.
 
-   Attempt 2 gave each varactor bias a follower that drains into a degenerated NMOS sink set from the iref pin, with an NMOS shunt that takes the rest of the pull-up current, took the replica current from ``vbank`` through a 121.5u/1u copy of the bank follower, and cascoded the pull-up line's feed from ``bias``. It cut the step of ``vbank`` and ``vvar`` sevenfold. Runs of the pushing bench with block outputs replaced by ideal sources at their levels split what was left at tt into 5.1 degrees from the tail lines, 1.6 from ``vbank`` and ``vvar`` and none from ``vinj``, and 3.05 degrees reach the output with every output held (0.25 degree on the schematic core). Its ``vvar`` was still 0.43 mV from its final value 30 ns after the ramp at slow_cold (bias block bench).
+   Attempt 2 gave each varactor bias a follower that drains into a degenerated NMOS sink set from the iref pin, with an NMOS shunt that takes the rest of the pull-up current, took the replica current from ``vbank`` through a 121.5u/1u copy of the bank follower, and cascoded the pull-up line's feed from ``bias``. It cut the step of ``vbank`` and ``vvar`` sevenfold. Runs of the pushing bench with block outputs replaced by ideal sources at their levels split what was left at tt into 5.1 degrees from the tail lines, 1.6 from ``vbank`` and ``vvar`` and none from ``vinj``, and 3.05 degrees reach the output with every output held (0.25 degree on the schematic core with the earlier bench settings). Its ``vvar`` was still 0.43 mV from its final value 30 ns after the ramp at slow_cold (bias block bench).
 
-   Attempt 3 keeps attempt 2's varactor biases and cascodes the tail chain. The feed is cascoded from ``bias``, and a small device gated from the pin keeps the feed conducting while ``bias`` is low, so that the loop has no zero-current state. The PMOS mirror (29.1u and 288u, both 0.5 um long) is cascoded on both sides. The cascode gate sits one Vsg and the drop of 100 uA in 7 um of rppd below vdd, and a 30 by 30 um MIM capacitor holds it low at the ramp. The tail diode's own capacitor was cut to 20 by 20 um, because at 30 by 30 um the tails overshot at the ramp and ``vvar`` was still 0.66 mV off 30 ns after it at slow_cold. The tail step falls fourfold at tt and twofold at slow_hot. Of the 0.090 mV left at tt, 0.057 mV comes from the testbench's PMOS reference mirror, which raises iref by about 0.1 % for 10 mV, and that mirror also gives most of what is left on ``vbank`` and ``vvar``. At tt the -5.8 degrees of the pushing bench are the 3.05 degrees with every output held, 1.6 from ``vbank`` and ``vvar`` and, by difference, 1.2 from the tail lines. At slow_hot the -14.2 degrees split into 5.35 with every output held, 3.6 from ``vbank`` and ``vvar`` and 5.3 from the tail lines (scratch runs with held outputs, extracted core).
+   Attempt 3 keeps attempt 2's varactor biases and cascodes the tail chain. The feed is cascoded from ``bias``, and a small device gated from the pin keeps the feed conducting while ``bias`` is low, so that the loop has no zero-current state. The PMOS mirror (29.1u and 288u, both 0.5 um long) is cascoded on both sides. The cascode gate sits one Vsg and the drop of 100 uA in 7 um of rppd below vdd, and a 30 by 30 um MIM capacitor holds it low at the ramp. The tail diode's own capacitor was cut to 20 by 20 um, because at 30 by 30 um the tails overshot at the ramp and ``vvar`` was still 0.66 mV off 30 ns after it at slow_cold. The tail step falls fourfold at tt and twofold at slow_hot. Of the 0.090 mV left at tt, 0.057 mV comes from the testbench's PMOS reference mirror, which raises iref by about 0.1 % for 10 mV, and that mirror also gives most of what is left on ``vbank`` and ``vvar``. The pushing bench now reads 5.8 to 14.2 degrees with lock kept at every corner (table). At tt that is the 3.05 degrees with every output held, 1.6 from ``vbank`` and ``vvar`` and, by difference, 1.2 from the tail lines. At slow_hot the 14.2 degrees split into 5.35 with every output held, 3.6 from ``vbank`` and ``vvar`` and 5.3 from the tail lines and ``vinj`` (scratch runs with held outputs, extracted core). The row therefore cannot be met by the bias block alone, because 3.05 to 5.35 degrees reach the output with every output held and the testbench's reference mirror, which stays as it is, gives most of what is left on the bias lines.
 
    .. list-table:: Step of each output for 10 mV of supply at tt, slow_cold, slow_hot and fast_hot, mV (DC runs of the block with the bias bench's tail copies and reference mirror, schematic)
       :header-rows: 1
@@ -387,7 +387,7 @@ Supply pushing
         - 1.28, 2.15, 1.92, 0.86
         - 1.28, 2.15, 1.92, 0.86
 
-   .. list-table:: Output phase change of the ``pushing`` bench for +10 mV, degrees, lock kept in every run
+   .. list-table:: Magnitude of the output phase change of the ``pushing`` bench for +10 mV, degrees, lock kept in every run (every run of attempts 2 and 3 and every held run turned the output the same way)
       :header-rows: 1
 
       * - block and run
@@ -406,29 +406,34 @@ Supply pushing
         - 35.3
         - 21.7
       * - attempt 2, schematic core, gear at 1 ps and power-up from a ramp
-        - -5.5
+        - 5.5
         - not run
-        - -8.4 (scratch trim table)
+        - 8.4 (scratch trim table)
         - not run
       * - attempt 2, extracted core (scratch run)
-        - -9.7
+        - 9.7
         - not run
         - not run
         - not run
-      * - attempt 3, extracted core
-        - -5.8
-        - not run
-        - -14.2
-        - not run
+      * - attempt 3, extracted core, trim table moved by the level shift
+        - 5.8
+        - 6.1
+        - 14.2
+        - 7.7
+      * - attempt 3 with core 1 at 0.955, shielded channel, trim table searched again (committed)
+        - 6.3
+        - 6.0
+        - 12.5
+        - 7.8
       * - every output held ideal, extracted core (scratch runs)
-        - -3.05
+        - 3.05
         - not run
-        - -5.35
+        - 5.35
         - not run
 
-   The bias block bench prints the same steps 24 ns after the step. Its tail figures carry up to 0.4 mV of drift that is still settling at 50 ns, and ``vinj`` has not settled by then in any of the three blocks (its bench figure is 4 to 24 mV, against 0.9 to 2.1 mV in DC), which did not matter to the output because holding ``vinj`` ideal changed nothing. In the bias block bench attempt 3 holds the tails at tt within 0.1 % and core 1's ratio at 0.9525, settles ``vbank`` and ``vvar`` within 0.17 mV at 30 ns at every corner and leaves the pin 0.61 V or more below vdd. The block takes 2.11 mA at tt, against 1.79 mA committed and 2.02 mA in attempt 2. Over 10 samples at tt ``vvar`` spreads 0.94 mV and ``vbank`` 0.85 mV sigma, and the core tail 1.13 %. The supply no longer sets the tail currents between corners, so they move by +4.8 % at slow_cold, +5.6 % at slow_hot and -3.3 % at fast_hot against the committed block. Attempts 2 and 3 put ``vbank`` and ``vvar`` 12 to 13 mV higher at the 1.08 V corners and 15 to 17 mV lower at fast_hot. About half of that is the committed block's own supply dependence (its ``vbank`` falls 7.1 mV from 1.2 to 1.08 V at tt, against 1.0 mV in attempt 2) and the rest is the sinks' process dependence (+6, +3 and -10 mV at 1.2 V for slow cold, slow hot and fast hot).
+   The bias block bench prints the same steps 24 ns after the step. Its tail figures carry up to 0.4 mV of drift that is still settling at 50 ns, and ``vinj`` has not settled by then in any of the three blocks (its bench figure is 4 to 24 mV, against 0.9 to 2.1 mV in DC), which did not matter to the output because holding ``vinj`` ideal changed nothing. In the bias block bench attempt 3 holds the tails at tt within 0.1 % and core 1's ratio at 0.9525, settles ``vbank`` and ``vvar`` within 0.17 mV at 30 ns at every corner and leaves the pin 0.60 V or more below vdd. The block takes 2.11 mA at tt, against 1.79 mA committed and 2.02 mA in attempt 2. Over 10 samples at tt ``vvar`` spreads 0.94 mV and ``vbank`` 0.85 mV sigma, against 0.83 and 0.92 mV in attempt 2 (same seeds), but the core tail spreads 1.13 % against 0.75 %, because the mirror's diode has 14.6 um2 of gate against 32. A mirror of twice the width, or a 200 uA feed into a diode of twice the width, restores that area, but in five runs at slow_cold these left ``vvar`` 0.49 to 9.6 mV off 30 ns after the ramp. The start of the cores falls near 30 ns there, and attempt 2's ``vvar`` output rings for about 10 ns after a disturbance (scratch runs with a current step into the output). The supply no longer sets the tail currents between corners, so they move by +4.8 % at slow_cold, +5.6 % at slow_hot and -3.3 % at fast_hot against the committed block. Attempts 2 and 3 put ``vbank`` and ``vvar`` 12 to 13 mV higher at the 1.08 V corners and 15 to 17 mV lower at fast_hot. About half of that is the committed block's own supply dependence (in DC runs its ``vbank`` falls 7.1 mV from 1.2 to 1.08 V at tt, against 1.0 mV in attempt 2) and the rest is the sinks' process dependence (+6, +3 and -10 mV at 1.2 V for slow cold, slow hot and fast hot).
 
-   Not run: the pushing bench at slow_cold and fast_hot with attempts 2 and 3, a trim search for attempt 3's levels, the lock, phase, mismatch and start-up benches with attempt 3, and the held-output runs at slow_cold and fast_hot.
+   Attempt 3 is taken into the committed block. The trim table was searched again for its levels on the shielded core (note under Drawn core), and the pushing bench at each corner then gave the committed row of the table (``signoff sim ... pushing`` at each corner). Not run: the pushing bench at slow_cold and fast_hot with attempt 2, and the held-output runs at slow_cold and fast_hot. The 3.05 to 5.35 degrees that reach the output with every bias held can only come in through the supply itself, at the inductor centre taps that set the tank nodes' DC level and at the amplifiers and output stage. The likely path is the junction capacitance of the drains on the tank nodes, which moves with that level and which the extracted core carries with the drawn diffusion areas. This was not checked by a run that separates the paths. No bias block can remove it, and the row is listed with the committed figures after three attempts.
 
 Spacing offset at mid-range
    Core 1's tail line was set at tt (0.95 of the others), which left 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. With the present benches the schematic reads 0.39, 0.41, 0.40 and 0.74 degree (lock bench at each corner). At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. On the extracted core the row reads 1.82, 1.96, 1.54 and 1.40 degrees, mostly from the unequal ring-link coupling of the drawn routing (note under Drawn core). One attempt is recorded.
