@@ -52,25 +52,25 @@ The operating range of ``vphase`` turns the output by minus and plus 130 degrees
      - ``vphase_mid`` (V)
      - ``vphase_high`` (V)
    * - tt
-     - 0.496
-     - 0.274
-     - 0.390
-     - 0.510
-   * - slow_cold
-     - 0.485
+     - 0.531
      - 0.275
-     - 0.390
-     - 0.511
+     - 0.389
+     - 0.504
+   * - slow_cold
+     - 0.531
+     - 0.272
+     - 0.389
+     - 0.500
    * - slow_hot
-     - 0.527
-     - 0.289
-     - 0.409
-     - 0.538
+     - 0.585
+     - 0.290
+     - 0.411
+     - 0.531
    * - fast_hot
-     - 0.524
-     - 0.283
-     - 0.404
-     - 0.527
+     - 0.546
+     - 0.281
+     - 0.396
+     - 0.516
 
 The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the first run on the extracted core: 106 degrees between 0.342 and 0.440 V).
 

@@ -433,10 +433,43 @@ Supply pushing
 
    The bias block bench prints the same steps 24 ns after the step. Its tail figures carry up to 0.4 mV of drift that is still settling at 50 ns, and ``vinj`` has not settled by then in any of the three blocks (its bench figure is 4 to 24 mV, against 0.9 to 2.1 mV in DC), which did not matter to the output because holding ``vinj`` ideal changed nothing. In the bias block bench attempt 3 holds the tails at tt within 0.1 % and core 1's ratio at 0.9525, settles ``vbank`` and ``vvar`` within 0.17 mV at 30 ns at every corner and leaves the pin 0.60 V or more below vdd. The block takes 2.11 mA at tt, against 1.79 mA committed and 2.02 mA in attempt 2. Over 10 samples at tt ``vvar`` spreads 0.94 mV and ``vbank`` 0.85 mV sigma, against 0.83 and 0.92 mV in attempt 2 (same seeds), but the core tail spreads 1.13 % against 0.75 %, because the mirror's diode has 14.6 um2 of gate against 32. A mirror of twice the width, or a 200 uA feed into a diode of twice the width, restores that area, but in five runs at slow_cold these left ``vvar`` 0.49 to 9.6 mV off 30 ns after the ramp. The start of the cores falls near 30 ns there, and attempt 2's ``vvar`` output rings for about 10 ns after a disturbance (scratch runs with a current step into the output). The supply no longer sets the tail currents between corners, so they move by +4.8 % at slow_cold, +5.6 % at slow_hot and -3.3 % at fast_hot against the committed block. Attempts 2 and 3 put ``vbank`` and ``vvar`` 12 to 13 mV higher at the 1.08 V corners and 15 to 17 mV lower at fast_hot. About half of that is the committed block's own supply dependence (in DC runs its ``vbank`` falls 7.1 mV from 1.2 to 1.08 V at tt, against 1.0 mV in attempt 2) and the rest is the sinks' process dependence (+6, +3 and -10 mV at 1.2 V for slow cold, slow hot and fast hot).
 
-   Attempt 3 is taken into the committed block. The trim table was searched again for its levels on the shielded core (note under Drawn core), and the pushing bench at each corner then gave the committed row of the table (``signoff sim ... pushing`` at each corner). Not run: the pushing bench at slow_cold and fast_hot with attempt 2, and the held-output runs at slow_cold and fast_hot. The 3.05 to 5.35 degrees that reach the output with every bias held can only come in through the supply itself, at the inductor centre taps that set the tank nodes' DC level and at the amplifiers and output stage. The likely path is the junction capacitance of the drains on the tank nodes, which moves with that level and which the extracted core carries with the drawn diffusion areas. This was not checked by a run that separates the paths. No bias block can remove it, and the row is listed with the committed figures after three attempts.
+   Attempt 3 is taken into the committed block. The trim table was searched again for its levels on the shielded core (note under Drawn core), and the pushing bench at each corner then gave the committed row of the table (``signoff sim ... pushing`` at each corner). Not run: the pushing bench at slow_cold and fast_hot with attempt 2, and the held-output runs at slow_cold and fast_hot. The 3.05 to 5.35 degrees that reach the output with every bias held can only come in through the supply itself, at the inductor centre taps that set the tank nodes' DC level and at the amplifiers and output stage. The junction capacitance of the core's own drains is not that path: a scratch copy of the tank capacitance deck (``benches/oscillator_core_caps.sp``) with every supply-level node 10 mV higher read +0.008 fF per tank node on the extracted core and -0.022 fF on the schematic core at tt (391.1 and 267.6 fF), worth about 0.6 degree at the output at most. Two scratch copies of the whole circuit at tt, each with one group of supply pins held at 1.2 V by an ideal source while the rest took the step, separate the paths. With the three inductor centre taps held the pushing bench read 3.6 degrees, and with the three amplifiers and the output stage held 5.1 degrees, against 6.3 with nothing held. The tank's DC level therefore carries about 2.7 degrees and the amplifiers about 1.2. As the node capacitance hardly moves with that level, the likely mechanism is the core tail's drain, which follows the tank level through the pair, so that the tail current and with it the swing and the varactors' mean capacitance follow the supply. A cascoded or longer core tail is the next step, and it was not tried. The 0.25 degree on the schematic core was read with the earlier bench settings, so it does not show that the drawn core is the cause. No bias block can remove it, and the row is listed with the committed figures after three attempts.
 
 Spacing offset at mid-range
-   Core 1's tail line was set at tt (0.95 of the others), which left 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. With the present benches the schematic reads 0.39, 0.41, 0.40 and 0.74 degree (lock bench at each corner). At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. On the extracted core the row reads 1.82, 1.96, 1.54 and 1.40 degrees, mostly from the unequal ring-link coupling of the drawn routing (note under Drawn core). One attempt is recorded.
+   Core 1's tail line was set at tt (0.95 of the others), which left 0.47 degree of spacing error at tt and 0.42 at slow_hot, but 0.52 at slow_cold and 0.56 at fast_hot against the 0.5 degree row. With the present benches the schematic reads 0.39, 0.41, 0.40 and 0.74 degree (lock bench at each corner). At fast_hot the swings of cores 2 and 3 differ by 1.2 % while core 1 sits between them, so a ratio tuned per corner would not remove it. On the extracted core the row read 1.82, 1.96, 1.54 and 1.40 degrees, mostly from the unequal ring-link coupling of the drawn routing (note under Drawn core).
+
+   Attempt 2 made the three links equal in the layout and set core 1's tail on the extracted core with the third pushing attempt's bias block. Lock bench runs at the four corners (tt, slow_cold, slow_hot, fast_hot, ``signoff sim ... lock``, trim table searched for that block) gave, for three lengths of ``Rtrim``:
+
+   .. list-table:: Spacing error at mid-range, degrees, extracted core
+      :header-rows: 1
+
+      * - ``Rtrim`` length (core 1 ratio at tt)
+        - tt
+        - slow_cold
+        - slow_hot
+        - fast_hot
+      * - 3.2 um (0.9523), first bias block with its own trim table
+        - +0.37
+        - +0.45
+        - +0.51
+        - -0.28
+      * - 3.0 um (0.9552), committed
+        - +0.19
+        - +0.30
+        - +0.55
+        - +0.32
+      * - 2.93 um
+        - +0.13
+        - +0.22
+        - +0.59
+        - +0.35
+      * - 2.85 um (0.9573)
+        - -0.07
+        - +0.13
+        - -0.63
+        - +0.38
+
+   tt and slow_cold move smoothly with the ratio, about -0.5 degree for +0.2 %, but slow_hot jumps between about +0.57 and -0.63 degree, and no length in between was found that lands there inside the row. In every run at slow_hot core 2 swung 1.0 to 1.2 % below cores 1 and 3, which the other corners do not show, so the ratio of core 1 cannot remove it. The row stays listed with 0.55 degree at slow_hot after two attempts.
 
 CPU rate and run times
 ----------------------

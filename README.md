@@ -20,17 +20,17 @@ The architecture is carried from a published 0.25 um SiGe:C BiCMOS design at 3 V
 | `ref_in` | input | 8.000 GHz, -5 dBm available from 50 ohm, terminated in 50 ohm, AC-coupled |
 | `out` | output | 24.000 GHz into an external 50 ohm load, AC-coupled |
 | `vphase` | input | phase control within 0.10 to 1.00 V; the operating range and mid-range of each corner are in the table below |
-| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.485 to 0.527 V over the four corners); a trim for each part, because a part between the named corners may need another value |
+| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.531 to 0.585 V over the four corners); a trim for each part, because a part between the named corners may need another value |
 | `iref` | input | 100 uA reference current into a diode; the pin sits at 0.39 to 0.47 V |
 
 The published control range runs from `vphase_low` to `vphase_high`, which turn the output by minus and plus 130 degrees from mid-range on nominal devices. The values are those of `signoff/trim.toml`, searched by `make trim` on the extracted core at each corner.
 
 | corner | `vcoarse` (V) | `vphase_low` (V) | `vphase_mid` (V) | `vphase_high` (V) |
 |---|---|---|---|---|
-| tt | 0.496 | 0.274 | 0.390 | 0.510 |
-| slow_cold | 0.485 | 0.275 | 0.390 | 0.511 |
-| slow_hot | 0.527 | 0.289 | 0.409 | 0.538 |
-| fast_hot | 0.524 | 0.283 | 0.404 | 0.527 |
+| tt | 0.531 | 0.275 | 0.389 | 0.504 |
+| slow_cold | 0.531 | 0.272 | 0.389 | 0.500 |
+| slow_hot | 0.585 | 0.290 | 0.411 | 0.531 |
+| fast_hot | 0.546 | 0.281 | 0.396 | 0.516 |
 
 ## Results
 
