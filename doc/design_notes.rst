@@ -346,11 +346,13 @@ Open misses
 Rejection and span at the published ends under mismatch
    Attempt 1 (first cut, 0.5 mA injection) and attempt 2 (0.25 mA, plus and minus 120 degree points) are above in this file: 3 of 10 samples at tt did not lock at a control point. Attempt 3 is the second stage: the biases without a supply path and with 0.7 to 0.8 mV sigma, npn pairs at nx=2, core 1's own tail line, ends at plus and minus 130 degrees, and every corner sampled. In the final run 3 of 10 samples at tt, slow_hot and fast_hot and 2 of 10 at slow_cold did not lock at one published end (usually the upper one), so both rejection rows and the span row read 0 there. The locked samples spanned 251 to 290 degrees and gave at least 16.3 dB of 8 GHz and 18.2 dB of 16 GHz rejection (slow_cold and slow_hot). The common frequency spread that remains (cores and amplifiers, about 4 MHz sigma each in the spread table) is a third of the lock range of about 22 MHz, so a sample's end lands near the lock edge in roughly one case in five. More lock range would hold those samples but raises the spacing error at the outermost locked points of the phase sweep, where 8 GHz rejection on nominal devices is already 20.3 dB at slow_hot. On the extracted core (first run on it) 5 of 10 samples at tt, slow_hot and fast_hot and 3 of 10 at slow_cold did not lock at a published end, and the locked samples gave at least 15.6 dB of 8 GHz and 19.1 dB of 16 GHz rejection, with the systematic spacing error of the note on unequal ring-link coupling added.
 
+   Attempt 4 is the extracted core with the ring links drawn equal, the supply-rejecting bias block and its trim table (``bash .ci/run`` on commit 9e9aca5). 18 of 40 samples still did not lock at a published end (5 of 10 at tt and fast_hot, 7 at slow_hot, 1 at slow_cold), the locked ones spanned 255 to 285 degrees and gave at least 17.4 dB of 8 GHz and 18.7 dB of 16 GHz rejection (slow_cold). The spacing sigma fell to 1.61 degrees at tt, within its row. A scratch run of the same core with the first bias block had 4 of 10 unlocked at tt, and the new block's common tail sigma is 1.13 % against 0.75 %, so the block may have added to the spread. What limits the ends is the ratio of the common spread to the lock range. Both scale alike with the tank: the lock range is the injected current over the tank current, times the tank bandwidth, and a capacitance step moves the frequency by its share of the tank capacitance, so their ratio is the capacitance step times the swing times the angular frequency over the injected current, whatever the inductance. Only more injection or less device spread helps. More injection widens the sweep past the published ends, where the nominal 8 GHz rejection at slow_cold is already 19.7 dB, so it needs stronger ring coupling at the same time.
+
 Spacing error sigma at mid-range
-   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma is 2.56 degrees (first run on it).
+   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma was 2.56 degrees (first run on it), and 1.61 degrees with the ring links drawn equal (run on commit 9e9aca5), which meets the row.
 
 8 GHz rejection at the lock edge, slow_cold
-   The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error.
+   The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error. With the links drawn equal (run on commit 9e9aca5) the row reads 23.7, 19.7, 20.7 and 24.0 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 22.7 dB at worst, so 8 GHz misses at slow_cold alone, again at the outermost locked point of a sweep that stays locked out past 200 degrees from mid-range. Two attempts are recorded.
 
 Supply pushing
    The ``pushing`` bench steps vdd by 10 mV once the output has locked at mid-range. With the committed bias block every output follows the supply, because the bank pull-up is a plain PMOS current source and the tail feed and the PMOS copy of the master sit at drains that follow vdd.
@@ -519,6 +521,11 @@ The run of ``bash .ci/run`` before the changes of the note "Whole-circuit runs c
      - 67 ns
      - 203
      - 14
+
+The run on commit 9e9aca5 (shielded ring channel, supply-rejecting bias block, fresh clone, empty HOME, shared folder beside it) took 59.0 minutes for the spec check alone, against 54.5 before, while scratch ngspice runs took two to four of the 8 cores for about its first 20 minutes. It was stopped during the ring fault's runs, after the spec check had failed on two pending rows that the circuit now meets (note below), so its whole wall and CPU time were not measured. The rest of a run took about 5 minutes in the run on c2032e9, so with the load of the scratch runs its wall time would have been near 64 minutes, over the 60 minute limit. The run of the next commit, which only removes those two rows, was started with the machine otherwise idle, and its outcome and time are not recorded here.
+
+Pending rows that the circuit meets fail the sign-off
+   signoff fails a pending row whose figure passes ("nothing fails under the pending row ... remove the row"), so a change that mends a listed row must take the row off the list in the same commit. The run on commit 9e9aca5 failed for that reason alone on ``reject_16g`` and ``spacing_sigma``, which the shielded core meets.
 
 The mismatch rows are still the largest part. Every sample needs its 55 ns to lock at mid-range and 40 ns for each jump, because the lock time constant is 7 to 10 ns.
 

@@ -16,12 +16,12 @@ The plan was read against the specification for failures in normal operation, at
      - Three followers on one emitter node select the highest base, so only the V_BE step reaches the output at 24 GHz (about -24 to -30 dBm against the -20 dBm floor).
      - high
      - The three amplifier output currents are summed in one rppd load and the sum is AC-coupled into the npn13G2 follower.
-     - ``phase.pout_min_dbm`` at every corner: met, -15.9 dBm at worst (slow_hot) with npn13G2 amplifier pairs.
+     - ``phase.pout_min_dbm`` at every corner: met, -16.5 dBm at worst (slow_hot, run on commit 9e9aca5) with npn13G2 amplifier pairs.
    * - R2
      - With one core injected, cores 2 and 3 are held only by the ring. At R = 250 ohm and 0.3 mA of injection the spacing error at 64 % of the lock range is 9.8 degrees and 8 GHz rejection is 13 dB.
      - high
      - I_inj x R / A is held at or below 0.066 (125 ohm ring, 0.16 mA per node), and rejection is budgeted at 95 % of the lock range.
-     - ``phase.reject_8g_db`` at every corner: met, 20.7 dB at worst (slow_hot) with the injection tail at 0.25 mA. The model's three-phase solve is not built yet and is listed in ``signoff/pending``.
+     - ``phase.reject_8g_db`` at every corner: 19.7 dB at slow_cold at the outermost locked point, beyond the published range, and 20.7 dB or more elsewhere (run on commit 9e9aca5, extracted core), with the injection tail at 0.25 mA; missed and listed. The model's three-phase solve is not built yet and is listed in ``signoff/pending``.
    * - R3
      - Points 7 ns apart, entered from an unlocked end, drift more than 1 degree, so a 292 degree span reads 236 degrees.
      - high
@@ -41,7 +41,7 @@ The plan was read against the specification for failures in normal operation, at
      - With the varactor gate on the tank at vdd, the C-V step moves by about 0.2 V over the corners and the fine reach splits 1 to 4.
      - medium
      - The varactors are AC-coupled through cap_cmim and their gates biased from the master gate plus 0.5 V (iref through 5 kohm), and the coarse tune is trimmed so the ends of the fine range straddle 8 GHz.
-     - ``phase.range_deg``: met at every corner (289 degrees at worst). The project row ``reach_balance`` holds the reach either side of 8 GHz equal within 30 %: met, 0.91 at worst.
+     - ``phase.range_deg``: met at every corner (331 degrees at worst, run on commit 9e9aca5). The project row ``reach_balance`` holds the reach either side of 8 GHz equal within 30 %: met, 0.95 at worst.
    * - R7
      - At fast_hot with vphase = 0.10 V the varactor gate-to-channel voltage reached 1.43 to 1.62 V.
      - medium
@@ -80,8 +80,8 @@ The first cut was read as netlists and waveforms and probed with short runs of t
    * - R9
      - A 10 mV supply step unlocked the output at tt, because the coarse bank's gates sat on a supply divider (about 3 GHz/V against a lock range of plus or minus 20 MHz).
      - high
-     - Both varactor gate biases are made from the reference and a replica threshold by followers, with no resistive path from vdd. vbank moves 0.49 mV per 10 mV of supply, against 3.4 mV before (DC runs of the block).
-     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: missed, 18.4 to 35.3 degrees for 10 mV with lock kept (run on the extracted core), listed in ``signoff/pending``
+     - Both varactor gate biases are made from the reference and a replica threshold by sunk followers, with no resistive path from vdd, and the tail chain is cascoded. vbank moves 0.07 to 0.19 mV and the tail lines 0.07 to 0.23 mV per 10 mV of supply, against 3.4 mV for vbank in the first cut (DC runs of the block).
+     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: missed, 6.0 to 12.5 degrees for 10 mV with lock kept (run on commit 9e9aca5, extracted core), after three attempts; scratch runs put about 2.7 degrees at tt on the tank's DC level and 1.2 on the amplifiers; listed in ``signoff/pending``
    * - R10
      - At slow_cold the iref pin sat 10 mV above vdd, where a PMOS mirror cannot deliver.
      - high
@@ -91,7 +91,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - Mismatch moved a control point to the lock edge in 3 of 10 samples at tt.
      - high
      - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step. A 15-finger injection tail widened the lock range but was returned to 10 fingers, because it lowers the 8 GHz rejection at the lock edge (design notes).
-     - ``mismatch`` at every corner and the project row ``locked_span``: missed on the extracted core, 3 to 5 samples of 10 unlocked at a published end read 0 degrees while the locked samples span 259 to 286 degrees; listed
+     - ``mismatch`` at every corner and the project row ``locked_span``: missed on the extracted core, 1 to 7 samples of 10 unlocked at a published end read 0 degrees while the locked samples span 255 to 285 degrees (run on commit 9e9aca5); listed
    * - R12
      - One trim held lock over about plus or minus 10 C at tt.
      - medium
@@ -106,7 +106,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - One whole run took 38.5 minutes and 286 CPU minutes.
      - high
      - Each mismatch sample is one run from one power-up with its three points, the tolerance and step were chosen by comparing phase figures, and every run's time is recorded.
-     - The CI time and the table of simulated ns per bench in the design notes: 59.2 minutes of wall time and 387 CPU minutes in the final run on the extracted core, within the 60 minute limit and over the 30 minute aim
+     - The CI time and the table of simulated ns per bench in the design notes: 59.2 minutes of wall time and 387 CPU minutes in the run on commit c2032e9; the spec check alone took 59.0 minutes in the run on commit 9e9aca5 under some extra load, which puts a whole run over the 60 minute limit; over the 30 minute aim
    * - R15
      - Block benches quoted in the notes were not in the repository.
      - low
@@ -121,22 +121,22 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A sample's locked span had little margin, and an end at x = 0.95 could not read as locked after 15 ns.
      - high
      - Ends at plus and minus 130 degrees from the trim search, and jumps settled for 40 ns.
-     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 259 to 286 degrees; listed
+     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 255 to 285 degrees (run on commit 9e9aca5); listed
    * - R18
      - No headroom for a varactor bias at slow_cold.
      - high
      - Every bias is at most 0.87 V at slow_cold and the fine C-V step sits near vphase = 0.39 to 0.41 V.
-     - Bias block bench at every corner (vbank 0.72 to 0.87 V, vvar 0.73 to 0.87 V); ``pushing`` row.
+     - Bias block bench at every corner (vbank 0.71 to 0.88 V, vvar 0.71 to 0.89 V); ``pushing`` row.
    * - R19
      - A fixed cut of core 1's tail cancels the injection's amplitude step only at mid-range, and a smaller tail in core 1's cell would fail LVS.
      - medium
-     - Identical cells, with core 1's tail on its own line at 0.95 of the others, set by one device width.
-     - Project row ``spacing_offset`` at every corner: 0.39 to 0.74 degree on the schematic, 1.40 to 1.96 degrees on the extracted core, where the drawn routing couples the ring links unequally; missed and listed. Rejection at both ends in ``mismatch``.
+     - Identical cells, with core 1's tail on its own line at 0.955 of the others, set by one resistor on the extracted core.
+     - Project row ``spacing_offset`` at every corner: 0.19, 0.30, 0.55 and 0.32 degree on the extracted core with the ring links drawn equal (run on commit 9e9aca5), missed at slow_hot and listed. Rejection at both ends in ``mismatch``.
    * - R20
      - The start-up row could not see a coarse bias still settling after the ramp.
      - medium
      - Push-pull bias outputs from a reference that settles apart from the tail master.
-     - Bias block bench: vbank within 0.30 mV and vvar within 0.33 mV of their final values 30 ns after the ramp at every corner.
+     - Bias block bench: vbank and vvar within 0.17 mV of their final values 30 ns after the ramp at every corner (supply-rejecting block).
    * - C1
      - The trim table held the control points for tt only.
      - medium
@@ -146,4 +146,4 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - The published control range included unlocked voltages.
      - medium
      - The published range is ``vphase_low`` to ``vphase_high`` for each corner, and the mismatch run checks lock at both ends and prints the span.
-     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 259 to 286 degrees; listed
+     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 255 to 285 degrees (run on commit 9e9aca5); listed

@@ -34,36 +34,36 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-20, the first run on the extracted core. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers merged, and every other block from its schematic, so signoff's own table labels the rows as schematic. No row comes from the model. The final run on the last commit gave the same figures, because every run has fixed seeds.
+Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-20, on commit 9e9aca5, with the ring links drawn equal and the supply-rejecting bias block. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers merged, and every other block from its schematic, so signoff's own table labels the rows as schematic. No row comes from the model. That run ended with the spec check failing only because two rows that it met, 16 GHz rejection and the spacing sigma, were still on the pending list; the next commit removes them and changes nothing else that a row reads.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| lock frequency error (MHz) | at most 1 | 0.011 | 0.015 | 0.017 | 0.011 | met |
-| output phase range (deg) | at least 240 (stretch 300) | 378 | 402 | 434 | 384 | met, stretch met |
-| lowest 24 GHz output (dBm) | at least -20 | -14.2 | -16.7 | -16.8 | -14.2 | met |
-| output ripple over the range (dB) | at most 3 | 0.11 | 0.16 | 0.19 | 0.06 | met |
-| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 19.6 | 17.7 | 15.7 | 20.9 | missed at three corners, pending |
-| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 24.4 | 21.7 | 19.3 | 28.5 | missed at slow_hot (met on the schematic), pending |
-| start-up into the 120 degree mode (ns) | at most 30 | 19.4 | 21.2 | 23.5 | 18.0 | met |
-| supply power (mW) | at most 50 at tt | 39.5 | 27.4 | 29.5 | 54.2 | met (tt only is bounded) |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (5 of 10 unlocked at an end; locked worst 17.9) | 0.0 (3 of 10; locked worst 15.6) | 0.0 (5 of 10; locked worst 18.5) | 0.0 (5 of 10; locked worst 22.1) | missed, pending |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 20.8) | 0.0 (locked worst 19.1) | 0.0 (locked worst 19.3) | 0.0 (locked worst 22.9) | missed, pending |
-| spacing error sigma, 10 samples (deg) | at most 2 | 2.56 | | | | missed, pending |
+| lock frequency error (MHz) | at most 1 | 0.014 | 0.014 | 0.009 | 0.010 | met |
+| output phase range (deg) | at least 240 (stretch 300) | 340 | 434 | 331 | 394 | met, stretch met |
+| lowest 24 GHz output (dBm) | at least -20 | -14.1 | -16.1 | -16.5 | -14.1 | met |
+| output ripple over the range (dB) | at most 3 | 0.05 | 0.15 | 0.06 | 0.04 | met |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 23.7 | 19.7 | 20.7 | 24.0 | missed at slow_cold, pending |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 28.1 | 22.7 | 24.7 | 29.7 | met |
+| start-up into the 120 degree mode (ns) | at most 30 | 17.5 | 27.0 | 20.1 | 19.0 | met |
+| supply power (mW) | at most 50 at tt | 39.9 | | | | met (tt only is bounded) |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (5 of 10 unlocked at an end; locked worst 21.3) | 0.0 (1 of 10; locked worst 17.4) | 0.0 (7 of 10; locked worst 18.2) | 0.0 (5 of 10; locked worst 20.0) | missed, pending |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 22.2) | 0.0 (locked worst 18.7) | 0.0 (locked worst 22.6) | 0.0 (locked worst 20.8) | missed, pending |
+| spacing error sigma, 10 samples (deg) | at most 2 | 1.61 | | | | met |
 | model agreement (deg) | at most 10 | | | | | model not built, pending |
 | iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met |
-| spacing offset at mid-range (deg), project row | at most 0.5 | 1.82 | 1.96 | 1.54 | 1.40 | missed, pending |
-| supply pushing, 10 mV step (deg), project row | at most 3 | 18.4 | 22.4 | 35.3 | 21.7 | missed, pending |
-| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 261 to 273) | 0 (locked 261 to 286) | 0 (locked 261 to 274) | 0 (locked 259 to 266) | missed, pending |
-| trim centre error (MHz), project row | at most 5 | 0.12 | 1.63 | 1.19 | 0.39 | met |
-| fine reach balance, project row | at least 0.7 | 0.99 | 0.89 | 0.92 | 0.97 | met |
-| fine varactor stress (V), project row | at most 1.32 | | | 0.95 | | met at every corner (worst shown) |
-| coarse varactor stress (V), project row | at most 1.32 | | 0.56 | | | met at every corner (worst shown) |
+| spacing offset at mid-range (deg), project row | at most 0.5 | 0.19 | 0.30 | 0.55 | 0.32 | missed at slow_hot, pending |
+| supply pushing, 10 mV step (deg), project row | at most 3 | 6.3 | 6.0 | 12.5 | 7.8 | missed, pending |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 258 to 272) | 0 (locked 263 to 285) | 0 (locked 262 to 263) | 0 (locked 255 to 268) | missed, pending |
+| trim centre error (MHz), project row | at most 5 | 0.08 | 0.45 | 0.46 | 0.70 | met |
+| fine reach balance, project row | at least 0.7 | 0.99 | 0.97 | 0.97 | 0.95 | met |
+| fine varactor stress (V), project row | at most 1.32 | 0.91 | 0.97 | 0.99 | 0.83 | met |
+| coarse varactor stress (V), project row | at most 1.32 | 0.53 | 0.56 | 0.58 | 0.55 | met |
 
-The rejection and spacing rows that the schematic met or nearly met are missed on the extracted core, because the drawn routing couples the three ring links unequally (`doc/design_notes.rst`, section Drawn core). Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end. The start-up bench catches the planted fault that wires the ring straight, and LVS of the drawn core catches the planted fault that draws a ring resistor to the wrong core node.
+Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end. The start-up bench catches the planted fault that wires the ring straight, and LVS of the drawn core catches the planted fault that draws a ring resistor to the wrong core node The layout fault was caught in the oscillator_core sign-off of the run above. The run was stopped during the ring fault's runs, so the last run that shows the ring fault caught is the one on commit c2032e9, before the bias block and the layout changed.
 
 ![output phase and 8 GHz rejection against vphase](doc/phase_curve.png)
 
-The plot shows the phase bench of the same run: the output phase from mid-range and the 8 GHz rejection at each step of the two half-sweeps, for the four corners, the steps past the lock edge included. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
+The plot shows the phase bench of the run on commit c2032e9, before the ring links were drawn equal: the output phase from mid-range and the 8 GHz rejection at each step of the two half-sweeps, for the four corners, the steps past the lock edge included. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
 
 ## Tools
 
