@@ -529,4 +529,6 @@ Pending rows that the circuit meets fail the sign-off
 
 The mismatch rows are still the largest part. Every sample needs its 55 ns to lock at mid-range and 40 ns for each jump, because the lock time constant is 7 to 10 ns.
 
+Design runs outside CI for the shielded core and the supply-rejecting bias block, wall time from the run folders (CPU was not timed separately): a trim search took 21 to 32 minutes a corner with four corners and two or three other ngspice runs side by side, a lock or pushing run 6 to 8 minutes with eight runs side by side, and the mismatch bench with 10 samples at tt about 25 minutes while 13 ngspice runs shared the 8 cores.
+
 Design runs outside CI, for scale: ``make spread`` with four samples at tt took 14.4 minutes of wall time and 49.5 CPU minutes before these changes, and the trim search on the extracted core took 26 to 30 minutes a corner with the four corners side by side.
