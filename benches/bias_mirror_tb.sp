@@ -1,5 +1,6 @@
 bias_mirror testbench: real tail and varactor loads, reference through a PMOS mirror, 1 ns supply ramp, 10 mV supply step
 .include "$ROOT/spice/tank_inductor.spice"
+.include "$ROOT/spice/output_path.spice"
 .options method=gear reltol=1e-4
 
 * supply ramp, then 10 mV up at 50 ns
@@ -12,7 +13,7 @@ xreference mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=2 mm_ok=0
 xreference_copy iref mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=2 mm_ok=0
 
 * block under test, its own supply current through vblock
-xdut iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vblock 0 bias_mirror
+xdut iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vsink vblock 0 bias_mirror
 vblock vdd vblock 0
 
 * cores, tanks and ring
@@ -24,13 +25,10 @@ xtank2 p2 n2 vdd 0 tank_inductor
 xtank3 p3 n3 vdd 0 tank_inductor
 xring p1 n1 p2 n2 p3 n3 0 coupling_ring
 
-* injection, amplifiers and their sum load
+* injection and output path
 rreference ref_in 0 50
 xinject ref_in p1 n1 p2 n2 p3 n3 vtail_inj vinj 0 injection_stage
-xamp1 p1 n1 sum vtail_amp vdd 0 output_amplifier
-xamp2 p2 n2 sum vtail_amp vdd 0 output_amplifier
-xamp3 p3 n3 sum vtail_amp vdd 0 output_amplifier
-xoutput sum out vdd 0 output_stage
+xpath p1 n1 p2 n2 p3 n3 out vtail_amp vsink vdd 0 output_path
 rload out 0 50
 
 * controls at mid-range
@@ -48,11 +46,13 @@ xcore1_copy core1_drain vtail_core1 0 0 sg13_lv_nmos w=176u l=0.25u ng=176 mm_ok
 vcore1_copy core1_drain 0 0.5
 xinj_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=10u l=0.25u ng=10 mm_ok=0
 vinj_copy inj_drain 0 0.25
-xamp_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=160u l=0.25u ng=160 mm_ok=0
+xamp_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=44u l=0.25u ng=44 mm_ok=0
 vamp_copy amp_drain 0 0.35
+xsink_copy sink_drain vsink 0 0 sg13_lv_nmos w=336u l=0.25u ng=168 mm_ok=0
+vsink_copy sink_drain 0 0.3
 
 .control
-save v(vdd) v(iref) v(vvar) v(vbank) v(vinj) v(vtail_core) v(vtail_core1) v(vtail_inj) v(vtail_amp) i(vblock) i(vcore_copy) i(vcore1_copy) i(vinj_copy) i(vamp_copy)
+save v(vdd) v(iref) v(vvar) v(vbank) v(vinj) v(vtail_core) v(vtail_core1) v(vtail_inj) v(vtail_amp) i(vblock) i(vcore_copy) i(vcore1_copy) i(vinj_copy) i(vamp_copy) i(vsink_copy)
 tran 1p 80n 0 1p
 
 * final values over the 5 ns before the step, settling over 1 ns around 30 ns
@@ -71,6 +71,7 @@ meas tran core_final avg i(vcore_copy) from=45n to=50n
 meas tran core1_final avg i(vcore1_copy) from=45n to=50n
 meas tran inj_final avg i(vinj_copy) from=45n to=50n
 meas tran amp_final avg i(vamp_copy) from=45n to=50n
+meas tran sink_final avg i(vsink_copy) from=45n to=50n
 meas tran block_final avg i(vblock) from=45n to=50n
 
 * every line again over 5 ns, 24 ns after the supply step
@@ -94,6 +95,7 @@ let itail_core1_ma = -1e3 * core1_final
 let core1_ratio = core1_final / core_final
 let itail_inj_ma = -1e3 * inj_final
 let itail_amp_ma = -1e3 * amp_final
+let isink_ma = -1e3 * sink_final
 let bias_supply_ma = 1e3 * block_final
 let vvar_push_mv = 1e3 * (vvar_pushed - vvar_final)
 let vbank_push_mv = 1e3 * (vbank_pushed - vbank_final)
@@ -113,6 +115,7 @@ echo "itail_core1_ma = $&itail_core1_ma"
 echo "core1_ratio = $&core1_ratio"
 echo "itail_inj_ma = $&itail_inj_ma"
 echo "itail_amp_ma = $&itail_amp_ma"
+echo "isink_ma = $&isink_ma"
 echo "bias_supply_ma = $&bias_supply_ma"
 echo "vvar_push_mv = $&vvar_push_mv"
 echo "vbank_push_mv = $&vbank_push_mv"

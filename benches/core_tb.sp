@@ -1,6 +1,7 @@
 oscillator core block bench: free-running, loaded as in the whole circuit, vphase stepped
 .include "$ROOT/spice/oscillator_core.spice"
 .include "$ROOT/spice/tank_inductor.spice"
+.include "$ROOT/spice/output_path.spice"
 .include "$ROOT/build/trim.spice"
 
 * a corner may set vcoarse among its params, else the trim table's value for the corner is taken
@@ -23,7 +24,7 @@ vcoarse coarsesource 0 {vcoarse}
 rcoarse coarsesource vcoarse 1k
 
 * bias
-xbias iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vdd 0 bias_mirror
+xbias iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vsink vdd 0 bias_mirror
 
 * core and tanks
 xcore p1 n1 p2 n2 p3 n3 vtail_core1 vtail_core vphase vcoarse vvar vbank 0 oscillator_core
@@ -35,14 +36,10 @@ xtank3 p3 n3 vdd 0 tank_inductor
 * injection with its input terminated and no tone
 xinject ref_in p1 n1 p2 n2 p3 n3 vtail_inj vinj 0 injection_stage
 rreference ref_in 0 50
-xamp1 p1 n1 sum vtail_amp vdd 0 output_amplifier
-xamp2 p2 n2 sum vtail_amp vdd 0 output_amplifier
-xamp3 p3 n3 sum vtail_amp vdd 0 output_amplifier
-xoutput sum out vdd 0 output_stage
+xpath p1 n1 p2 n2 p3 n3 out vtail_amp vsink vdd 0 output_path
 rload out 0 50
 
 * estimated wire loads, as in phase_shifter
-cwire_sum sum 0 20f
 cwire_out out 0 15f
 cwire_ref_in ref_in 0 10f
 

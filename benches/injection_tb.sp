@@ -11,7 +11,7 @@ vreference refsource 0 sin(0 {ref_emf} 8g)
 rreference refsource ref_in 50
 
 * bias
-xbias iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vdd 0 bias_mirror
+xbias iref vtail_core vtail_core1 vtail_inj vtail_amp vinj vvar vbank vsink vdd 0 bias_mirror
 
 * injection into the six tank nodes
 * the centre taps hold every tank node at vdd, and 100 pH passes the drain current with little swing

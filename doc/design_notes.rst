@@ -78,6 +78,38 @@ Fine tuning against the lock range
 8 GHz rejection fell at the ends of the sweep
    With 0.5 mA in the injection tail the phase bench at tt read 24.8 dB of 8 GHz rejection at mid-range, 21 dB at plus and minus 130 degrees and 18.8 dB at 235 degrees, where the row asks 20 dB. The spacing error comes from the injection, which lifts core 1 to 0.274 V per side against 0.255 V on the others and turns the ring currents (4.6 degrees at mid-range), and it grows with the detuning. It scales with I_inj R / A, so the injection tail was halved to 0.25 mA and the fine bank halved with it (3 um varactors, 40 fF) to keep the same phase per step. The lock time constant doubles, so each step of the phase sweep now settles for 35 ns in place of 25 ns.
 
+Tuned output
+------------
+
+The figures of this section come from the output path bench (``signoff sim signoff/phase_shifter.toml output_path --corner C``) and the whole-circuit benches on the extracted core, each at the four corners, unless a note names a scratch run.
+
+Resistive sum load passed 8 and 16 GHz alike
+   The 57 ohm rppd load kept every 8 and 16 GHz residual that the cores make, so rejection followed the spacing error alone, and the injection, which sets the spacing error at the ends of the sweep, had been halved to hold it. The load is now a 0.82 nH spiral from vdd to ``sum`` (a model in ``spice/output_inductor.spice``, Q 15 at 24 GHz), resonant with the node's own capacitance, a 533 ohm rppd in parallel and a 16 GHz trap (22 fF in series with a 4.5 nH spiral) to vss. ``sum`` sits at vdd in DC, which ends the base-collector forward bias of the pair. The node reads 299 ohm at 24 GHz against 49 ohm at 8 GHz and 39 ohm at 16 GHz at tt, with a loaded Q of 3.5 to 3.9 and its resonance at 23.6 to 25.5 GHz over the corners.
+
+Trap pulled a parallel resonance towards 8 GHz
+   The first tuned load, a 1.4 nH load spiral with a trap of 2 nH and 49 fF, peaked at 22.6 GHz with 217 ohm, but read 109 ohm at 8 GHz, only 5.4 dB of selectivity. Below its series resonance the trap is a capacitor, which resonates with the load spiral somewhere between 8 and 16 GHz. A trap of higher impedance (4.5 nH, 22 fF) moves that resonance up towards 16 GHz, and the load spiral is then smaller (0.82 nH) for the same 24 GHz peak. The trap's depth at 16 GHz is set by its series loss (30 ohm at Q 15), so a larger trap spiral trades 16 GHz for 8 GHz. The chosen pair gives 38.9 dB of 8 GHz and 51.3 dB of 16 GHz rejection at tt with one core 3 degrees off, against 25.3 and 31.6 dB with the resistive load.
+
+Trap detuned by the capacitor corners
+   The kit's MIM capacitance moves by 10 % between corners, which moves the trap by 5 %, outside its notch at Q 15. At slow_cold and slow_hot the node reads 54 and 57 ohm at 16 GHz against 39 ohm at tt, and 16 GHz rejection with one core 3 degrees off is 44.3 and 42.6 dB against 51.3 dB at tt and 62.6 dB at fast_hot. 8 GHz rejection in the same test is 37.6 to 39.2 dB over the corners, 0.8 to 2.4 dB short of the 40 dB aimed at. A larger trap spiral would give back 16 GHz for less than 1 dB at 8 GHz (hand model of the node), and a smaller DC block would cost output power at slow_hot, so the balance was left there.
+
+Output bench read rejection before the bases settled
+   The output path bench first ran 20 ns from the operating point and read its spectrum over the last 5 ns. The amplifiers' AC-coupled bases drift for some 30 ns as the drive rectifies at their junctions, and the 16 GHz residual with one core 3 degrees off moves with them: at slow_cold it read 32.4 dB at 20 ns, 41.2 dB at 30 ns, 44.3 dB at 40 ns and 45.1 dB at 60 ns (8 GHz 36.8, 38.0, 38.2 and 38.2 dB). The bench now runs 40 ns.
+
+Ten-emitter follower loaded the sum node
+   With the tuned load the follower passed only 0.78 of the base swing to its emitter at tt (nx=10 at 3.9 mA, 0.25 pF DC block). Its input was a large share of the node. In one step the follower went to nx=6, its stopper to 55 ohm, its sink to 336 um and the load resistor from 3.2 to 3.6 um, and the node's Q rose from 3.6 to 5.2 and its resonance from 24.2 to 25.6 GHz, far more than the resistor's 12 % accounts for. The load resistor and spiral were then set again. The follower still passes only 0.63 of the base swing at slow_hot, because about 0.2 pF of sink drain and overlap capacitance sits on the emitter. The DC block was raised from 0.25 to 0.6 pF (11 ohm at 24 GHz), and the bench's 8 GHz rejection at tt fell from 40.1 to 37.5 dB with it (20 ns runs, see the note on settling below), because the smaller block was also a high-pass into 50 ohm.
+
+Sink at the tail density had no headroom at slow_cold
+   The follower's emitter sits at about 0.17 V at slow_cold. A sink at the tail density (25 uA per um at 0.25 um) saturates at 0.19 V there (operating point of a 1u/0.25u diode), and the first cut's sink, mirrored from vdd through a resistor, kept about 2 mA in triode. ``bias_mirror`` now gives the sink its own gate line, 100 uA into eight 1u/0.25u fingers (12.5 uA per um), and the 336u/0.25u sink carries 3.6 mA at slow_cold with 15 mV of drain margin, 3.9 mA at slow_hot, 4.5 mA at tt and 5.2 mA at fast_hot.
+
+Follower input conductance
+   A scratch deck of the follower alone at fast_hot (nx=6 into the 0.6 pF block and 50 ohm, base fed through an ideal choke) read a negative input conductance from 1 to 100 GHz without a base stopper, -1.2 mS at 24 GHz and -3.8 mS at 70 GHz. With a 55 ohm rppd stopper it is negative only below about 40 GHz (-0.6 mS at 24 GHz) and rises to 11.8 mS at 100 GHz. The sum node's own conductance stays at 3.2 mS or more from 1 to 100 GHz at every corner (``sum_conductance_min_ms``).
+
+Output at slow_hot needed more than 0.1 V at sum
+   Amplifier tails of 0.5 mA gave 0.07 V of 24 GHz at ``sum`` and -16.7 dBm at tt. Because the follower passes about 0.6 of the node's swing at slow_hot, where the spiral's loss and the npn's speed also lower the gain, the tails were raised to 1.1 mA (44 unit fingers) and the amplifier pairs halved to nx=1. The bench gives 0.17 V at ``sum`` and -9.2 dBm at tt and -11.8 dBm at slow_hot. The sum-side npn then keeps 0.37 V of collector-emitter voltage at fast_hot, where the swing at ``sum`` is largest.
+
+Free-running frequency rose with the lighter amplifiers
+   The nx=1 pairs at 1.1 mA put less diffusion capacitance on the tanks than the nx=2 pairs at 4 mA, and the first whole-circuit run with the tuned output ran free 67 MHz above the trim table's centre at tt (centre bench), three times the lock range, so it did not lock. The trim table was searched again at the four corners (``signoff sim ... trim`` with ``TRIM_START`` 17 mV below each old value), which lowered ``vcoarse`` by 24 to 34 mV.
+
 Benches
 -------
 

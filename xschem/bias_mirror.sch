@@ -261,6 +261,23 @@ C {lab_pin.sym} 560 1830 0 0 {name=l191 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 520 1860 0 0 {name=l192 sig_type=std_logic lab=vardrain}
 C {lab_pin.sym} 560 1890 0 0 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 1860 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {follower sink gate: 100 uA into 8 unit fingers, 12.5 uA per um, a third below the tail density so that the sink saturates at 0.15 V at slow_cold} -120 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2100 0 0 {name=Msinksource l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 2070 0 0 {name=l232 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 2100 0 0 {name=l233 sig_type=std_logic lab=biasdiode}
+C {lab_pin.sym} -80 2130 0 0 {name=l234 sig_type=std_logic lab=sinkdiode}
+C {lab_pin.sym} -80 2100 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 2100 0 0 {name=Msinkdiode l=0.25u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 2070 0 0 {name=l236 sig_type=std_logic lab=sinkdiode}
+C {lab_pin.sym} 40 2100 0 0 {name=l237 sig_type=std_logic lab=sinkdiode}
+C {lab_pin.sym} 80 2130 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 2100 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 220 2100 0 0 {name=Rsink w=4e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 2070 0 0 {name=l240 sig_type=std_logic lab=sinkdiode}
+C {lab_pin.sym} 220 2130 0 0 {name=l241 sig_type=std_logic lab=vsink}
+C {sg13g2_pr/cap_cmim.sym} 380 2100 0 0 {name=Csink model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 2070 0 0 {name=l242 sig_type=std_logic lab=vsink}
+C {lab_pin.sym} 380 2130 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=vtail_core}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vtail_core1}
@@ -269,5 +286,6 @@ C {iopin.sym} -400 -280 0 0 {name=p5 lab=vtail_amp}
 C {iopin.sym} -400 -260 0 0 {name=p6 lab=vinj}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=vvar}
 C {iopin.sym} -400 -220 0 0 {name=p8 lab=vbank}
-C {iopin.sym} -400 -200 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 -180 0 0 {name=p10 lab=vss}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=vsink}
+C {iopin.sym} -400 -180 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p10 lab=vss}

@@ -31,14 +31,14 @@ C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R2 w=0.5e-6 l=9.6e-6 model=rppd body=vs
 C {devices/lab_pin.sym} 400 70 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l8 sig_type=std_logic lab=bn}
 T {same as R1} 440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=l9 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l10 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} -180 30 0 0 {name=l11 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} -180 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {nx=2, because the kit draws 10 % of area mismatch per npn whatever its size:
-nx=4 moved the cores 8 MHz sigma together, nx=2 moves them 4 MHz for 0.4 dB of output} -160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+T {nx=1, because the kit draws 10 % of area mismatch per npn whatever its size and
+nx=4 moved the cores 8 MHz sigma together, nx=2 4 MHz. 0.55 mA per device suits nx=1} -160 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l13 sig_type=std_logic lab=dum}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l14 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l15 sig_type=std_logic lab=src}
@@ -49,9 +49,10 @@ C {devices/lab_pin.sym} 600 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l18 sig_type=std_logic lab=dum}
 T {14 ohm keeps dum about as quiet as sum
 at 8 GHz, so inp and inn load the tank alike} 640 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.25u w=160u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.25u w=44u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l19 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {4 mA, 160 unit fingers of the mirror} 40 240 0 0 0.2 0.2 {}
+T {1.1 mA, 44 unit fingers of the mirror, for 0.17 V of 24 GHz on the tuned sum
+load at tt and -12 dBm out at slow_hot, where the follower passes 0.63} 40 240 0 0 0.2 0.2 {}

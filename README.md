@@ -1,12 +1,14 @@
 # LESTRA 24 GHz LO phase shifter
 
-LESTRA is a hard IP in IHP SG13G2 that produces a 24 GHz local-oscillator tone whose phase follows one control voltage, for the receive channels of a radar antenna array. An 8 GHz reference injection-locks one of three identical LC oscillators. A cross-wired resistive ring holds the three oscillators 120 degrees apart, and their differential outputs drive three limiting amplifiers whose currents add in one load. There the 8 and 16 GHz components cancel and the third harmonics add, so a phase shift of the oscillators set by detuning them (`vphase`) appears three times larger at the 24 GHz output. An output range of 240 degrees needs only 80 degrees at 8 GHz.
+LESTRA is a hard IP in IHP SG13G2 that produces a 24 GHz local-oscillator tone whose phase follows one control voltage, for the receive channels of a radar antenna array. An 8 GHz reference injection-locks one of three identical LC oscillators. A cross-wired resistive ring holds the three oscillators 120 degrees apart, and their differential outputs drive three limiting amplifiers whose currents add in one load. There the 8 and 16 GHz components cancel and the third harmonics add, so a phase shift of the oscillators set by detuning them (`vphase`) appears three times larger at the 24 GHz output. The load is a parallel resonance at 24 GHz with a series trap at 16 GHz, so that what the cancellation leaves at 8 and 16 GHz is attenuated again before the emitter follower that drives `out`. An output range of 240 degrees needs only 80 degrees at 8 GHz.
 
 ```
  ref_in ──[injection_stage]──► core1 ═╗              ┌─[amp1]─┐ sum
   8 GHz                        core2 ═╬═ ring        ├─[amp2]─┼──[output_stage]──► out 24 GHz
- vphase, vcoarse ────────────► core3 ═╝              └─[amp3]─┘                   (50 ohm)
- iref ──► [bias_mirror] ──► tail lines, injection and amplifier gate bias, varactor bias
+ vphase, vcoarse ────────────► core3 ═╝              └─[amp3]─┘    │              (50 ohm)
+ iref ──► [bias_mirror] ──► tail lines, injection,        load spiral to vdd (24 GHz)
+                            amplifier and sink gates,     trap spiral to vss (16 GHz)
+                            varactor bias
           tank_inductor (lumped model, 1 nH per side, Q 15) x3, outside the drawn core
 ```
 
@@ -89,13 +91,13 @@ Run one block bench at one corner:
 
 ## Block benches
 
-The block benches are plain decks that `signoff sim` runs at any corner. Each block is biased by the real `bias_mirror` from a 100 uA reference, with the supply ramped in 1 ns and a 1 ps maximum step.
+The block benches are plain decks that `signoff sim` runs at any corner. Each block is biased by the real `bias_mirror` from a 100 uA reference. The core, bias and injection benches ramp the supply in 1 ns, and every transient with RF on it runs at a 1 ps maximum step.
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
 | `core` | `benches/core_tb.sp` | `oscillator_core` with three `tank_inductor` models, loaded by the injection stage (input terminated, no tone), the three amplifiers and the output stage. Free-running, `vphase` at 0.40 V (near every corner's mid-range) to 24 ns and then 0.10, 0.40, 0.70 and 1.00 V for 6 ns each, 26 cycles counted from the start of the last 4 ns of each level. Two further runs of 24 ns at 10 K below and above the corner temperature. | `freq_low_ghz`, `freq_040_ghz`, `freq_mid_ghz`, `freq_070_ghz`, `freq_high_ghz`, `fine_reach_mhz`, `reach_low_mhz`, `reach_high_mhz`, `centre_offset_mhz`, `fine_vgc_max_v`, `coarse_vgc_max_v`, `freq_drift_mhz_per_k` |
-| `output_path` | `benches/output_path_tb.sp` | the three `output_amplifier` cells and `output_stage` into 50 ohm, driven by 8 GHz sources of 0.27 V per side, 120 degrees apart, through 20 ohm per side, once as they are and once with core 3 turned by 3 degrees. 40 ns each, spectrum over the last 5 ns. | `pout_dbm`, `amp_supply_ma` (amplifiers and output stage), `reject_8g_db`, `reject_16g_db`, `pout_3deg_dbm` |
-| `bias` | `benches/bias_mirror_tb.sp` | `bias_mirror` fed through a kit PMOS mirror and loaded by the three cores with their tanks and ring, the injection stage and the three amplifiers, supply ramped in 1 ns and stepped up 10 mV at 50 ns. Tail currents are read from bench-side copies of the tail devices. | `iref_headroom_v`, `vvar_v`, `vbank_v`, `vvar_settle_mv` and `vbank_settle_mv` (distance from the final value 30 ns after the ramp), `itail_core_ma`, `itail_core1_ma`, `itail_inj_ma`, `itail_amp_ma`, `bias_supply_ma`, and the step of each output over the 10 mV (`vtail_core_push_mv`, `vtail_core1_push_mv`, `vtail_inj_push_mv`, `vtail_amp_push_mv`, `vinj_push_mv`, `vvar_push_mv`, `vbank_push_mv`, 24 ns after the step) |
+| `output_path` | `benches/output_path_tb.sp` | `output_path` (the three `output_amplifier` cells, `output_stage` and the load and trap spirals) into 50 ohm, biased by `bias_mirror` on its own supply and driven by 8 GHz sources of 0.27 V per side, 120 degrees apart, through 20 ohm per side. An `.ac` run with a 1 A probe current into the sum node at the operating point, then two 40 ns transients from the operating point, the second with core 3 turned by 3 degrees, spectrum over the last 5 ns. | `sum_conductance_min_ms` (smallest real part of the sum node's admittance from 1 to 100 GHz), `sum_resonance_ghz`, `sum_loaded_q`, `sum_24g_ohm`, `sum_16g_ohm`, `sum_8g_ohm`, `sink_ma` and `sink_margin_v` (the follower sink's current and drain-source voltage over its saturation voltage), `pout_dbm`, `path_supply_ma`, `sum_24g_v`, `pair_vce_min_v` (smallest collector-emitter voltage of a sum-side npn over the last 5 ns), `reject_8g_db`, `reject_16g_db`, `pout_3deg_dbm` |
+| `bias` | `benches/bias_mirror_tb.sp` | `bias_mirror` fed through a kit PMOS mirror and loaded by the three cores with their tanks and ring, the injection stage and the output path, supply ramped in 1 ns and stepped up 10 mV at 50 ns. Tail currents are read from bench-side copies of the tail devices. | `iref_headroom_v`, `vvar_v`, `vbank_v`, `vvar_settle_mv` and `vbank_settle_mv` (distance from the final value 30 ns after the ramp), `itail_core_ma`, `itail_core1_ma`, `itail_inj_ma`, `itail_amp_ma`, `isink_ma`, `bias_supply_ma`, and the step of each output over the 10 mV (`vtail_core_push_mv`, `vtail_core1_push_mv`, `vtail_inj_push_mv`, `vtail_amp_push_mv`, `vinj_push_mv`, `vvar_push_mv`, `vbank_push_mv`, 24 ns after the step) |
 | `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
 
 The coarse tune of the core bench comes from `build/trim.spice`, which `make netlists` writes from `signoff/trim.toml`. A deck is told only the supply and the temperature, so the corner is recognised by those two, and a supply and temperature that match no entry stop the run with an error. A scratch corner can set `vcoarse` among its params instead, which also overrides the table.
