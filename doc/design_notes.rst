@@ -51,6 +51,12 @@ Tail current moves over the corners
 Bias bench stopped without the ring
    Without ``coupling_ring`` in the bias block bench an amplifier npn13G2 stopped the run with 'timestep too small' at 41 ns. The bench carries the ring.
 
+vvar loop had 33 degrees of phase margin
+   The loop bench (``benches/bias_loops_tb.sp``) breaks each follower loop at its drain node by Tian's method. The vbank loop had 66 to 72 degrees, but the vvar loop only 33, 36, 40 and 46 degrees at tt, slow_cold, slow_hot and fast_hot, with its crossover at 160 to 200 MHz. Its dominant pole is at ``vardrain``, and the second, 0.4 mS of follower gm against the follower's gate capacitance and the six fine gate feeds, falls near the crossover. A plain 0.5 pF cmim on ``vardrain`` gave 57 to 63 degrees, but it held ``vardrain`` low at power-up, and ``vvar`` was still 0.18 to 20.5 mV from its final value 30 ns after the ramp (bias block bench), against 0.04 to 0.30 mV. A narrower shunt (4u/1u) gave 38 to 44 degrees, and 2 kohm between the follower's node and the ``vvar`` port alone gave 44 to 59 degrees (5 kohm gave less, because the feeds' resistance also damped the loop). The block now has both the 2 kohm (``Rvariso``) and a 4.5 by 4.5 um cmim on ``vardrain``: 50, 54, 57 and 61 degrees. ``vvar`` carries no DC current, so its level is unchanged.
+
+Tails cannot follow a 1 ns ramp
+   With the supply and the reference ramped together in 1 ns, every tail is still at zero current when the ramp ends (-0.007 to -0.001 of its final value, the small negative part being the gate lines' feedthrough into the held drains). The reference current is itself ramped in the testbench and has delivered only 50 fC by then, while the ``iref`` pin alone carries 2.0 to 2.2 pF of feed and sink gates, so no tail that copies the reference can be at 0.9 of its current at 1 ns. The pin comes within 10 mV of its final value 12.7 to 14.6 ns after the start, and the tails stay above 0.9 of their final current from 13.8 to 15.3 ns (the sink) and 17.0 to 19.7 ns (the tails) on (loop bench at the four corners). After a 1 us ramp every tail is within 0.4 % of its final current. The fast-ramp row stays listed.
+
 Output path
 -----------
 

@@ -46,7 +46,7 @@ T {tailcascode: one Vsg and 100 uA through Rcascode below vdd, a current that le
 T {Ccascode holds the cascode gates low at the ramp, so the mirror starts fully on as before} 1000 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 20 0 0 {name=Mtailfeedcascode l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -10 0 0 {name=l195 sig_type=std_logic lab=taildiode}
-C {lab_pin.sym} 1000 20 0 0 {name=l196 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1000 20 0 0 {name=l196 sig_type=std_logic lab=feedcascodegate}
 C {lab_pin.sym} 1040 50 0 0 {name=l197 sig_type=std_logic lab=tailfeeddrain}
 C {lab_pin.sym} 1040 20 0 0 {name=l198 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 20 0 0 {name=Mtailstart l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -80,6 +80,10 @@ C {lab_pin.sym} 2000 20 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 2140 20 0 0 {name=Ccascode model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2140 -10 0 0 {name=l230 sig_type=std_logic lab=tailcascode}
 C {lab_pin.sym} 2140 50 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {loop-break probe at 0 V} 2260 -60 0 0 0.25 0.25 {}
+C {vsource.sym} 2300 20 0 0 {name=Vtailloop value=0 savecurrent=false}
+C {lab_pin.sym} 2300 -10 0 0 {name=l244 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 2300 50 0 0 {name=l245 sig_type=std_logic lab=feedcascodegate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 20 0 0 {name=Mmaster1 l=0.25u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -10 0 0 {name=l23 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 360 20 0 0 {name=l24 sig_type=std_logic lab=bias}
@@ -235,19 +239,23 @@ C {lab_pin.sym} 540 1630 0 0 {name=l171 sig_type=std_logic lab=bankfoot}
 C {lab_pin.sym} 540 1690 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1660 0 0 {name=Mbankshunt l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1630 0 0 {name=l173 sig_type=std_logic lab=vbank}
-C {lab_pin.sym} 680 1660 0 0 {name=l174 sig_type=std_logic lab=bankdrain}
+C {lab_pin.sym} 680 1660 0 0 {name=l174 sig_type=std_logic lab=bankshuntgate}
 C {lab_pin.sym} 720 1690 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1660 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {loop-break probe at 0 V} 820 1580 0 0 0.25 0.25 {}
+C {vsource.sym} 860 1660 0 0 {name=Vbankloop value=0 savecurrent=false}
+C {lab_pin.sym} 860 1630 0 0 {name=l246 sig_type=std_logic lab=bankdrain}
+C {lab_pin.sym} 860 1690 0 0 {name=l247 sig_type=std_logic lab=bankshuntgate}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1860 0 0 {name=Mvarpull l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1830 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 1860 0 0 {name=l178 sig_type=std_logic lab=vardiode}
-C {lab_pin.sym} -80 1890 0 0 {name=l179 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} -80 1890 0 0 {name=l179 sig_type=std_logic lab=varnode}
 C {lab_pin.sym} -80 1860 0 0 {name=l180 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1860 0 0 {name=Mvarfollow l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 1830 0 0 {name=l181 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 80 1830 0 0 {name=l181 sig_type=std_logic lab=varnode}
 C {lab_pin.sym} 40 1860 0 0 {name=l182 sig_type=std_logic lab=varref}
 C {lab_pin.sym} 80 1890 0 0 {name=l183 sig_type=std_logic lab=vardrain}
-C {lab_pin.sym} 80 1860 0 0 {name=l184 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 80 1860 0 0 {name=l184 sig_type=std_logic lab=varnode}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 1860 0 0 {name=Mvarsink l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1830 0 0 {name=l185 sig_type=std_logic lab=vardrain}
 C {lab_pin.sym} 200 1860 0 0 {name=l186 sig_type=std_logic lab=iref}
@@ -257,10 +265,14 @@ C {sg13g2_pr/rppd.sym} 380 1860 0 0 {name=Rvarsinkfoot w=2e-6 l=33.6e-6 model=rp
 C {lab_pin.sym} 380 1830 0 0 {name=l189 sig_type=std_logic lab=varsinkfoot}
 C {lab_pin.sym} 380 1890 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 1860 0 0 {name=Mvarshunt l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 1830 0 0 {name=l191 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 520 1860 0 0 {name=l192 sig_type=std_logic lab=vardrain}
+C {lab_pin.sym} 560 1830 0 0 {name=l191 sig_type=std_logic lab=varnode}
+C {lab_pin.sym} 520 1860 0 0 {name=l192 sig_type=std_logic lab=varshuntgate}
 C {lab_pin.sym} 560 1890 0 0 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 1860 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {loop-break probe at 0 V} 660 1780 0 0 0.25 0.25 {}
+C {vsource.sym} 700 1860 0 0 {name=Vvarloop value=0 savecurrent=false}
+C {lab_pin.sym} 700 1830 0 0 {name=l248 sig_type=std_logic lab=vardrain}
+C {lab_pin.sym} 700 1890 0 0 {name=l249 sig_type=std_logic lab=varshuntgate}
 T {follower sink gate: 100 uA into 8 unit fingers, 12.5 uA per um, a third below the tail density so that the sink saturates at 0.15 V at slow_cold} -120 2000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 2100 0 0 {name=Msinksource l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 2070 0 0 {name=l232 sig_type=std_logic lab=vdd}
@@ -278,6 +290,14 @@ C {lab_pin.sym} 220 2130 0 0 {name=l241 sig_type=std_logic lab=vsink}
 C {sg13g2_pr/cap_cmim.sym} 380 2100 0 0 {name=Csink model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 2070 0 0 {name=l242 sig_type=std_logic lab=vsink}
 C {lab_pin.sym} 380 2130 0 0 {name=l243 sig_type=std_logic lab=vss}
+T {Rvariso keeps the fine gate feeds out of the vvar loop and Cvardrain sets its dominant pole,} 820 1760 0 0 0.25 0.25 {}
+T {50 to 61 degrees of phase margin over the corners against 33 to 46 without them} 820 1780 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 860 1860 0 0 {name=Rvariso w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 1830 0 0 {name=l250 sig_type=std_logic lab=varnode}
+C {lab_pin.sym} 860 1890 0 0 {name=l251 sig_type=std_logic lab=vvar}
+C {sg13g2_pr/cap_cmim.sym} 1020 1860 0 0 {name=Cvardrain model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 1830 0 0 {name=l252 sig_type=std_logic lab=vardrain}
+C {lab_pin.sym} 1020 1890 0 0 {name=l253 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=vtail_core}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=vtail_core1}

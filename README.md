@@ -98,6 +98,7 @@ The block benches are plain decks that `signoff sim` runs at any corner. Each bl
 | `core` | `benches/core_tb.sp` | `oscillator_core` with three `tank_inductor` models, loaded by the injection stage (input terminated, no tone), the three amplifiers and the output stage. Free-running, `vphase` at 0.40 V (near every corner's mid-range) to 24 ns and then 0.10, 0.40, 0.70 and 1.00 V for 6 ns each, 26 cycles counted from the start of the last 4 ns of each level. Two further runs of 24 ns at 10 K below and above the corner temperature. | `freq_low_ghz`, `freq_040_ghz`, `freq_mid_ghz`, `freq_070_ghz`, `freq_high_ghz`, `fine_reach_mhz`, `reach_low_mhz`, `reach_high_mhz`, `centre_offset_mhz`, `fine_vgc_max_v`, `coarse_vgc_max_v`, `freq_drift_mhz_per_k` |
 | `output_path` | `benches/output_path_tb.sp` | `output_path` (the three `output_amplifier` cells, `output_stage` and the load and trap spirals) into 50 ohm, biased by `bias_mirror` on its own supply and driven by 8 GHz sources of 0.27 V per side, 120 degrees apart, through 20 ohm per side. An `.ac` run with a 1 A probe current into the sum node at the operating point, then two 40 ns transients from the operating point, the second with core 3 turned by 3 degrees, spectrum over the last 5 ns. | `sum_conductance_min_ms` (smallest real part of the sum node's admittance from 1 to 100 GHz), `sum_resonance_ghz`, `sum_loaded_q`, `sum_24g_ohm`, `sum_16g_ohm`, `sum_8g_ohm`, `sink_ma` and `sink_margin_v` (the follower sink's current and drain-source voltage over its saturation voltage), `pout_dbm`, `path_supply_ma`, `sum_24g_v`, `pair_vce_min_v` (smallest collector-emitter voltage of a sum-side npn over the last 5 ns), `reject_8g_db`, `reject_16g_db`, `pout_3deg_dbm` |
 | `bias` | `benches/bias_mirror_tb.sp` | `bias_mirror` fed through a kit PMOS mirror and loaded by the three cores with their tanks and ring, the injection stage and the output path, supply ramped in 1 ns and stepped up 10 mV at 50 ns. Tail currents are read from bench-side copies of the tail devices. | `iref_headroom_v`, `vvar_v`, `vbank_v`, `vvar_settle_mv` and `vbank_settle_mv` (distance from the final value 30 ns after the ramp), `itail_core_ma`, `itail_core1_ma`, `itail_inj_ma`, `itail_amp_ma`, `isink_ma`, `bias_supply_ma`, and the step of each output over the 10 mV (`vtail_core_push_mv`, `vtail_core1_push_mv`, `vtail_inj_push_mv`, `vtail_amp_push_mv`, `vinj_push_mv`, `vvar_push_mv`, `vbank_push_mv`, 24 ns after the step) |
+| `bias_loops` | `benches/bias_loops_tb.sp` | `bias_mirror` fed through the same PMOS mirror and loaded by copies of every tail and sink on its lines and of the six fine and coarse varactor gate networks. `.ac` runs break the two follower loops and the tail loop at their 0 V probes (Tian's method), and transients ramp the supply and reference over 1 us and over 1 ns. | `bank_loop_pm_deg`, `var_loop_pm_deg`, each loop's DC gain and crossover, `tail_loop_gain` (magnitude at 1 kHz), `tailfeed_margin_v` (drain-source voltage of `XMtailfeed` over its saturation voltage), `tail_slow_ramp_min` and `tail_fast_ramp_min` (smallest tail current at the end of each ramp as a fraction of its final value), and for the 1 ns ramp the time after which each tail stays above 0.9 of its final current |
 | `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
 
 The coarse tune of the core bench comes from `build/trim.spice`, which `make netlists` writes from `signoff/trim.toml`. A deck is told only the supply and the temperature, so the corner is recognised by those two, and a supply and temperature that match no entry stop the run with an error. A scratch corner can set `vcoarse` among its params instead, which also overrides the table.
