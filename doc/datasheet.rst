@@ -6,7 +6,7 @@ LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz refer
 Operation
 ---------
 
-The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.25 mA tail that injects current into the first of three LC oscillators, whose own tail runs at 0.95 of the others' so that it swings as far as they do. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair (nx=2). The three collector currents are summed in one 57 ohm load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. An npn13G2 emitter follower drives ``out`` through a 0.25 pF DC block.
+The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.25 mA tail that injects current into the first of three LC oscillators, whose own tail runs at 0.95 of the others' so that it swings as far as they do. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair (nx=1, 1.1 mA). The three collector currents are summed in one load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. The load is a 0.82 nH spiral to ``vdd`` with 533 ohm in parallel, resonant at 24 GHz with a loaded Q of 3.5 to 3.9, and a series trap at 16 GHz (22 fF and a 4.5 nH spiral) to ``vss``, so that what the cancellation leaves at 8 and 16 GHz is attenuated again. Both spirals are lumped models with a stated Q and lie outside the drawn blocks, like the tank inductors. An npn13G2 emitter follower (nx=6, 55 ohm base stopper, 3.6 to 5.2 mA sink) drives ``out`` through a 0.6 pF DC block.
 
 ``vcoarse`` sets the free-running frequency once for each corner. Its value, the mid-range control ``vphase_mid`` at which the oscillators run free at 8 GHz, and the ends ``vphase_low`` and ``vphase_high`` that turn the output by minus and plus 130 degrees on nominal devices are found by ``make trim`` and kept in ``signoff/trim.toml``. The varactor gate biases come from the reference current and a replica of the varactor's threshold, with no resistive path from ``vdd``, so the fine C-V step sits near the same control voltage at every corner.
 
@@ -52,27 +52,27 @@ The operating range of ``vphase`` turns the output by minus and plus 130 degrees
      - ``vphase_mid`` (V)
      - ``vphase_high`` (V)
    * - tt
-     - 0.531
-     - 0.275
-     - 0.389
-     - 0.504
-   * - slow_cold
-     - 0.531
-     - 0.272
-     - 0.389
-     - 0.500
-   * - slow_hot
-     - 0.585
-     - 0.290
-     - 0.411
-     - 0.531
-   * - fast_hot
-     - 0.546
-     - 0.281
-     - 0.396
+     - 0.506
+     - 0.286
+     - 0.398
      - 0.516
+   * - slow_cold
+     - 0.507
+     - 0.287
+     - 0.399
+     - 0.516
+   * - slow_hot
+     - 0.551
+     - 0.290
+     - 0.410
+     - 0.533
+   * - fast_hot
+     - 0.516
+     - 0.273
+     - 0.390
+     - 0.509
 
-The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the first run on the extracted core: 106 degrees between 0.342 and 0.440 V).
+The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the sign-off run on commit 1c1d5c1, extracted core: 110 degrees between 0.348 and 0.448 V).
 
 Changes from the published design
 ---------------------------------
@@ -99,7 +99,7 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
      - 0.21 to 0.30 V per side over the corners at about 4.2 mA per core, which keeps the varactors and pairs below the 1.32 V stress limit
    * - output stage
      - emitter followers into one node
-     - collector currents summed in one load, then one follower, because followers on one emitter node select the highest base instead of adding
+     - collector currents summed in one load tuned to 24 GHz with a 16 GHz trap, then one follower, because followers on one emitter node select the highest base instead of adding, and the tuned load attenuates the 8 and 16 GHz residuals that the cancellation leaves
 
 Results
 -------

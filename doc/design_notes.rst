@@ -386,11 +386,13 @@ Rejection and span at the published ends under mismatch
 
    Attempt 4 is the extracted core with the ring links drawn equal, the supply-rejecting bias block and its trim table (``bash .ci/run`` on commit 9e9aca5). 18 of 40 samples still did not lock at a published end (5 of 10 at tt and fast_hot, 7 at slow_hot, 1 at slow_cold), the locked ones spanned 255 to 285 degrees and gave at least 17.4 dB of 8 GHz and 18.7 dB of 16 GHz rejection (slow_cold). The spacing sigma fell to 1.61 degrees at tt, within its row. A scratch run of the same core with the first bias block had 4 of 10 unlocked at tt, and the new block's common tail sigma is 1.13 % against 0.75 %, so the block may have added to the spread. What limits the ends is the ratio of the common spread to the lock range. Both scale alike with the tank: the lock range is the injected current over the tank current, times the tank bandwidth, and a capacitance step moves the frequency by its share of the tank capacitance, so their ratio is the capacitance step times the swing times the angular frequency over the injected current, whatever the inductance. Only more injection or less device spread helps. More injection widens the sweep past the published ends, where the nominal 8 GHz rejection at slow_cold is already 19.7 dB, so it needs stronger ring coupling at the same time.
 
+   With the tuned output (run on commit 1c1d5c1) 11 of 40 samples do not lock at a published end (samples 1, 8 and 10 at tt, slow_hot and fast_hot, 1 and 10 at slow_cold), against 18 before, and the locked samples span 253 to 273 degrees and give at least 32.3 dB of 8 GHz and 35.8 dB of 16 GHz rejection, so only the lock range stands between these rows and the specification. The 40 samples are 10 draws, each at the four corners, because sample k is seeded with k at every corner.
+
 Spacing error sigma at mid-range
-   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma was 2.56 degrees (first run on it), and 1.61 degrees with the ring links drawn equal (run on commit 9e9aca5), which meets the row.
+   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma was 2.56 degrees (first run on it), and 1.61 degrees with the ring links drawn equal (run on commit 9e9aca5), which meets the row. With the tuned output (run on commit 1c1d5c1) it reads 2.0017 degrees, a regression on a row that the previous landing met. The new devices of the output path and of ``bias_mirror`` change the order of the kit's mismatch draws, so the 10 samples are new draws rather than the old ones moved. The output amplifiers now move the cores' common frequency by 1.98 MHz sigma (``make spread`` with 8 samples at tt, against 4.0 MHz with four samples at nx=2), the cores by 3.4 MHz and the bias block by 2.9 MHz, through ``vbank``'s 0.77 mV sigma and the coarse bank's 4 GHz per volt. The samples with the largest negative errors (samples 1, 10 and 8, -3.30, -3.01 and -2.41 degrees) are the three that do not lock at a published end, so the row now fails for the same reason as the mismatch rows, the common spread against the lock range. Two scratch runs were tried and not taken in. The same mismatch bench with the bias block's devices given ``mm_ok=0`` read 1.76 degrees (whether the other blocks kept their draws there was not checked; the unfiltered copy reproduced the sign-off figures), and a bias block with twice the width in the ``vbank`` replica diodes and in ``Mrefdiode`` read 1.62 degrees, but that block moved ``vbank`` by 2 mV (8 MHz of common detuning, untrimmed), left ``vvar`` 3.2 mV from its final value 30 ns after the ramp at slow_cold, and its samples were again new draws. The row is not listed, so the sign-off run fails on it.
 
 8 GHz rejection at the lock edge, slow_cold
-   The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error. With the links drawn equal (run on commit 9e9aca5) the row reads 23.7, 19.7, 20.7 and 24.0 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 22.7 dB at worst, so 8 GHz misses at slow_cold alone, again at the outermost locked point of a sweep that stays locked out past 200 degrees from mid-range. Two attempts are recorded.
+   The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error. With the links drawn equal (run on commit 9e9aca5) the row reads 23.7, 19.7, 20.7 and 24.0 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 22.7 dB at worst, so 8 GHz misses at slow_cold alone, again at the outermost locked point of a sweep that stays locked out past 200 degrees from mid-range. Two attempts are recorded. The tuned sum load and trap (section Tuned output) mend it: the row reads 36.2, 33.2, 34.8 and 37.7 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 39.3 dB at worst (run on commit 1c1d5c1), and it has left the pending list.
 
 Supply pushing
    The ``pushing`` bench steps vdd by 10 mV once the output has locked at mid-range. With the committed bias block every output follows the supply, because the bank pull-up is a plain PMOS current source and the tail feed and the PMOS copy of the master sit at drains that follow vdd.
@@ -513,6 +515,8 @@ Spacing offset at mid-range
 
 CPU rate and run times
 ----------------------
+
+The run of ``bash .ci/run`` on commit 1c1d5c1 (tuned output, compensated bias block, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 68.0 minutes of wall time and 474.8 CPU minutes on 8 cores (``time``: 472.0 user and 2.8 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF FAIL for ``phase_shifter`` on ``spacing_sigma`` alone (note under Open misses), with the ring fault caught; every other failing row was listed. The spec check took 60.6 minutes. Its benches' wall time, from the run folders' file times: ``mismatch`` 40 runs of 409 s on average (273 minutes in all), ``phase`` 4 runs of 1,160 s, ``core`` 379 s, ``pushing`` 292 s, ``lock`` 279 s, ``startup`` 267 s, ``output_path`` 184 s, ``centre`` 161 s and ``bias_loops`` 12 s a run. The CPU is 2.4 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes.
 
 The run of ``bash .ci/run`` before the changes of the note "Whole-circuit runs cost twice what they needed" took 94 minutes of wall time and 692 CPU minutes on 8 cores (fresh clone, empty HOME, a copy of the shared folder beside it), and its landing run took 83 minutes. The first run with those changes and the extracted core, in the same kind of clone, took 80.8 minutes of wall time and 412 CPU minutes (``time``: 411.8 user and 2.7 system), while scratch runs of the supply-rejection work on the bias block kept three or four more ngspice runs busy on the same 8 cores for the whole of it, so its wall time is no measure of the run alone. It failed only on ``reject_16g``, which was then listed. The final run, on the commit that listed it, took 59.2 minutes of wall time and 387 CPU minutes (``time``: 384.4 user and 2.5 system) and ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, with the ring fault caught, the same figures as the first run and the spec check alone 54.5 minutes. Two scratch ngspice runs of the bias block shared the machine for its first 25 minutes. The table gives each bench's simulated time and the wall time of its runs in that run, taken from the run folders' file times. signoff keeps more ngspice runs than cores busy (each phase bench runs its two half-sweeps at once), so a run's wall time is up to twice its CPU time.
 

@@ -16,12 +16,12 @@ The plan was read against the specification for failures in normal operation, at
      - Three followers on one emitter node select the highest base, so only the V_BE step reaches the output at 24 GHz (about -24 to -30 dBm against the -20 dBm floor).
      - high
      - The three amplifier output currents are summed in one rppd load and the sum is AC-coupled into the npn13G2 follower.
-     - ``phase.pout_min_dbm`` at every corner: met, -16.5 dBm at worst (slow_hot, run on commit 9e9aca5) with npn13G2 amplifier pairs.
+     - ``phase.pout_min_dbm`` at every corner: met, -11.8 dBm at worst (slow_hot, run on commit 1c1d5c1) with the tuned sum load of the third stage.
    * - R2
      - With one core injected, cores 2 and 3 are held only by the ring. At R = 250 ohm and 0.3 mA of injection the spacing error at 64 % of the lock range is 9.8 degrees and 8 GHz rejection is 13 dB.
      - high
      - I_inj x R / A is held at or below 0.066 (125 ohm ring, 0.16 mA per node), and rejection is budgeted at 95 % of the lock range.
-     - ``phase.reject_8g_db`` at every corner: 19.7 dB at slow_cold at the outermost locked point, beyond the published range, and 20.7 dB or more elsewhere (run on commit 9e9aca5, extracted core), with the injection tail at 0.25 mA; missed and listed. The model's three-phase solve is not built yet and is listed in ``signoff/pending``.
+     - ``phase.reject_8g_db`` at every corner: met, 33.2 dB at worst (slow_cold, run on commit 1c1d5c1, extracted core) with the tuned sum load and the injection tail at 0.25 mA. The model's three-phase solve is not built yet and is listed in ``signoff/pending``.
    * - R3
      - Points 7 ns apart, entered from an unlocked end, drift more than 1 degree, so a 292 degree span reads 236 degrees.
      - high
@@ -31,37 +31,37 @@ The plan was read against the specification for failures in normal operation, at
      - Rejection in the mismatch run was measured at 0.10 and 1.00 V, at or past the lock edge, where every sample reads 6 to 16 dB.
      - high
      - Rejection is measured at mid-range and at the trim-table points for plus and minus 120 degrees, each reached from mid-range. An unlocked point prints a failing value.
-     - ``test_slipping_set_reads_unlocked`` passes. ``mismatch.reject_8g_db`` and ``mismatch.reject_16g_db`` over 10 samples are open: 3 samples do not lock at a control point (see the design notes).
+     - ``test_slipping_set_reads_unlocked`` passes. ``mismatch.reject_8g_db`` and ``mismatch.reject_16g_db`` over 10 samples at every corner are open: 11 of 40 samples do not lock at a published end and read 0 dB, while the locked ones give 32.3 and 35.8 dB at worst (run on commit 1c1d5c1); listed.
    * - R5
      - A signed lock figure held by a lone maximum passes when negative, so a locked circuit fails at half the corners.
      - high
      - The magnitude of the frequency error is printed and listed in ``as_printed``.
-     - ``test_frequency_error_of_an_offset_tone`` (30 MHz low reads 30 MHz) and ``test_frequency_error_of_a_small_negative_drift`` pass, and ``lock.frequency_error_mhz`` is met at every corner (0.38 MHz at worst).
+     - ``test_frequency_error_of_an_offset_tone`` (30 MHz low reads 30 MHz) and ``test_frequency_error_of_a_small_negative_drift`` pass, and ``lock.frequency_error_mhz`` is met at every corner (0.03 MHz at worst, run on commit 1c1d5c1).
    * - R6
      - With the varactor gate on the tank at vdd, the C-V step moves by about 0.2 V over the corners and the fine reach splits 1 to 4.
      - medium
      - The varactors are AC-coupled through cap_cmim and their gates biased from the master gate plus 0.5 V (iref through 5 kohm), and the coarse tune is trimmed so the ends of the fine range straddle 8 GHz.
-     - ``phase.range_deg``: met at every corner (331 degrees at worst, run on commit 9e9aca5). The project row ``reach_balance`` holds the reach either side of 8 GHz equal within 30 %: met, 0.95 at worst.
+     - ``phase.range_deg``: met at every corner (330 degrees at worst, run on commit 1c1d5c1). The project row ``reach_balance`` holds the reach either side of 8 GHz equal within 30 %: met, 0.90 at worst.
    * - R7
      - At fast_hot with vphase = 0.10 V the varactor gate-to-channel voltage reached 1.43 to 1.62 V.
      - medium
      - The same AC coupling and bias. The core's block bench gives at most 1.18 V on the fine bank and 1.28 V on the coarse bank.
-     - A project row on the largest gate-to-channel voltage is not built yet and is listed in ``signoff/pending``.
+     - Project rows ``fine_varactor_stress`` and ``coarse_varactor_stress`` on the core bench's largest gate-to-channel voltages: met at every corner, 0.98 V and 0.57 V at worst (run on commit 1c1d5c1).
    * - R8
      - Tail and swing did not agree, so lock range and injection ratio were sized on different swings.
      - medium
      - Swing budgeted as (2/pi) x I_tail x R_total, 0.3 V per side at 4.4 mA.
-     - ``lock`` prints ``swing1_v`` to ``swing3_v``: 0.27, 0.26 and 0.26 V at tt against the budget's 0.3 V, with 4.2 mA in each tail.
+     - ``lock`` prints ``swing1_v`` to ``swing3_v``: 0.26, 0.26 and 0.27 V at tt against the budget's 0.3 V (run on commit 1c1d5c1), with 4.3 mA in each tail (bias block bench).
    * - C1
      - The mismatch rows name no corner, yet the trim table held the plus and minus 120 degree controls for typical only. A corner whose lock range differs by 30 % puts those controls at 89 degrees of output or past the lock edge.
      - medium
      - The trim search writes both control points for every corner it is run at, and the mismatch bench reads its own corner's entry.
-     - ``make trim`` at each corner. Sign-off draws mismatch samples at the typical corner only, so rejection with mismatch at the other corners is still open and listed.
+     - ``make trim`` at each corner, and the mismatch rows draw their samples at all four corners, each reading its own corner's entry.
    * - C2
      - The published control range 0.10 to 1.00 V includes voltages where the output is unlocked, and the phase bench judges only the locked points.
      - medium
      - The datasheet is to publish a guaranteed locked vphase range for each corner, covering at least 240 degrees, and the mismatch run is to check lock at both of its ends.
-     - Not built yet, listed in ``signoff/pending``.
+     - The published range is ``vphase_low`` to ``vphase_high`` in the trim table and the datasheet, and the project row ``locked_span`` checks lock at both ends for every mismatch sample (state under C2 below).
 
 Review of the first cut
 -----------------------
@@ -81,7 +81,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A 10 mV supply step unlocked the output at tt, because the coarse bank's gates sat on a supply divider (about 3 GHz/V against a lock range of plus or minus 20 MHz).
      - high
      - Both varactor gate biases are made from the reference and a replica threshold by sunk followers, with no resistive path from vdd, and the tail chain is cascoded. vbank moves 0.07 to 0.19 mV and the tail lines 0.07 to 0.23 mV per 10 mV of supply, against 3.4 mV for vbank in the first cut (DC runs of the block).
-     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: missed, 6.0 to 12.5 degrees for 10 mV with lock kept (run on commit 9e9aca5, extracted core), after three attempts; scratch runs put about 2.7 degrees at tt on the tank's DC level and 1.2 on the amplifiers; listed in ``signoff/pending``
+     - ``pushing.phase_change_deg`` at every corner, project row ``pushing``: missed, 5.1 to 10.5 degrees for 10 mV with lock kept (run on commit 1c1d5c1, extracted core, tuned output), after three attempts; scratch runs before the tuned output put about 2.7 degrees at tt on the tank's DC level and 1.2 on the amplifiers; listed in ``signoff/pending``
    * - R10
      - At slow_cold the iref pin sat 10 mV above vdd, where a PMOS mirror cannot deliver.
      - high
@@ -91,7 +91,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - Mismatch moved a control point to the lock edge in 3 of 10 samples at tt.
      - high
      - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step. A 15-finger injection tail widened the lock range but was returned to 10 fingers, because it lowers the 8 GHz rejection at the lock edge (design notes).
-     - ``mismatch`` at every corner and the project row ``locked_span``: missed on the extracted core, 1 to 7 samples of 10 unlocked at a published end read 0 degrees while the locked samples span 255 to 285 degrees (run on commit 9e9aca5); listed
+     - ``mismatch`` at every corner and the project row ``locked_span``: missed on the extracted core, 2 or 3 samples of 10 unlocked at a published end read 0 degrees while the locked samples span 253 to 273 degrees (run on commit 1c1d5c1, tuned output); listed
    * - R12
      - One trim held lock over about plus or minus 10 C at tt.
      - medium
@@ -101,12 +101,12 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - The rejection rows drew their samples at tt alone.
      - medium
      - The locked rows name all four corners, and the trim table holds every corner's controls.
-     - ``mismatch`` at every corner: run at all four corners; both rejection rows missed and listed
+     - ``mismatch`` at every corner: run at all four corners; both rejection rows missed on the unlocked samples and listed (run on commit 1c1d5c1)
    * - R14
      - One whole run took 38.5 minutes and 286 CPU minutes.
      - high
      - Each mismatch sample is one run from one power-up with its three points, the tolerance and step were chosen by comparing phase figures, and every run's time is recorded.
-     - The CI time and the table of simulated ns per bench in the design notes: 59.2 minutes of wall time and 387 CPU minutes in the run on commit c2032e9; the spec check alone took 59.0 minutes in the run on commit 9e9aca5 under some extra load, which puts a whole run over the 60 minute limit; over the 30 minute aim
+     - The CI time and the table of simulated ns per bench in the design notes: 68.0 minutes of wall time and 474.8 CPU minutes in the run on commit 1c1d5c1 on an otherwise idle machine, over the 30 minute aim and the 200 CPU minute budget of the next stage
    * - R15
      - Block benches quoted in the notes were not in the repository.
      - low
@@ -121,7 +121,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A sample's locked span had little margin, and an end at x = 0.95 could not read as locked after 15 ns.
      - high
      - Ends at plus and minus 130 degrees from the trim search, and jumps settled for 40 ns.
-     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 255 to 285 degrees (run on commit 9e9aca5); listed
+     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 253 to 273 degrees (run on commit 1c1d5c1); listed
    * - R18
      - No headroom for a varactor bias at slow_cold.
      - high
@@ -131,12 +131,12 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A fixed cut of core 1's tail cancels the injection's amplitude step only at mid-range, and a smaller tail in core 1's cell would fail LVS.
      - medium
      - Identical cells, with core 1's tail on its own line at 0.955 of the others, set by one resistor on the extracted core.
-     - Project row ``spacing_offset`` at every corner: 0.19, 0.30, 0.55 and 0.32 degree on the extracted core with the ring links drawn equal (run on commit 9e9aca5), missed at slow_hot and listed. Rejection at both ends in ``mismatch``.
+     - Project row ``spacing_offset`` at every corner: 0.17, 0.30, 0.63 and 0.34 degree on the extracted core with the tuned output (run on commit 1c1d5c1), missed at slow_hot and listed. Rejection at both ends in ``mismatch``.
    * - R20
      - The start-up row could not see a coarse bias still settling after the ramp.
      - medium
      - Push-pull bias outputs from a reference that settles apart from the tail master.
-     - Bias block bench: vbank and vvar within 0.17 mV of their final values 30 ns after the ramp at every corner (supply-rejecting block).
+     - Bias block bench: vbank within 0.16 mV and vvar within 0.36 mV of their final values 30 ns after the ramp at every corner (compensated vvar loop, design runs on the commit 1c1d5c1 netlists).
    * - C1
      - The trim table held the control points for tt only.
      - medium
@@ -146,4 +146,59 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - The published control range included unlocked voltages.
      - medium
      - The published range is ``vphase_low`` to ``vphase_high`` for each corner, and the mismatch run checks lock at both ends and prints the span.
-     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 255 to 285 degrees (run on commit 9e9aca5); listed
+     - Project row ``locked_span``: missed on the extracted core, samples unlocked at a published end read 0 degrees while the locked samples span 253 to 273 degrees (run on commit 1c1d5c1); listed
+
+Review of the third stage
+-------------------------
+
+The plan for a tuned output and a wider lock range was read with the netlists, the sign-off run and the design notes of the drawn-core landing, by hand arithmetic, and the landing itself was read as netlists and waveforms. The tuned output and the bias loops are built; the wider lock range is the next step of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and state
+   * - R21
+     - The injected current follows the pair's gm, and the ratio of core tail to swing differs by 1.27 between slow_cold and slow_hot, so 0.28 mA of injection gives about +-76 MHz at slow_cold and +-60 MHz at slow_hot. A 50 to 55 MHz fine bank then puts one end outside the fine range, and a pair wide enough to switch fully loads the 150 fF input capacitor down to 0.11 to 0.14 V.
+     - high
+     - Fine bank sized for slow_cold with margin (about +-58 MHz), input coupling capacitor of at least 0.6 pF.
+     - Not built yet: the injection is still 0.25 mA (lock range about +-22 MHz) and the fine range 27 to 31 MHz either side of 8 GHz (``centre`` at every corner, run on commit 1c1d5c1).
+   * - R22
+     - Tripling the lock range triples the carried detuning and the spacing error at the ends, which costs the tuned load's 16 GHz gain, so 16 GHz would become the binding row.
+     - high
+     - A series trap at 16 GHz from ``sum`` to vss, and the 24 GHz resonance tuned with it in place.
+     - ``output_path`` with one core 3 degrees off: 16 GHz rejection 42.6 to 62.6 dB and 8 GHz 37.6 to 39.2 dB over the corners (40 dB aimed at for each). ``phase.reject_16g_db`` 39.3 dB or more at today's injection (run on commit 1c1d5c1). The larger injection is not built yet.
+   * - R23
+     - The follower's sink, mirrored from vdd through a resistor, kept about 2 mA in triode at the 1.08 V corners, so the output cut off near -16 dBm, and a follower driving a capacitive load shows a negative input conductance.
+     - medium
+     - The sink takes its own gate line from ``bias_mirror``, the amplifier tails are sized for the follower, and the base has a 55 ohm stopper.
+     - ``output_path``: sink 3.6 mA at slow_cold with 15 mV of drain margin. ``phase.pout_min_dbm`` -11.8 dBm at worst, project row ``output_power_target`` (-12 dBm) met. Project row ``sum_conductance``: 3.19 mS at worst, met (run on commit 1c1d5c1).
+   * - R24
+     - About 15 ns of the first settle is core start-up, and reading an end near the lock edge as locked needs about 20 ns, so settling does not fall to a third with the lock range.
+     - medium
+     - Start the locked benches from a tank initial condition, settle each jump for about 20 ns, and hold a run at 200 CPU minutes.
+     - Not built yet. The CPU minutes of the sign-off run are in the design notes.
+   * - R25
+     - The tail loop is positive feedback with a DC gain far below one, so a phase-margin row cannot show it stable, and ``XMtailfeed`` near triode would let the loop set the tails.
+     - medium
+     - Rows on the tail loop's gain and on ``XMtailfeed``'s saturation margin, phase-margin rows for the two follower loops.
+     - ``bias_loops`` at every corner (run on commit 1c1d5c1): tail loop gain 0.037 to 0.056, ``XMtailfeed`` margin 8 to 60 mV (thinnest at fast_hot), vbank loop 66 to 72 degrees and vvar loop 50 to 61 degrees (33 to 46 degrees before the vvar loop was compensated), every tail within 0.4 % of its final current after a 1 us ramp; all met. The 1 ns ramp row misses, because the tails copy a reference that is itself still ramping, and is listed.
+   * - R26
+     - The sum load's drop forward biases the pair's base-collector junction, down to 0.21 V of collector-emitter voltage at fast_hot.
+     - medium
+     - The tuned load holds ``sum`` at vdd in DC.
+     - Project row ``pair_vce``: 0.37 V at worst (fast_hot), met (run on commit 1c1d5c1).
+   * - R27
+     - ``reject_8g`` stood in the pending list at 19.7 dB though the first cut met it.
+     - high
+     - The tuned load and trap; the row leaves the list.
+     - ``phase.reject_8g_db``: 33.2 dB at worst (slow_cold), met at every corner and off the pending list (run on commit 1c1d5c1).
+   * - R28
+     - The mismatch rows' 40 samples are 10 draws repeated at four corners, so they say little about yield.
+     - medium
+     - Size the lock range for the population, and take the yield from the model's population.
+     - Not built yet: the model and its population are listed. The design notes say that the 40 samples are 10 draws.
