@@ -518,6 +518,8 @@ CPU rate and run times
 
 The run of ``bash .ci/run`` on commit 1c1d5c1 (tuned output, compensated bias block, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 68.0 minutes of wall time and 474.8 CPU minutes on 8 cores (``time``: 472.0 user and 2.8 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF FAIL for ``phase_shifter`` on ``spacing_sigma`` alone (note under Open misses), with the ring fault caught; every other failing row was listed. The spec check took 60.6 minutes. Its benches' wall time, from the run folders' file times: ``mismatch`` 40 runs of 409 s on average (273 minutes in all), ``phase`` 4 runs of 1,160 s, ``core`` 379 s, ``pushing`` 292 s, ``lock`` 279 s, ``startup`` 267 s, ``output_path`` 184 s, ``centre`` 161 s and ``bias_loops`` 12 s a run. The CPU is 2.4 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes.
 
+Design runs outside CI for the tuned output, wall time from the run folders (CPU was not timed separately): the trim search took 25 to 35 minutes a corner with the four corners side by side and up to four more ngspice runs beside them, the lock, pushing, start-up, centre, core and phase benches at the four corners took 35 minutes together with about 24 runs sharing the 8 cores, an output path bench 1.5 to 3 minutes a corner, a loop bench 10 to 15 seconds, and the mismatch bench with 10 samples at tt 15 to 20 minutes.
+
 The run of ``bash .ci/run`` before the changes of the note "Whole-circuit runs cost twice what they needed" took 94 minutes of wall time and 692 CPU minutes on 8 cores (fresh clone, empty HOME, a copy of the shared folder beside it), and its landing run took 83 minutes. The first run with those changes and the extracted core, in the same kind of clone, took 80.8 minutes of wall time and 412 CPU minutes (``time``: 411.8 user and 2.7 system), while scratch runs of the supply-rejection work on the bias block kept three or four more ngspice runs busy on the same 8 cores for the whole of it, so its wall time is no measure of the run alone. It failed only on ``reject_16g``, which was then listed. The final run, on the commit that listed it, took 59.2 minutes of wall time and 387 CPU minutes (``time``: 384.4 user and 2.5 system) and ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, with the ring fault caught, the same figures as the first run and the spec check alone 54.5 minutes. Two scratch ngspice runs of the bias block shared the machine for its first 25 minutes. The table gives each bench's simulated time and the wall time of its runs in that run, taken from the run folders' file times. signoff keeps more ngspice runs than cores busy (each phase bench runs its two half-sweeps at once), so a run's wall time is up to twice its CPU time.
 
 .. list-table::
