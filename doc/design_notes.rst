@@ -167,6 +167,9 @@ Magic's own merge miscounts the junctions
 Per-finger netlist loaded each tank node with 65 fF too much
    The kit divides the outer fringe capacitance of an sg13_lv transistor by its finger count (``cfrw`` in ``sg13g2_moslv_parm.lib``), so a transistor extracted as single fingers carries that fringe once for every finger. The tank capacitance deck (``benches/oscillator_core_caps.sp``) at tt read 383.8 fF per node on Magic's per-finger netlist of the first layout and 318.9 fF on the same netlist merged, and splitting the merged transistors back into equal single fingers gave 383.8 fF again. The schematic core reads 267.6 fF in the same deck. The 70 fF of wiring per node is real, but the per-finger netlist added another 65 fF of device fringe that the kit's model of the drawn multi-finger transistors does not have. The ``tank_cap_spread`` row of ``signoff/oscillator_core.toml`` still runs on the per-finger netlist, which does not change the spread it measures.
 
+One length draw for a whole merged transistor
+   The kit draws a transistor's length error (2 nm sigma) once for each instance, whatever its width or finger count, while its threshold error scales with the gate area. Merged into one instance, each side of the 24-finger pair and each 60-finger coarse varactor carried one finger's length error on all its fingers, where the fingers of the drawn device vary on their own. In the small-signal capacitance across one core's tank at 8 GHz (a scratch deck of ``lc_core`` with one device type mismatched, 48 samples at tt), the pair read 0.54 fF sigma as one instance, 0.36 fF as four and 0.20 fF as twelve, and the coarse varactor 0.38, 0.22 and 0.14 fF. A pair side 2 nm longer adds 0.43 fF, and a threshold 1.56 mV higher (its one-sigma shift) 0.02 fF, so the length term leads. ``layout/merge_fingers.py`` now keeps each transistor as four interleaved groups of fingers (84 instances in place of 21), with the transistor's diffusion shared out by width. Each extra instance carries one more outer fringe that the drawn device does not have, so the tank capacitance deck reads 332.1 fF per node against 326.3 fF, and the trim search moved vcoarse up by 31 to 37 mV at the four corners. Per-finger draws would divide the length term by the square root of the finger count, but the per-finger netlist carries 65 fF of extra fringe per node (note above), so four groups is a compromise that still overstates the length spread.
+
 Tank wiring
    Each tank node carried 70.7 fF of wiring in the first layout. Of that, 18.9 fF is drain to source inside the pair, between the first-metal strips over the finger contacts (0.63 fF for each gap, so it follows the pair's width and not its finger count). About 24 fF is the rest of the core (the cross-coupling wires, the tank spine and the feeds of the capacitor plates), and 27.8 fF is the routing channel. The six M3 tracks alone gave 26.6 fF there, roughly half of it to their neighbours, a quarter to the substrate and the rest at the crossings with the trunks and ring leads. The tracks ran 176 um, out to the vss drop at the left. They now end 1.5 um past the outer trunks and sit on a 2.5 um pitch in place of 2 um, which gives 67.1 fF per node. The tank capacitance deck reads 315.3 fF per node at tt on the merged netlist, and the ``tank_cap_spread`` row 0.16 fF at tt and 0.18 fF at slow_cold (``signoff run signoff/oscillator_core.toml``). A 4 um pitch gave 68.1 fF, because the leads and trunks that cross the channel grow longer. Tracks of 0.6 um (65.6 fF) were left out, because the C-only extraction does not see the resistance they add in series with the 125 ohm ring resistors.
 
@@ -389,7 +392,31 @@ Rejection and span at the published ends under mismatch
    With the tuned output (run on commit 1c1d5c1) 11 of 40 samples do not lock at a published end (samples 1, 8 and 10 at tt, slow_hot and fast_hot, 1 and 10 at slow_cold), against 18 before, and the locked samples span 253 to 273 degrees and give at least 32.3 dB of 8 GHz and 35.8 dB of 16 GHz rejection, so only the lock range stands between these rows and the specification. The 40 samples are 10 draws, each at the four corners, because sample k is seeded with k at every corner.
 
 Spacing error sigma at mid-range
-   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma was 2.56 degrees (first run on it), and 1.61 degrees with the ring links drawn equal (run on commit 9e9aca5), which meets the row. With the tuned output (run on commit 1c1d5c1) it reads 2.0017 degrees, a regression on a row that the previous landing met. The new devices of the output path and of ``bias_mirror`` change the order of the kit's mismatch draws, so the 10 samples are new draws rather than the old ones moved. The output amplifiers now move the cores' common frequency by 1.98 MHz sigma (``make spread`` with 8 samples at tt, against 4.0 MHz with four samples at nx=2), the cores by 3.4 MHz and the bias block by 2.9 MHz, through ``vbank``'s 0.77 mV sigma and the coarse bank's 4 GHz per volt. The samples with the largest negative errors (samples 1, 10 and 8, -3.30, -3.01 and -2.41 degrees) are the three that do not lock at a published end, so the row now fails for the same reason as the mismatch rows, the common spread against the lock range. Two scratch runs were tried and not taken in. The same mismatch bench with the bias block's devices given ``mm_ok=0`` read 1.76 degrees (whether the other blocks kept their draws there was not checked; the unfiltered copy reproduced the sign-off figures), and a bias block with twice the width in the ``vbank`` replica diodes and in ``Mrefdiode`` read 1.62 degrees, but that block moved ``vbank`` by 2 mV (8 MHz of common detuning, untrimmed), left ``vvar`` 3.2 mV from its final value 30 ns after the ramp at slow_cold, and its samples were again new draws. The row is not listed, so the sign-off run fails on it.
+   Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma was 2.56 degrees (first run on it), and 1.61 degrees with the ring links drawn equal (run on commit 9e9aca5), which meets the row. With the tuned output (run on commit 1c1d5c1) it read 2.0017 degrees, a regression on a row that the previous landing met. The new devices of the output path and of ``bias_mirror`` change the order of the kit's mismatch draws, so those 10 samples were new draws rather than the old ones moved. Two scratch runs were tried and not taken in: the bias block's devices given ``mm_ok=0`` (1.76 degrees, on draws that the filter itself reshuffles), and twice the width in the ``vbank`` replica diodes and in ``Mrefdiode`` (1.62 degrees, but ``vbank`` moved by 2 mV and ``vvar`` was 3.2 mV from its final value 30 ns after the ramp at slow_cold).
+
+   The common spread turned out not to be the main cause. Scratch copies of the lock bench at tt with ``vcoarse`` 2 mV either side of the trim (about 6 MHz of common detuning at 3.2 GHz/V) read -1.29 and -0.98 degrees against -0.17, about 0.15 degree per MHz, so a common spread of 4.9 MHz accounts for some 0.7 degree. Scratch copies of the lock bench with 10 samples at tt, with ``mm_ok=0`` on every device outside one block or one class of core device (the filter of ``make spread``), gave the sigma of the mid-range spacing error below. The samples differ between lines, so each figure is good to about 25 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - mismatched
+        - spacing error sigma (deg)
+      * - every block
+        - 2.00
+      * - cores and ring
+        - 1.97
+      * - cross-coupled pairs
+        - 1.70
+      * - coarse varactors
+        - 1.14
+      * - core tails
+        - 0.61
+      * - ``bias_mirror``
+        - 0.69
+      * - ``output_amplifier``
+        - 0.66
+
+   The pairs and the coarse varactors lead, through the kit's single length draw on each merged transistor (note under Drawn core). With the core's transistors kept as four groups of fingers and the trim searched again, the mismatch bench at tt (``signoff sim signoff/phase_shifter.toml mismatch --corner tt --samples 10``) read 1.35 degrees, and 1 of the 10 samples did not lock at a published end, against 3.
 
 8 GHz rejection at the lock edge, slow_cold
    The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error. With the links drawn equal (run on commit 9e9aca5) the row reads 23.7, 19.7, 20.7 and 24.0 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 22.7 dB at worst, so 8 GHz misses at slow_cold alone, again at the outermost locked point of a sweep that stays locked out past 200 degrees from mid-range. Two attempts are recorded. The tuned sum load and trap (section Tuned output) mend it: the row reads 36.2, 33.2, 34.8 and 37.7 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 39.3 dB at worst (run on commit 1c1d5c1), and it has left the pending list.

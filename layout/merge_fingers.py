@@ -3,6 +3,12 @@
 Besides being slow, single fingers do not simulate as the drawn device: the kit divides
 a transistor's outer fringe capacitance by its finger count, so each single finger
 carries the fringe of a whole transistor.
+
+Each transistor is kept as GROUPS interleaved groups of fingers. The kit draws one length
+error (2 nm sigma) for every instance whatever its finger count, so a transistor merged into
+one instance would carry a single finger's length error on all its fingers, while the
+fingers of the drawn device vary on their own. Four groups halve that error, and each extra
+group adds one outer fringe that the drawn device does not have.
 """
 
 import re
@@ -13,6 +19,7 @@ MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?", re.I)
 SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+GROUPS = 4
 
 
 class MergeError(RuntimeError):
@@ -49,7 +56,9 @@ def parse_mos(line):
     return {"name": words[0], "nets": words[1:5], "model": words[5], "values": values}
 
 
-def merge(fingers):
+def merge(fingers, groups=1):
+    """One line for each of groups interleaved groups of the fingers, with the transistor's
+    diffusion shared out by width."""
     first = fingers[0]
     drain, gate, source, bulk = first["nets"]
     totals = dict.fromkeys(SUMMED, 0.0)
@@ -80,16 +89,22 @@ def merge(fingers):
         if totals[key] <= 0:
             raise MergeError(f"the fingers of {first['name']} ({drain} {gate} {source}) have no {key}")
 
-    words = [first["name"], drain, gate, source, bulk, first["model"],
-             f"w={totals['w'] * 1e6:.6g}u", f"l={first['values']['l']}", f"ng={round(totals['ng'])}",
-             f"ad={totals['ad'] * 1e12:.6g}p", f"as={totals['as'] * 1e12:.6g}p",
-             f"pd={totals['pd'] * 1e6:.6g}u", f"ps={totals['ps'] * 1e6:.6g}u",
-             *(f"{key}={value}" for key, value in kept.items())]
-    return " ".join(words)
+    lines = []
+    for index in range(min(groups, len(fingers))):
+        part = fingers[index::groups]
+        width = sum(number(finger["values"]["w"], finger["name"]) for finger in part)
+        share = width / totals["w"]
+        words = [part[0]["name"], drain, gate, source, bulk, first["model"],
+                 f"w={width * 1e6:.6g}u", f"l={first['values']['l']}", f"ng={len(part)}",
+                 f"ad={totals['ad'] * share * 1e12:.6g}p", f"as={totals['as'] * share * 1e12:.6g}p",
+                 f"pd={totals['pd'] * share * 1e6:.6g}u", f"ps={totals['ps'] * share * 1e6:.6g}u",
+                 *(f"{key}={value}" for key, value in kept.items())]
+        lines.append(" ".join(words))
+    return "\n".join(lines)
 
 
-def merged_netlist(text):
-    lines, groups = [], {}
+def merged_netlist(text, groups=GROUPS):
+    lines, transistors = [], {}
     for line in joined_lines(text):
         device = parse_mos(line) if line[:1] in "xX" else None
         if device is None:
@@ -99,15 +114,16 @@ def merged_netlist(text):
             raise MergeError(f"{device['name']} has no l")
         drain, gate, source, bulk = device["nets"]
         key = (device["model"].lower(), device["values"]["l"], gate, bulk, frozenset((drain, source)))
-        if key not in groups:
-            groups[key] = []
+        if key not in transistors:
+            transistors[key] = []
             lines.append(key)
-        groups[key].append(device)
-    if not groups:
+        transistors[key].append(device)
+    if not transistors:
         raise MergeError("no transistor found")
-    out = [merge(groups[line]) if isinstance(line, tuple) else line for line in lines]
-    count = sum(len(fingers) for fingers in groups.values())
-    return "\n".join(out) + "\n", count, len(groups)
+    out = [merge(transistors[line], groups) if isinstance(line, tuple) else line for line in lines]
+    count = sum(len(fingers) for fingers in transistors.values())
+    instances = sum(min(groups, len(fingers)) for fingers in transistors.values())
+    return "\n".join(out) + "\n", count, len(transistors), instances
 
 
 def main(argv):
@@ -119,13 +135,13 @@ def main(argv):
         text = source.read_text()
         if not re.search(r"(?im)^\.subckt\s", text):
             raise MergeError("no .subckt in it")
-        merged, fingers, devices = merged_netlist(text)
+        merged, fingers, devices, instances = merged_netlist(text)
     except (OSError, MergeError) as error:
         print(f"error: {source}: {error}", file=sys.stderr)
         return 1
-    header = f"* {fingers} fingers merged into {devices} transistors by layout/merge_fingers.py\n"
+    header = f"* {fingers} fingers merged into {devices} transistors of up to {GROUPS} groups ({instances} instances) by layout/merge_fingers.py\n"
     target.write_text(merged.replace("\n", "\n" + header, 1) if merged.startswith("*") else header + merged)
-    print(f"{target}: {fingers} fingers merged into {devices} transistors")
+    print(f"{target}: {fingers} fingers merged into {devices} transistors, {instances} instances")
     return 0
 
 

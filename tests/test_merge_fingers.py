@@ -28,8 +28,8 @@ def values(line):
 
 
 def test_fingers_merge_by_gate_and_diffusion_nets():
-    text, fingers, devices = merge_fingers.merged_netlist(EXTRACTED)
-    assert (fingers, devices) == (5, 2)
+    text, fingers, devices, instances = merge_fingers.merged_netlist(EXTRACTED, groups=1)
+    assert (fingers, devices, instances) == (5, 2, 2)
     pair = next(line for line in text.splitlines() if line.startswith("X0 "))
     merged = values(pair)
     assert pair.split()[1:4] == ["p", "g", "s"]
@@ -40,15 +40,34 @@ def test_fingers_merge_by_gate_and_diffusion_nets():
     assert merged["pre_layout"] == "0"
 
 
+def test_groups_share_the_fingers_and_the_diffusion():
+    text, fingers, devices, instances = merge_fingers.merged_netlist(EXTRACTED, groups=2)
+    assert (fingers, devices, instances) == (5, 2, 4)
+    lines = text.splitlines()
+    first = values(next(line for line in lines if line.startswith("X0 ")))
+    second = values(next(line for line in lines if line.startswith("X1 ")))
+    # X0 and X2 in one group, X1 in the other, the drain area of 1.14p shared two to one
+    assert (first["w"], first["ng"], second["w"], second["ng"]) == ("4u", "2", "2u", "1")
+    assert (first["ad"], second["ad"]) == ("0.76p", "0.38p")
+    assert "X2 " not in text
+
+
+def test_a_transistor_keeps_four_groups_by_default():
+    fingers = "".join(f"X{index} p g s vss sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=2u l=0.13u\n" for index in range(10))
+    text, _, devices, instances = merge_fingers.merged_netlist(f".subckt c p g s vss\n{fingers}.ends\n")
+    assert (devices, instances) == (1, 4)
+    assert sorted(values(line)["ng"] for line in text.splitlines() if line.startswith("X")) == ["2", "2", "3", "3"]
+
+
 def test_varactor_diffusion_is_split_evenly():
-    text, _, _ = merge_fingers.merged_netlist(EXTRACTED)
+    text, _, _, _ = merge_fingers.merged_netlist(EXTRACTED, groups=1)
     varactor = values(next(line for line in text.splitlines() if line.startswith("X3 ")))
     assert varactor["ad"] == varactor["as"] == "0.78p"
     assert varactor["pd"] == varactor["ps"] == "4.38u"
 
 
 def test_other_lines_are_kept():
-    text, _, _ = merge_fingers.merged_netlist(EXTRACTED)
+    text, _, _, _ = merge_fingers.merged_netlist(EXTRACTED, groups=1)
     assert "X5 p n vss rsil l=35u w=2u" in text
     assert "Cw0 p vss 1.5f" in text
     assert "X1 " not in text

@@ -101,7 +101,7 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
 `make trim` searches, at one corner (`CORNER=tt` by default), the coarse-tune value that centres the fine range on 8 GHz, the mid-range control at which the cores run free at 8 GHz, and the two ends of the published control range (the output turned by minus and plus 130 degrees from mid-range), and writes them to `signoff/trim.toml`. It takes about 30 minutes a corner.
 
-`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py`. `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
+`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py` into four interleaved groups, so that the kit's length mismatch, drawn once for each instance, is not laid on all the fingers of a transistor at once (design notes). `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
 
 Run one block bench at one corner:
 
