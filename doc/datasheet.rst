@@ -52,27 +52,27 @@ The operating range of ``vphase`` turns the output by minus and plus 130 degrees
      - ``vphase_mid`` (V)
      - ``vphase_high`` (V)
    * - tt
-     - 0.506
-     - 0.286
-     - 0.398
-     - 0.516
+     - 0.539
+     - 0.270
+     - 0.388
+     - 0.505
    * - slow_cold
-     - 0.507
-     - 0.287
-     - 0.399
-     - 0.516
+     - 0.538
+     - 0.267
+     - 0.387
+     - 0.501
    * - slow_hot
-     - 0.551
-     - 0.290
-     - 0.410
-     - 0.533
+     - 0.588
+     - 0.295
+     - 0.416
+     - 0.541
    * - fast_hot
-     - 0.516
-     - 0.273
-     - 0.390
-     - 0.509
+     - 0.553
+     - 0.275
+     - 0.394
+     - 0.517
 
-The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the sign-off run on commit 1c1d5c1, extracted core: 110 degrees between 0.348 and 0.448 V).
+The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the sign-off run on commit 0a215e8, extracted core: 107 degrees between 0.340 and 0.438 V).
 
 Changes from the published design
 ---------------------------------

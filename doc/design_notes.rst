@@ -391,6 +391,8 @@ Rejection and span at the published ends under mismatch
 
    With the tuned output (run on commit 1c1d5c1) 11 of 40 samples do not lock at a published end (samples 1, 8 and 10 at tt, slow_hot and fast_hot, 1 and 10 at slow_cold), against 18 before, and the locked samples span 253 to 273 degrees and give at least 32.3 dB of 8 GHz and 35.8 dB of 16 GHz rejection, so only the lock range stands between these rows and the specification. The 40 samples are 10 draws, each at the four corners, because sample k is seeded with k at every corner.
 
+   Attempt 5 keeps each transistor of the extracted core as four groups of fingers (note under Drawn core) with the trim searched again (``bash .ci/run`` on commit 0a215e8). Only sample 8 does not lock, at the lower published end at all four corners (4 of 40). The locked samples span 252 to 270 degrees and give at least 33.0 dB of 8 GHz and 33.8 dB of 16 GHz rejection (slow_cold and slow_hot). Sample 8 locks at mid-range and at the upper end (124 degrees from mid-range at tt, against 130 on nominal devices) but not at the lower end, so its cores run together off 8 GHz by a good part of the lock range, which only a wider lock range holds.
+
 Spacing error sigma at mid-range
    Attempts 1 and 2 gave a systematic -4.6 and -3.0 degrees and a sigma of 2.34 degrees. With core 1's own tail line the systematic error is 0.42 to 0.56 degree at the four corners (lock bench), but the sigma over 10 samples at tt is 2.37 degrees (final run): a sample whose cores run together some MHz off 8 GHz sits off the middle of the lock range at mid-range control, and the ring then carries that detuning to cores 2 and 3 with the same spacing error as at the ends (about 4 degrees for 13 MHz). On the extracted core the sigma was 2.56 degrees (first run on it), and 1.61 degrees with the ring links drawn equal (run on commit 9e9aca5), which meets the row. With the tuned output (run on commit 1c1d5c1) it read 2.0017 degrees, a regression on a row that the previous landing met. The new devices of the output path and of ``bias_mirror`` change the order of the kit's mismatch draws, so those 10 samples were new draws rather than the old ones moved. Two scratch runs were tried and not taken in: the bias block's devices given ``mm_ok=0`` (1.76 degrees, on draws that the filter itself reshuffles), and twice the width in the ``vbank`` replica diodes and in ``Mrefdiode`` (1.62 degrees, but ``vbank`` moved by 2 mV and ``vvar`` was 3.2 mV from its final value 30 ns after the ramp at slow_cold).
 
@@ -416,7 +418,7 @@ Spacing error sigma at mid-range
       * - ``output_amplifier``
         - 0.66
 
-   The pairs and the coarse varactors lead, through the kit's single length draw on each merged transistor (note under Drawn core). With the core's transistors kept as four groups of fingers and the trim searched again, the mismatch bench at tt (``signoff sim signoff/phase_shifter.toml mismatch --corner tt --samples 10``) read 1.35 degrees, and 1 of the 10 samples did not lock at a published end, against 3.
+   The pairs and the coarse varactors lead, through the kit's single length draw on each merged transistor (note under Drawn core). With the core's transistors kept as four groups of fingers and the trim searched again, the mismatch bench at tt (``signoff sim signoff/phase_shifter.toml mismatch --corner tt --samples 10``) read 1.35 degrees, and 1 of the 10 samples did not lock at a published end, against 3. The sign-off run on commit 0a215e8 reads the same 1.35 degrees, and the row is met again.
 
 8 GHz rejection at the lock edge, slow_cold
    The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error. With the links drawn equal (run on commit 9e9aca5) the row reads 23.7, 19.7, 20.7 and 24.0 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 22.7 dB at worst, so 8 GHz misses at slow_cold alone, again at the outermost locked point of a sweep that stays locked out past 200 degrees from mid-range. Two attempts are recorded. The tuned sum load and trap (section Tuned output) mend it: the row reads 36.2, 33.2, 34.8 and 37.7 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 39.3 dB at worst (run on commit 1c1d5c1), and it has left the pending list.
@@ -544,6 +546,10 @@ CPU rate and run times
 ----------------------
 
 The run of ``bash .ci/run`` on commit 1c1d5c1 (tuned output, compensated bias block, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 68.0 minutes of wall time and 474.8 CPU minutes on 8 cores (``time``: 472.0 user and 2.8 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF FAIL for ``phase_shifter`` on ``spacing_sigma`` alone (note under Open misses), with the ring fault caught; every other failing row was listed. The spec check took 60.6 minutes. Its benches' wall time, from the run folders' file times: ``mismatch`` 40 runs of 409 s on average (273 minutes in all), ``phase`` 4 runs of 1,160 s, ``core`` 379 s, ``pushing`` 292 s, ``lock`` 279 s, ``startup`` 267 s, ``output_path`` 184 s, ``centre`` 161 s and ``bias_loops`` 12 s a run. The CPU is 2.4 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes.
+
+The run of ``bash .ci/run`` on commit 0a215e8 (the extracted core kept as four finger groups a transistor, trim searched again, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 95.5 minutes of wall time and 691.8 CPU minutes on 8 cores (``time``: 688.8 user and 3.0 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, with the ring fault caught. The spec check took 87.1 minutes. The core's 84 transistor instances in place of 21 cost the runs of the whole circuit about half as much again: from the run folders' file times, ``mismatch`` took 40 runs of 628 s on average (419 minutes in all), ``phase`` 4 runs of 1,784 s, ``core`` 454 s, ``lock`` 444 s, ``startup`` 379 s, ``pushing`` 353 s, ``centre`` 199 s, ``output_path`` 148 s and ``bias_loops`` 10 s a run. The CPU is 3.5 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes, and the wall time leaves 25 minutes of CI's 120 on this machine.
+
+Design runs outside CI for the finger groups, wall time from the run folders (CPU was not timed separately): the trim search took 44 to 55 minutes a corner with the four corners side by side, the mismatch bench with 10 samples at tt 23 minutes with four lock runs beside it, and each set of 10 lock runs of the block-by-block spacing table 14 to 17 minutes with a second set beside it.
 
 Design runs outside CI for the tuned output, wall time from the run folders (CPU was not timed separately): the trim search took 25 to 35 minutes a corner with the four corners side by side and up to four more ngspice runs beside them, the lock, pushing, start-up, centre, core and phase benches at the four corners took 35 minutes together with about 24 runs sharing the 8 cores, an output path bench 1.5 to 3 minutes a corner, a loop bench 10 to 15 seconds, and the mismatch bench with 10 samples at tt 15 to 20 minutes.
 

@@ -90,8 +90,8 @@ The first cut was read as netlists and waveforms and probed with short runs of t
    * - R11
      - Mismatch moved a control point to the lock edge in 3 of 10 samples at tt.
      - high
-     - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step. A 15-finger injection tail widened the lock range but was returned to 10 fingers, because it lowers the 8 GHz rejection at the lock edge (design notes).
-     - ``mismatch`` at every corner and the project row ``locked_span``: missed on the extracted core, 2 or 3 samples of 10 unlocked at a published end read 0 degrees while the locked samples span 253 to 273 degrees (run on commit 1c1d5c1, tuned output); listed
+     - The common frequency spread was measured one block at a time (design notes) and cut at its largest sources: npn pairs halved to nx=2, a 36-finger 0.9 mA tail master, and varactor biases from one long replica with 0.7 to 0.8 mV sigma. Core 1's own tail line took out the amplitude step. A 15-finger injection tail widened the lock range but was returned to 10 fingers, because it lowers the 8 GHz rejection at the lock edge (design notes). In lock runs with one block or one class of core device mismatched at a time, the cores' own pairs and coarse varactors led the spacing error, through the kit's single length draw on each merged transistor, and the extracted core now keeps each transistor as four groups of fingers (design notes).
+     - ``mismatch`` at every corner and the project row ``locked_span``: missed on the extracted core, sample 8 unlocked at the lower published end at every corner reads 0 degrees while the other samples span 252 to 270 degrees; ``spacing_sigma`` met, 1.35 degrees at tt (run on commit 0a215e8, four finger groups); listed
    * - R12
      - One trim held lock over about plus or minus 10 C at tt.
      - medium
@@ -101,12 +101,12 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - The rejection rows drew their samples at tt alone.
      - medium
      - The locked rows name all four corners, and the trim table holds every corner's controls.
-     - ``mismatch`` at every corner: run at all four corners; both rejection rows missed on the unlocked samples and listed (run on commit 1c1d5c1)
+     - ``mismatch`` at every corner: run at all four corners; both rejection rows missed on sample 8, unlocked at the lower end at every corner, and listed (run on commit 0a215e8)
    * - R14
      - One whole run took 38.5 minutes and 286 CPU minutes.
      - high
      - Each mismatch sample is one run from one power-up with its three points, the tolerance and step were chosen by comparing phase figures, and every run's time is recorded.
-     - The CI time and the table of simulated ns per bench in the design notes: 68.0 minutes of wall time and 474.8 CPU minutes in the run on commit 1c1d5c1 on an otherwise idle machine, over the 30 minute aim and the 200 CPU minute budget of the next stage
+     - The CI time and the table of simulated ns per bench in the design notes: 95.5 minutes of wall time and 691.8 CPU minutes in the run on commit 0a215e8 on an otherwise idle machine (68.0 and 474.8 before the core's transistors were kept as four finger groups), over the 30 minute aim and the 200 CPU minute budget of the next stage
    * - R15
      - Block benches quoted in the notes were not in the repository.
      - low
@@ -131,7 +131,7 @@ The first cut was read as netlists and waveforms and probed with short runs of t
      - A fixed cut of core 1's tail cancels the injection's amplitude step only at mid-range, and a smaller tail in core 1's cell would fail LVS.
      - medium
      - Identical cells, with core 1's tail on its own line at 0.955 of the others, set by one resistor on the extracted core.
-     - Project row ``spacing_offset`` at every corner: 0.17, 0.30, 0.63 and 0.34 degree on the extracted core with the tuned output (run on commit 1c1d5c1), missed at slow_hot and listed. Rejection at both ends in ``mismatch``.
+     - Project row ``spacing_offset`` at every corner: 0.19, 0.30, 0.56 and 0.29 degree on the extracted core with the tuned output and four finger groups (run on commit 0a215e8), missed at slow_hot and listed. Rejection at both ends in ``mismatch``.
    * - R20
      - The start-up row could not see a coarse bias still settling after the ramp.
      - medium

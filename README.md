@@ -22,44 +22,44 @@ The architecture is carried from a published 0.25 um SiGe:C BiCMOS design at 3 V
 | `ref_in` | input | 8.000 GHz, -5 dBm available from 50 ohm, terminated in 50 ohm, AC-coupled |
 | `out` | output | 24.000 GHz into an external 50 ohm load, AC-coupled |
 | `vphase` | input | phase control within 0.10 to 1.00 V; the operating range and mid-range of each corner are in the table below |
-| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.506 to 0.551 V over the four corners); a trim for each part, because a part between the named corners may need another value |
+| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.538 to 0.588 V over the four corners); a trim for each part, because a part between the named corners may need another value |
 | `iref` | input | 100 uA reference current into a diode; the pin sits at 0.39 to 0.47 V |
 
 The published control range runs from `vphase_low` to `vphase_high`, which turn the output by minus and plus 130 degrees from mid-range on nominal devices. The values are those of `signoff/trim.toml`, searched by `make trim` on the extracted core at each corner.
 
 | corner | `vcoarse` (V) | `vphase_low` (V) | `vphase_mid` (V) | `vphase_high` (V) |
 |---|---|---|---|---|
-| tt | 0.506 | 0.286 | 0.398 | 0.516 |
-| slow_cold | 0.507 | 0.287 | 0.399 | 0.516 |
-| slow_hot | 0.551 | 0.290 | 0.410 | 0.533 |
-| fast_hot | 0.516 | 0.273 | 0.390 | 0.509 |
+| tt | 0.539 | 0.270 | 0.388 | 0.505 |
+| slow_cold | 0.538 | 0.267 | 0.387 | 0.501 |
+| slow_hot | 0.588 | 0.295 | 0.416 | 0.541 |
+| fast_hot | 0.553 | 0.275 | 0.394 | 0.517 |
 
 ## Results
 
-Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-21, on commit 1c1d5c1, with the tuned output and the compensated bias block. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers merged, and every other block from its schematic, so signoff's own table labels the rows as schematic. No row comes from the model. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF FAIL for `phase_shifter`: every failing row is listed in `signoff/pending` except `spacing_sigma`, which the previous landing met with 1.61 degrees and which now reads 2.0017 degrees on the new draws (design notes). Only a last line of SIGNOFF PASS is signed off.
+Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-21, on commit 0a215e8, with the tuned output, the compensated bias block and the extracted core kept as four finger groups a transistor. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers of each transistor merged into four groups, and every other block from its schematic, so signoff's own table labels the rows as schematic. No row comes from the model. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`: every failing row stands in `signoff/pending` with its reason, so the IP is not signed off. Only a last line of SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| lock frequency error (MHz) | at most 1 | 0.029 | 0.010 | 0.023 | 0.019 | met |
-| output phase range (deg) | at least 240 (stretch 300) | 396 | 456 | 330 | 330 | met, stretch met |
-| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.3 | -11.5 | -11.8 | -8.4 | met, target met |
-| output ripple over the range (dB) | at most 3 | 0.05 | 0.09 | 0.05 | 0.04 | met |
-| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 36.2 | 33.2 | 34.8 | 37.7 | met, stretch met |
-| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 46.3 | 39.6 | 39.3 | 58.4 | met, stretch met |
-| start-up into the 120 degree mode (ns) | at most 30 | 17.6 | 25.7 | 20.1 | 18.9 | met |
+| lock frequency error (MHz) | at most 1 | 0.008 | 0.011 | 0.014 | 0.016 | met |
+| output phase range (deg) | at least 240 (stretch 300) | 388 | 499 | 387 | 377 | met, stretch met |
+| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.2 | -11.5 | -11.7 | -8.3 | met, target met |
+| output ripple over the range (dB) | at most 3 | 0.06 | 0.10 | 0.06 | 0.05 | met |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 35.6 | 32.7 | 34.2 | 37.2 | met, stretch met |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 45.4 | 38.2 | 37.9 | 57.9 | met, stretch met |
+| start-up into the 120 degree mode (ns) | at most 30 | 17.6 | 25.9 | 20.1 | 18.9 | met |
 | supply power (mW) | at most 50 at tt (project target 40) | 28.3 | | | | met, target met |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (3 of 10 unlocked at an end; locked worst 34.5) | 0.0 (2 of 10; locked worst 32.3) | 0.0 (3 of 10; locked worst 32.8) | 0.0 (3 of 10; locked worst 36.1) | missed, pending |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 42.3) | 0.0 (locked worst 37.0) | 0.0 (locked worst 35.8) | 0.0 (locked worst 49.1) | missed, pending |
-| spacing error sigma, 10 samples (deg) | at most 2 | 2.0017 | | | | missed, regression, not listed |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (1 of 10 unlocked at an end; locked worst 35.3) | 0.0 (1 of 10; locked worst 33.0) | 0.0 (1 of 10; locked worst 33.5) | 0.0 (1 of 10; locked worst 35.1) | missed, pending |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 39.1) | 0.0 (locked worst 35.1) | 0.0 (locked worst 33.8) | 0.0 (locked worst 43.8) | missed, pending |
+| spacing error sigma, 10 samples (deg) | at most 2 | 1.35 | | | | met |
 | model agreement (deg) | at most 10 | | | | | model not built, pending |
 | iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met |
-| spacing offset at mid-range (deg), project row | at most 0.5 | 0.17 | 0.30 | 0.63 | 0.34 | missed at slow_hot, pending |
-| supply pushing, 10 mV step (deg), project row | at most 3 | 5.1 | 6.1 | 10.5 | 5.4 | missed, pending |
-| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 253 to 268) | 0 (locked 253 to 272) | 0 (locked 254 to 269) | 0 (locked 255 to 273) | missed, pending |
-| trim centre error (MHz), project row | at most 5 | 1.47 | 1.47 | 0.52 | 0.37 | met |
-| fine reach balance, project row | at least 0.7 | 0.90 | 0.90 | 0.96 | 0.97 | met |
+| spacing offset at mid-range (deg), project row | at most 0.5 | 0.19 | 0.30 | 0.56 | 0.29 | missed at slow_hot, pending |
+| supply pushing, 10 mV step (deg), project row | at most 3 | 4.8 | 4.9 | 9.8 | 4.9 | missed, pending |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 255 to 268) | 0 (locked 252 to 270) | 0 (locked 255 to 267) | 0 (locked 257 to 265) | missed, pending |
+| trim centre error (MHz), project row | at most 5 | 0.24 | 0.59 | 0.23 | 0.32 | met |
+| fine reach balance, project row | at least 0.7 | 0.98 | 0.96 | 0.98 | 0.98 | met |
 | fine varactor stress (V), project row | at most 1.32 | 0.90 | 0.96 | 0.98 | 0.82 | met |
-| coarse varactor stress (V), project row | at most 1.32 | 0.51 | 0.57 | 0.55 | 0.52 | met |
+| coarse varactor stress (V), project row | at most 1.32 | 0.54 | 0.55 | 0.59 | 0.55 | met |
 | sum node conductance, 1 to 100 GHz (mS), project row | above 0 | 3.19 | 3.19 | 3.66 | 3.23 | met |
 | sum-side npn collector-emitter voltage (V), project row | at least 0.35 | 0.44 | 0.50 | 0.45 | 0.37 | met |
 | vbank loop phase margin (deg), project row | at least 45 | 66.1 | 66.5 | 71.8 | 71.8 | met |
@@ -83,7 +83,7 @@ The output path block bench (`signoff sim signoff/phase_shifter.toml output_path
 
 ![output phase and 8 GHz rejection against vphase](doc/phase_curve.png)
 
-The plot shows the phase bench of the run on commit 1c1d5c1: the output phase from mid-range and the 8 GHz rejection at each step of the two half-sweeps, for the four corners, the steps past the lock edge included. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
+The plot shows the phase bench of the run on commit 0a215e8: the output phase from mid-range and the 8 GHz rejection at each step of the two half-sweeps, for the four corners, the steps past the lock edge included. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
 
 ## Tools
 
