@@ -418,7 +418,7 @@ Spacing error sigma at mid-range
       * - ``output_amplifier``
         - 0.66
 
-   In the bias block the reference diode ``Mpin`` sets most of the ``vbank`` spread (0.62 of 0.67 mV sigma in a DC scratch deck, 16 samples at tt), because every copy follows its threshold, but a 48u/4u diode in place of 24u/2u left the 2 um copies 13 % short of current and ``vbank`` 13 mV low at tt, and with the copies at 4 um as well the pin would carry some 5 pF more, so it was not kept. The pairs and the coarse varactors lead, through the kit's single length draw on each merged transistor (note under Drawn core). With the core's transistors kept as four groups of fingers and the trim searched again, the mismatch bench at tt (``signoff sim signoff/phase_shifter.toml mismatch --corner tt --samples 10``) read 1.35 degrees, and 1 of the 10 samples did not lock at a published end, against 3. The sign-off run on commit 0a215e8 reads the same 1.35 degrees, and the row is met again.
+   In the bias block the reference diode ``Mpin`` sets most of the ``vbank`` spread (0.62 of 0.67 mV sigma in a DC scratch deck, 16 samples at tt), because every copy follows its threshold, but a 48u/4u diode in place of 24u/2u left the 2 um copies 13 % short of current and ``vbank`` 13 mV low at tt. With those copies lengthened as well the tails came back within 2 %, but ``vbank`` stayed 10 to 16 mV low over the corners and the pin would carry about 5 pF more (by hand), so neither was kept. The pairs and the coarse varactors lead, through the kit's single length draw on each merged transistor (note under Drawn core). With the core's transistors kept as four groups of fingers and the trim searched again, the mismatch bench at tt (``signoff sim signoff/phase_shifter.toml mismatch --corner tt --samples 10``) read 1.35 degrees, and 1 of the 10 samples did not lock at a published end, against 3. The sign-off run on commit 0a215e8 reads the same 1.35 degrees, and the row is met again.
 
 8 GHz rejection at the lock edge, slow_cold
    The first cut met the nominal rejection row at every corner (23.5 dB at slow_cold). In the final run the phase sweep at slow_cold stayed locked out to -210 and +201 degrees from mid-range, and those two outermost points, near the lock edge, read 19.6 and 19.8 dB, while every point within the published range read 23 dB or more. Core 1's tail line is set to match the swings at mid-range, where the injection adds the most in-phase current, so towards the lock edge core 1 swings below the others and adds to the spacing error that the detuning causes. A ratio nearer 0.97 would trade mid-range offset for edge rejection. The row is a regression and is listed with its figure. On the extracted core the row misses at tt (19.6 dB), slow_cold (17.7 dB) and slow_hot (15.7 dB), at the outermost points of sweeps that stay locked out to +270 degrees, and 16 GHz rejection misses at slow_hot (19.3 dB), because the unequal ring-link coupling adds its own spacing error. With the links drawn equal (run on commit 9e9aca5) the row reads 23.7, 19.7, 20.7 and 24.0 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 22.7 dB at worst, so 8 GHz misses at slow_cold alone, again at the outermost locked point of a sweep that stays locked out past 200 degrees from mid-range. Two attempts are recorded. The tuned sum load and trap (section Tuned output) mend it: the row reads 36.2, 33.2, 34.8 and 37.7 dB at tt, slow_cold, slow_hot and fast_hot and 16 GHz rejection 39.3 dB at worst (run on commit 1c1d5c1), and it has left the pending list.
