@@ -6,7 +6,7 @@ XSCHEM_HOME := build/xschem-home
 CORNER ?= tt
 SAMPLES ?= 4
 
-.PHONY: all netlists layout extracted layout-plot test unit signoff typical trim spread plot clean
+.PHONY: all netlists layout extracted layout-plot test unit signoff demo typical trim spread plot model-parameters sweep population clean
 
 all: netlists layout extracted
 
@@ -61,6 +61,15 @@ signoff: netlists layout extracted
 
 test: unit signoff
 
+# the IP at tt in a few minutes: each published point locked, with the model's prediction beside it
+DEMO := build/demo
+demo: netlists extracted
+	rm -rf $(DEMO)
+	signoff sim signoff/phase_shifter.toml demo --corner tt --out $(DEMO) > $(DEMO).log 2>&1 & pid=$$!; \
+	  while [ ! -f $(DEMO)/spec/demo/tt/command.log ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	  [ -f $(DEMO)/spec/demo/tt/command.log ] && tail -n +1 -f --pid=$$pid $(DEMO)/spec/demo/tt/command.log; \
+	  wait $$pid; status=$$?; cat $(DEMO).log; exit $$status
+
 # the IP at the typical corner, every bench
 typical: netlists extracted
 	for bench in lock pushing phase startup; do signoff sim signoff/phase_shifter.toml $$bench --corner tt || exit 1; done
@@ -73,6 +82,34 @@ trim: netlists extracted
 # free-running frequency and spacing of the cores with one block at a time mismatched (SPREAD_BLOCKS narrows it)
 spread: netlists extracted
 	signoff sim signoff/phase_shifter.toml spread --corner $(CORNER) --samples $(SAMPLES)
+
+# model parameters with the whole free-running curve at each corner, kept in doc/model/ (long runs on the model)
+MODEL_CORNERS := tt slow_cold slow_hot fast_hot
+model-parameters: netlists extracted
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/phase_shifter.toml parameters --corner $$corner --out build/model/$$corner > build/model-$$corner.log 2>&1 & \
+	done; wait
+	mkdir -p doc/model
+	for corner in $(MODEL_CORNERS); do \
+	  cp build/model/$$corner/spec/parameters/$$corner/model_parameters.toml doc/model/$$corner.toml || exit 1; \
+	done
+
+# dense phase sweep on the model, 1 mV steps, at each corner
+sweep:
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  python3 -m shifter.model sweep doc/model/$$corner.toml --step 0.001 --out build/model/sweep_$$corner.csv || exit 1; \
+	done
+
+# 10,000-sample mismatch population on the model, offsets drawn from the transistor mismatch runs' sigmas
+COMMON_SIGMA_HZ ?= 5.9e6
+CORE_SIGMA_HZ ?= 1.5e6
+population:
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  python3 -m shifter.model population doc/model/$$corner.toml --samples 10000 --seed 1 \
+	    --common-sigma-hz $(COMMON_SIGMA_HZ) --core-sigma-hz $(CORE_SIGMA_HZ) --out build/model/population_$$corner.csv || exit 1; \
+	done
 
 # phase curve of the last signoff run, for the README (needs matplotlib)
 plot:

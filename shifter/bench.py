@@ -97,23 +97,23 @@ def supply_pwl(step_at=None, step_v=PUSH_STEP_V, ramp=1e-9, edge=1e-9):
     return "pwl(" + " ".join(points) + ")"
 
 
-def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply_step=None, powered=False, method=METHOD):
-    """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms.
+def fill(deck, substitutions):
+    """The deck's title line and body with $ROOT and each @KEY@ replaced; a missing key is an error."""
+    text = Path(deck).read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    for key, value in substitutions.items():
+        if key not in body:
+            raise BenchError(f"{deck} has no {key}")
+        body = body.replace(key, value)
+    return title, body
 
-    A powered run starts from the operating point with vdd and iref on, where the bias has
-    settled, so a locked run needs no power-up. supply_step steps vdd by PUSH_STEP_V at that time.
+
+def simulate(name, folder, title, body, params, settings, method=METHOD):
+    """Run one deck in FOLDER after the signoff header and netlist; return its log text.
+
     method None keeps the configuration's gear.
     """
     folder = Path(folder)
-    text = DECK.read_text().replace("$ROOT", str(ROOT))
-    title, _, body = text.partition("\n")
-    substitutions = (("@DATA@", f"{name}.txt"), ("@VPHASE@", pwl(vphase)), ("@STOP@", f"{stop:.6g}"),
-                     ("@STEP@", f"{step:.6g}"), ("@SUPPLY@", supply_pwl(step_at=supply_step, ramp=None if powered else 1e-9)),
-                     ("@IREF@", "dc {iref}" if powered else "pwl(0 0 1n {iref})"))
-    for key, value in substitutions:
-        if key not in body:
-            raise BenchError(f"{DECK} has no {key}")
-        body = body.replace(key, value)
     lines = [title,
              f'.include "{settings["SIGNOFF_HEADER"]}"',
              f'.include "{settings["SIGNOFF_NETLIST"]}"',
@@ -128,10 +128,29 @@ def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply
     errors = NGSPICE_ERRORS.findall(text)
     if done.returncode or errors:
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {errors[0] if errors else 'see ' + str(log)}")
-    wave = measure.read_waveforms(folder / f"{name}.txt")
+    return text
+
+
+def waveforms(folder, name, stop):
+    wave = measure.read_waveforms(Path(folder) / f"{name}.txt")
     if wave["time"][-1] < stop * 0.999:
         raise BenchError(f"{name}: the run stopped at {wave['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
     return wave
+
+
+def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply_step=None, powered=False, method=METHOD):
+    """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms.
+
+    A powered run starts from the operating point with vdd and iref on, where the bias has
+    settled, so a locked run needs no power-up. supply_step steps vdd by PUSH_STEP_V at that time.
+    method None keeps the configuration's gear.
+    """
+    title, body = fill(DECK, {"@DATA@": f"{name}.txt", "@VPHASE@": pwl(vphase), "@STOP@": f"{stop:.6g}",
+                              "@STEP@": f"{step:.6g}",
+                              "@SUPPLY@": supply_pwl(step_at=supply_step, ramp=None if powered else 1e-9),
+                              "@IREF@": "dc {iref}" if powered else "pwl(0 0 1n {iref})"})
+    simulate(name, folder, title, body, params, settings, method)
+    return waveforms(folder, name, stop)
 
 
 def mean_in(wave, column, start, stop):
@@ -242,25 +261,34 @@ def phase(settings):
             "locked_points": len(used)})
 
 
+def published_points(settings, entry, name):
+    """Mid-range, then the upper end, then across the whole range to the lower end, from one power-up.
+
+    Returns (locked, figures, phase) for each point, the phase being the unwrapped output phase
+    against three times the reference, so that differences between points carry no wrap.
+    """
+    levels = [entry["vphase_mid"], entry["vphase_high"], entry["vphase_low"]]
+    points, windows, stop = staircase(levels, settle=JUMP_SETTLE)
+    wave = run_deck(name, settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings, powered=True)
+    track = measure.phase_track(wave, windows[0][0], windows[-1][1])
+    return [(measure.is_locked(wave, *window), measure.window_figures(wave, *window), measure.track_mean_deg(track, *window))
+            for window in windows]
+
+
 def mismatch(settings):
     entry = trim(settings["SIGNOFF_CORNER"])
-    levels = [entry["vphase_mid"], entry["vphase_high"], entry["vphase_low"]]
-    # one power-up: mid-range, then the upper end, then across the whole range to the lower end
-    points, windows, stop = staircase(levels, settle=JUMP_SETTLE)
     names = ("mid", "high", "low")
-    wave = run_deck("mismatch", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings, powered=True)
-    results = [(measure.is_locked(wave, *window), measure.window_figures(wave, *window)) for window in windows]
-    track = measure.phase_track(wave, windows[0][0], windows[-1][1])
-    phases = [measure.track_mean_deg(track, *window) for window in windows]
-    for (locked, figures), name, phase_deg in zip(results, names, phases):
+    results = published_points(settings, entry, "mismatch")
+    phases = [phase_deg for _, _, phase_deg in results]
+    for (locked, figures, phase_deg), name in zip(results, names):
         print(f"# {name}: locked {locked}, out phase {phase_deg - phases[0]:.1f} deg from mid, spacing error "
               f"{figures['spacing_error_deg']:.2f} deg, 8 GHz {figures['reject_8g_db']:.1f} dB, 16 GHz {figures['reject_16g_db']:.1f} dB")
-    every = all(locked for locked, _ in results)
+    every = all(locked for locked, _, _ in results)
     # an unlocked point prints a failing value, never a flattering one
     report({"spacing_error_deg": results[0][1]["spacing_error_deg"] if results[0][0] else 180.0,
-            "reject_8g_db": min(figures["reject_8g_db"] if locked else 0.0 for locked, figures in results),
-            "reject_16g_db": min(figures["reject_16g_db"] if locked else 0.0 for locked, figures in results),
-            "locked_points": sum(locked for locked, _ in results),
+            "reject_8g_db": min(figures["reject_8g_db"] if locked else 0.0 for locked, figures, _ in results),
+            "reject_16g_db": min(figures["reject_16g_db"] if locked else 0.0 for locked, figures, _ in results),
+            "locked_points": sum(locked for locked, _, _ in results),
             "span_deg": abs(phases[1] - phases[2]) if every else 0.0,
             "high_deg": phases[1] - phases[0],
             "low_deg": phases[2] - phases[0]})
