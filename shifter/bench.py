@@ -138,14 +138,15 @@ def waveforms(folder, name, stop):
     return wave
 
 
-def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply_step=None, powered=False, method=METHOD):
+def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply_step=None, powered=False, method=METHOD,
+             extra=""):
     """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms.
 
     A powered run starts from the operating point with vdd and iref on, where the bias has
     settled, so a locked run needs no power-up. supply_step steps vdd by PUSH_STEP_V at that time.
-    method None keeps the configuration's gear.
+    extra holds bench-only element lines. method None keeps the configuration's gear.
     """
-    title, body = fill(DECK, {"@DATA@": f"{name}.txt", "@VPHASE@": pwl(vphase), "@STOP@": f"{stop:.6g}",
+    title, body = fill(DECK, {"@EXTRA@": extra, "@DATA@": f"{name}.txt", "@VPHASE@": pwl(vphase), "@STOP@": f"{stop:.6g}",
                               "@STEP@": f"{step:.6g}",
                               "@SUPPLY@": supply_pwl(step_at=supply_step, ramp=None if powered else 1e-9),
                               "@IREF@": "dc {iref}" if powered else "pwl(0 0 1n {iref})"})

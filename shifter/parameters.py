@@ -18,6 +18,8 @@ HARMONICS = bench.ROOT / "benches" / "output_harmonics_tb.sp"
 SINGLE_STOP = 30e-9
 SINGLE_WINDOW = 5e-9
 HARMONICS_STOP = 20e-9
+# 1 fF on each node of core 2 lowers its own frequency by about 10 MHz
+STIFFNESS_PROBE_F = 1e-15
 NOISE = bench.ROOT / "benches" / "core_noise_tb.sp"
 BOLTZMANN = 1.380649e-23
 
@@ -123,7 +125,8 @@ def free_running_curve(settings, entry, levels, name="free_running"):
         spectra = measure.cycle_dft(wave, start, end - 10e-12, measure.CORES + ("out",), f_ref=frequency, harmonics=(1, 3))
         cores = [spectra[core][0] for core in measure.CORES]
         third = sum(np.exp(3j * np.angle(core)) for core in cores)
-        curve[level] = {"frequency_hz": frequency,
+        spacing = measure.window_figures(wave, start, end - 10e-12, f_ref=frequency)["spacing_deg"]
+        curve[level] = {"frequency_hz": frequency, "spacing_deg": spacing,
                         "drift_mhz": (halves[1] - halves[0]) / 1e6,
                         "amplitude_v": [abs(core) / 2 for core in cores],
                         "path_phase_deg": measure.wrap_deg(math.degrees(np.angle(spectra["out"][1]) - np.angle(third)))}
@@ -131,6 +134,33 @@ def free_running_curve(settings, entry, levels, name="free_running"):
               f"{curve[level]['drift_mhz']:+.3f} MHz, swing {' '.join(f'{value:.4f}' for value in curve[level]['amplitude_v'])} V",
               flush=True)
     return curve
+
+
+def ring_stiffness(settings, entry):
+    """The ring's coupling as the cores feel it: core 2 is pulled off by a probe load, and the
+    spacing moves by 2 delta / (3 K) either side of core 2 while the common frequency moves by delta / 3.
+
+    Returns the free-running frequency and spacings at mid-range with the probe in place.
+    """
+    level = entry["vphase_mid"]
+    stop = FREE_FIRST + FREE_WINDOW
+    probe = "\n".join(f"cprobe{side} xdut.{side}2 0 {STIFFNESS_PROBE_F:.6g}" for side in ("p", "n"))
+    wave = bench.run_deck("stiffness", settings["SIGNOFF_DIR"], {"vcoarse": entry["vcoarse"], "ref_emf": 0.0},
+                          [(0.0, level), (stop, level)], stop, settings, powered=True, extra=probe)
+    frequency = measure.free_running_frequency(bench.between(wave, FREE_FIRST, stop), tail_fraction=1.0)
+    spacing = measure.window_figures(wave, FREE_FIRST, stop - 10e-12, f_ref=frequency)["spacing_deg"]
+    return {"frequency_hz": frequency, "spacing_deg": spacing}
+
+
+def coupling_from_probe(free, probed):
+    """K / 2 pi in Hz from the common frequency shift and the spacing change either side of core 2."""
+    shift = abs(probed["frequency_hz"] - free["frequency_hz"])
+    turns = [abs(math.radians(measure.wrap_deg(probed["spacing_deg"][key] - free["spacing_deg"][key])))
+             for key in ("core2-core1", "core3-core2")]
+    if min(turns) <= 0.0 or shift <= 0.0:
+        raise bench.BenchError(f"the probe on core 2 moved the common frequency by {shift / 1e6:.3f} MHz and the "
+                               f"spacings by {[math.degrees(turn) for turn in turns]} deg, which gives no coupling")
+    return 2 * shift / (sum(turns) / 2)
 
 
 def core_noise(settings, entry):
@@ -167,10 +197,11 @@ def model_parameters(settings, entry, runs, workers=3):
         curve_jobs = [pool.submit(free_running_curve, settings, entry, levels, f"free_running{index}")
                       for index, levels in enumerate(runs)]
         single_job = pool.submit(single_core, settings, entry, entry["vphase_mid"])
+        stiffness_job = pool.submit(ring_stiffness, settings, entry)
         ring_job = pool.submit(ring, settings)
         noise_job = pool.submit(core_noise, settings, entry)
         curve = {level: point for job in curve_jobs for level, point in job.result().items()}
-        single, coupling, noise = single_job.result(), ring_job.result(), noise_job.result()
+        single, probed, resistance, noise = single_job.result(), stiffness_job.result(), ring_job.result(), noise_job.result()
     mid = curve[entry["vphase_mid"]]
     # core 1's own tail line is set so that, locked at mid-range, it swings as far as the other two
     # (spacing_offset row); free-running it swings about 6 % less, without the injected current
@@ -180,12 +211,15 @@ def model_parameters(settings, entry, runs, workers=3):
     # the injection current referred to core 1's swing in the ring, not to the single core's own
     capacitance = single["tank_capacitance_ff"] * 1e-15
     lock = single["injection_ua"] * 1e-6 / (2 * capacitance * amplitudes[0]) / (2 * math.pi)
-    coupling_hz = 1 / (2 * coupling["ring_resistance_ohm"] * capacitance) / (2 * math.pi)
+    coupling_hz = coupling_from_probe(mid, probed)
+    print(f"# ring coupling {coupling_hz / 1e9:.3f} GHz from the probe on core 2, against 1 / (2 R C) = "
+          f"{1 / (2 * resistance['ring_resistance_ohm'] * capacitance) / (2 * math.pi) / 1e9:.3f} GHz "
+          f"from the ring's {resistance['ring_resistance_ohm']:.1f} ohm", flush=True)
     levels = sorted(curve)
     return {"free_running": {"vphase": levels, "frequency_hz": [curve[level]["frequency_hz"] for level in levels]},
             "core": {"amplitude_v": amplitudes},
             "injection": {"lock_range_hz": lock, "phase_deg": single["injection_phase_deg"]},
-            "ring": {"coupling_hz": coupling_hz},
+            "ring": {"coupling_hz": coupling_hz, "resistance_ohm": resistance["ring_resistance_ohm"]},
             "output": {"phase_deg": mid["path_phase_deg"], **paths},
             "noise": {"tank_q": noise["tank_q"], "signal_power_w": amplitudes[0] ** 2 / (2 * noise["tank_rp_ohm"]),
                       "noise_factor": noise["noise_factor"], "temperature_k": 273.15 + corner_temperature(),

@@ -1,4 +1,4 @@
-"""Plots of the phase bench from a signoff run: output phase and 8 GHz rejection against vphase."""
+"""Plots for the datasheet: the phase bench of a signoff run, with the model's dense sweep beside it."""
 
 import argparse
 import re
@@ -7,18 +7,22 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model
+
 POINT = re.compile(r"^# vphase (\S+) V: locked (True|False), out phase (\S+) deg, (\S+) dBm, 8 GHz (\S+) dB, 16 GHz (\S+) dB$")
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+COLOURS = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:red", "tab:green")))
+MODEL_STEP = 0.001
 
 
 def sweep(log):
-    """The points of both half-sweeps, mid-range first, as (vphase, locked, phase, dbm, reject_8g)."""
+    """The points of both half-sweeps, down end first, as (vphase, locked, phase from mid, dbm, 8 GHz, 16 GHz)."""
     if not log.is_file():
         raise SystemExit(f"error: {log}: no phase bench log")
     points = [POINT.match(line) for line in log.read_text().splitlines() if line.startswith("# vphase")]
     if not points or not all(points):
         raise SystemExit(f"error: {log}: no phase bench points, or a line that does not parse")
-    rows = [(float(m[1]), m[2] == "True", float(m[3]), float(m[4]), float(m[5])) for m in points]
+    rows = [(float(m[1]), m[2] == "True", float(m[3]), float(m[4]), float(m[5]), float(m[6])) for m in points]
     half = len(rows) // 2
     down, up = rows[:half], rows[half:]
     ordered = down[::-1] + up[1:]
@@ -27,27 +31,50 @@ def sweep(log):
     return [(*row[:2], value, *row[3:]) for row, value in zip(ordered, phase)]
 
 
+def model_sweep(path, mid):
+    """The model's locked points at 1 mV steps, output phase taken from its value at mid-range."""
+    parameters = model.load(path)
+    low, high = parameters.vphase_v[0], parameters.vphase_v[-1]
+    grid = np.arange(low, high + MODEL_STEP / 2, MODEL_STEP)
+    results = [result for result in model.sweep(parameters, grid) if result.locked]
+    if not results:
+        raise SystemExit(f"error: {path}: the model locks nowhere")
+    vphase = np.array([result.vphase_v for result in results])
+    phase = np.degrees(np.unwrap(np.radians([result.output_phase_deg for result in results])))
+    phase -= np.interp(mid, vphase, phase)
+    return vphase, phase, [result.reject_8g_db for result in results], [result.reject_16g_db for result in results]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m shifter.plot")
     parser.add_argument("run", help="a signoff run folder, such as build/signoff/phase_shifter")
     parser.add_argument("output", help="the PNG to write")
+    parser.add_argument("--model", help="a folder of model parameter files, one CORNER.toml for each corner")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 6), sharex=True)
+    figure, (upper, middle, lower) = pyplot.subplots(3, 1, figsize=(6, 8.5), sharex=True)
     for corner in CORNERS:
         rows = sweep(Path(args.run) / "spec" / "phase" / corner / "command.log")
+        colour = COLOURS[corner]
         vphase = [row[0] for row in rows]
-        upper.plot(vphase, [row[2] for row in rows], marker="o", label=corner)
-        lower.plot(vphase, [row[4] for row in rows], marker="o", label=corner)
+        upper.plot(vphase, [row[2] for row in rows], marker="o", linestyle="none", color=colour, label=corner)
+        middle.plot(vphase, [row[4] for row in rows], marker="o", linestyle="none", color=colour)
+        middle.plot(vphase, [row[5] for row in rows], marker="x", linestyle="none", color=colour)
+        lower.plot(vphase, [row[3] for row in rows], marker="o", color=colour)
+        if args.model:
+            mid = vphase[[row[2] for row in rows].index(0.0)]
+            model_vphase, model_phase, _, _ = model_sweep(Path(args.model) / f"{corner}.toml", mid)
+            upper.plot(model_vphase, model_phase, color=colour, linewidth=1)
     upper.set_ylabel("output phase from mid-range (deg)")
-    lower.set_ylabel("8 GHz rejection (dB)")
-    lower.axhline(20, color="grey", linestyle="--")
+    middle.set_ylabel("rejection, 8 GHz (o) and 16 GHz (x) (dB)")
+    middle.axhline(20, color="grey", linestyle="--")
+    lower.set_ylabel("output power (dBm)")
     lower.set_xlabel("vphase (V)")
-    upper.legend()
-    for axes in (upper, lower):
+    upper.legend(title="points: transistors" + (", lines: model" if args.model else ""))
+    for axes in (upper, middle, lower):
         axes.grid(True)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
