@@ -98,22 +98,27 @@ model-parameters: netlists extracted
 sweep:
 	mkdir -p build/model
 	for corner in $(MODEL_CORNERS); do \
-	  python3 -m shifter.model sweep doc/model/$$corner.toml --step 0.001 --out build/model/sweep_$$corner.csv || exit 1; \
+	  python3 -m shifter.model sweep doc/model/$$corner.toml --step 0.001 --out build/model/sweep_$$corner.csv \
+	    --plot build/model/sweep_$$corner.png || exit 1; \
 	done
 
-# 10,000-sample mismatch population on the model, offsets drawn from the transistor mismatch runs' sigmas
-COMMON_SIGMA_HZ ?= 5.9e6
-CORE_SIGMA_HZ ?= 1.5e6
+# 10,000-sample mismatch population on the model at each corner. The transistor runs give 5.9 MHz
+# of common free-running spread (centre bench, 8 samples at tt) and 1.35 deg of spacing sigma
+# (mismatch bench, 10 samples at tt); 5.5 MHz a core and 5.0 MHz in common give both on the model.
+COMMON_SIGMA_HZ ?= 5.0e6
+CORE_SIGMA_HZ ?= 5.5e6
 population:
 	mkdir -p build/model
 	for corner in $(MODEL_CORNERS); do \
 	  python3 -m shifter.model population doc/model/$$corner.toml --samples 10000 --seed 1 \
-	    --common-sigma-hz $(COMMON_SIGMA_HZ) --core-sigma-hz $(CORE_SIGMA_HZ) --out build/model/population_$$corner.csv || exit 1; \
+	    --common-sigma-hz $(COMMON_SIGMA_HZ) --core-sigma-hz $(CORE_SIGMA_HZ) --out build/model/population_$$corner.csv \
+	    --plot build/model/population_$$corner.png || exit 1; \
 	done
+	cp build/model/population_tt.png doc/population_tt.png
 
 # phase curve of the last signoff run, for the README (needs matplotlib)
 plot:
-	python3 -m shifter.plot build/signoff/phase_shifter doc/phase_curve.png
+	python3 -m shifter.plot build/signoff/phase_shifter doc/phase_curve.png --model doc/model
 
 clean:
 	rm -rf build

@@ -381,6 +381,29 @@ The core amplitude is lowest at ``x_ss_bcs``, 0.18 V per side against 0.25 V at 
 
 The bench's ``reach_low_mhz`` and ``reach_high_mhz`` should not be read as the fine curve's shape, because they are taken against ``freq_mid_ghz``, which is read at 20 to 24 ns while the cores are still settling. With vphase held at 0.40 V (a scratch copy of the deck) the frequency falls by 20 MHz at tt and 27 MHz at ``x_fast_low`` between the 20 ns and the 44 ns window, while the core tail gate rises by 5 and 8 mV. ``reach_high_mhz`` therefore reads 6 to 18 MHz at the centred crossings, while the stepped points rise by 29 to 39 MHz from 0.40 to 1.00 V. The 0.10 V point, read at 26 to 30 ns, is still 6 to 9 MHz high from the same settling, so ``centre_offset_mhz`` reads 3 to 4 MHz high and each centring value is about 1 mV low.
 
+Adler model
+-----------
+
+The model (``shifter/model.py``) holds one phase equation for each core in the frame of the reference: the core's own detuning, the pull of its two ring neighbours through the sine of their phase difference plus 180 degrees, and for core 1 the pull of the injected current. The ``model`` bench (``shifter/parameters.py``) takes every parameter from block simulations at its own corner and then runs the whole circuit at mid-range and at both published ends. The notes below record where a first choice of parameter failed.
+
+Free-running frequency still moving 3 ns after a control step
+   The first free-running curve stepped ``vphase`` through nine levels with 3 ns of settling and 4 ns of window. The frequency in the second half of a window differed from the first half by up to 0.45 MHz (3.4 MHz after the jump from 1.00 to 0.10 V), because a ``vphase`` step pulls the varactor bias lines through the varactor capacitance and their follower loops settle in about 10 ns. At the published ends 0.45 MHz is some 4 degrees of output. The curve now settles 12 ns after each step, and the halves agree within 0.06 MHz at the three published points (model bench at tt).
+
+A single core cannot be locked on its own
+   A core alone with its tank, its loads and two ring resistors across it as the 120 degree mode's load, free-running at the trim table's ``vcoarse``, ran at 8.71 GHz at tt against 8.00 GHz in the ring, because the schematic ``lc_core`` has none of the drawn core's wiring. That is past any single-core lock range, so the injection strength cannot be read from its locked phase. The block bench instead drives the injection stage from the -5 dBm source with its core 1 drains held at ``vdd`` through 100 pH, takes the injected current per node and its phase against ``ref_in`` (97.7 uA and 168.4 degrees at tt), takes the tank's effective capacitance per node from an ``.ac`` run of ``tank_inductor`` (half the slope of its susceptance less its susceptance over omega, 392 fF at 8 GHz), and forms the single-core half range I / (2 C A).
+
+Core 1 swings 6 % less free-running
+   Free-running, core 1 swings 0.251 V per side against 0.266 V for the other two, because its tail line is set for the in-phase part of the injected current that lifts it when locked. The model refers the injection to core 1's locked swing, taken as the mean of the other two, which is what its own tail line is set to give (``spacing_offset`` row). With the free-running swing the lock range would read 6 % high.
+
+The ring resistors overstate the ring's stiffness 2.4 times
+   With the coupling taken as 1 / (2 R C) from the ring's 125.8 ohm and the tank's 392 fF (1.61 GHz) the model agreed with the transistors within 4.3 degrees of output phase, but its spacing error at the published ends was -1.04 and -1.38 degrees against -3.41 and -3.67, and its 8 GHz rejection 49.1 and 46.7 dB against 40.5 and 38.9 dB (model bench at tt). Scratch lock runs had already shown the ring carry twice the spacing error of the hand formula for a common detuning (0.15 degree per MHz against 0.071, note on the spacing error sigma under Open misses), and in the spread table 5.7 MHz of common spread came with 1.0 degree of free-running spacing sigma, where the hand formula gives about 0.25 degree for per-core offsets of that size. A 1 fF probe on each node of core 2 in the free-running drawn core lowers the common frequency by a third of core 2's own shift and turns the two spacings beside core 2 by 2 delta / (3 K), which reads K / 2 pi = 0.67 GHz at tt. The cause is not isolated. The amplitude of a core follows the in-phase part of its ring currents, and its frequency follows its amplitude through the varactors and the pair's capacitance, which the phase equations do not hold. With the measured coupling the spacing errors at the ends read -2.75 and -3.08 degrees and the 8 GHz rejection 40.8 and 39.8 dB, within 0.7 degree and 1 dB of the transistors. The model takes the measured coupling.
+
+Model phase moves 4 % less than the transistors' between the ends
+   With the measured coupling the output phase agrees within 1.7 degrees at mid-range and 7.7 degrees at the upper end (model bench at tt), inside the specification's 10 degrees but with little to spare. The model's phase moves less than the transistors' towards both ends, as a lock range about 4 % too large or a fine reach about 2 % too small would. Neither the injected current into swinging drains nor the reference's load on the tank while it drives the injection pair is modelled. This stays open.
+
+Noise factor of 25 against the inductor's loss
+   ``benches/core_noise_tb.sp`` shorts each core's tank at AC and reads core 1's short-circuit noise current at 8 GHz at the operating point. Against the tank inductor's own loss the noise factor is 24.7 at tt and 17.0 at slow_hot. Half of it is the four ring resistors on core 1's nodes and most of the rest the cross-coupled pair, whose gm at the balanced point is 15.7 mS per side. Taken against every resistive loss (inductor, ring and feeds) the factor would be about 1.8. Leeson's formula is evaluated with the inductor's Q and loss, so that the three stay consistent. The figure is an estimate: the pair switches over the cycle, the tail's noise is common mode under the short and is left out, and ngspice has no periodic noise analysis.
+
 Open misses
 -----------
 

@@ -179,9 +179,9 @@ def toml_value(value):
     return f"{value:.9g}"
 
 
-def write_parameters(path, corner, sections):
-    lines = [f"# Adler model parameters at {corner}, from the block simulations of the model bench",
-             "# (python3 -m shifter.parameters model, run through signoff at this corner).",
+def write_parameters(path, corner, sections, bench_name="model"):
+    lines = [f"# Adler model parameters at {corner}, written by the {bench_name} bench from its block simulations",
+             f"# (python3 -m shifter.parameters {bench_name}, run through signoff at this corner). Generated, not edited.",
              f'corner = "{corner}"', f"reference_hz = {bench.F_REF:.9g}"]
     for section, values in sections.items():
         lines += ["", f"[{section}]"] + [f"{key} = {toml_value(value)}" for key, value in values.items()]
@@ -303,7 +303,7 @@ def parameters_bench(settings):
     lower = [level for level in levels if level < entry["vphase_mid"]]
     sections = model_parameters(settings, entry, [upper, lower[::-1]])
     path = Path(settings["SIGNOFF_DIR"]) / "model_parameters.toml"
-    write_parameters(path, corner, sections)
+    write_parameters(path, corner, sections, "parameters")
     print(f"# written to {path}")
     bench.report(parameter_report(sections, model.load(path)))
 
@@ -337,7 +337,7 @@ def demo(settings):
         sections = parameter_job.result()
 
     path = Path(settings["SIGNOFF_DIR"]) / "model_parameters.toml"
-    write_parameters(path, corner, sections)
+    write_parameters(path, corner, sections, "demo")
     parameters = model.load(path)
     print(f"# model parameters in {path}: ring lock range "
           f"{model.ring_lock_range_hz(parameters.amplitude_v, parameters.lock_range_hz) / 1e6:.1f} MHz", flush=True)

@@ -91,7 +91,13 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout, GNU make, Python 3
 
 ## Commands
 
-Run the IP at the typical corner and print its figures:
+See the IP work at the typical corner in under three minutes:
+
+    make demo
+
+It locks the whole circuit at mid-range and at both published ends, each from its own power-up, and runs the block simulations of the Adler model beside them. Each result is printed as its simulation ends, and a last table sets the model's output phase and 8 GHz rejection beside the transistors' at each point. It runs ten ngspice processes side by side (about 14 CPU minutes).
+
+Run every bench of the IP at the typical corner and print its figures (about 40 minutes, from the benches' run times in the design notes):
 
     make typical
 
@@ -106,6 +112,18 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 Run one block bench at one corner:
 
     signoff sim signoff/phase_shifter.toml core --corner slow_cold
+
+## Model
+
+`shifter/model.py` is an Adler model of the three coupled cores: one phase equation for each core, with its own detuning from the free-running curve, the pull of its two ring neighbours and, for core 1, the pull of the injected current. It solves the locked state (or reports that there is none) and returns each core's phase, the spacing error, the output phase and the 8 and 16 GHz leakage of the sum, and it estimates the locked phase noise from Leeson's formula and the reference noise plus 9.5 dB. Its parameters come from block simulations that the `model` bench makes at its own corner (`shifter/parameters.py`, reference manual in `doc/model.rst`). The bench then runs the whole circuit at the three published points and prints `agreement_deg`, the largest magnitude of model minus transistor output phase, which the specification holds at 10 degrees at tt.
+
+The long runs on the model are make targets, and their results, failures included, are recorded in `doc/model.rst` with the commands that made them:
+
+    make model-parameters    # the parameter files of the four corners, doc/model/CORNER.toml (about 12 minutes)
+    make sweep               # output phase, spacing and leakage at 1 mV steps over 0.10 to 1.00 V
+    make population          # 10,000 mismatch samples at each corner
+
+`python3 -m shifter.model noise doc/model/tt.toml` prints the phase-noise estimate.
 
 ## Block benches
 
