@@ -1,7 +1,7 @@
 LESTRA 24 GHz LO phase shifter
 ==============================
 
-LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz reference, whose phase is set by one analog voltage (``vphase``). It is hard IP in IHP SG13G2 for the receive channels of a radar array. This edition describes the drawn oscillator core in the whole circuit: every figure is from ngspice, with the core (three oscillators and the coupling ring) simulated from Magic's C-only extraction of its layout and the other blocks from their schematics.
+LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz reference, whose phase is set by one analog voltage (``vphase``). It is hard IP in IHP SG13G2 for the receive channels of a radar array. This edition describes the drawn oscillator core in the whole circuit. Every transistor figure is from ngspice, with the core (three oscillators and the coupling ring) simulated from Magic's C-only extraction of its layout and the other blocks from their schematics. Figures from the Adler model are marked as such.
 
 Operation
 ---------
@@ -72,7 +72,166 @@ The operating range of ``vphase`` turns the output by minus and plus 130 degrees
      - 0.394
      - 0.517
 
-The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the sign-off run on commit 0a215e8, extracted core: 107 degrees between 0.340 and 0.438 V).
+The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the sign-off run on commit a8b9cd4, extracted core: 107 degrees between 0.340 and 0.438 V). The slope grows towards the ends of the range, as the Adler characteristic does.
+
+Performance
+-----------
+
+Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic. They come from the sign-off run (``bash .ci/run``, ``signoff run signoff/phase_shifter.toml``) on commit a8b9cd4. The model agreement compares the Adler model, on parameters from the block simulations of the same run at tt, with the whole circuit. Other model figures come from the parameter files in ``doc/model/`` (``make model-parameters``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - source
+   * - output frequency error, locked at mid-range (MHz)
+     - at most 1
+     - 0.008
+     - 0.011
+     - 0.014
+     - 0.016
+     - extracted core
+   * - output phase range, contiguous locked steps (deg)
+     - at least 240
+     - 388
+     - 499
+     - 387
+     - 377
+     - extracted core
+   * - lowest 24 GHz output into 50 ohm (dBm)
+     - at least -20
+     - -9.2
+     - -11.5
+     - -11.7
+     - -8.3
+     - extracted core
+   * - output ripple over the range (dB)
+     - at most 3
+     - 0.06
+     - 0.10
+     - 0.06
+     - 0.05
+     - extracted core
+   * - 8 GHz rejection, worst locked step (dB)
+     - at least 20
+     - 35.6
+     - 32.7
+     - 34.2
+     - 37.2
+     - extracted core
+   * - 16 GHz rejection, worst locked step (dB)
+     - at least 20
+     - 45.4
+     - 38.2
+     - 37.9
+     - 57.9
+     - extracted core
+   * - start-up into the 120 degree mode (ns)
+     - at most 30
+     - 17.6
+     - 25.9
+     - 20.1
+     - 18.9
+     - extracted core
+   * - supply power (mW)
+     - at most 50 at tt
+     - 28.3
+     -
+     -
+     -
+     - extracted core
+   * - spacing error sigma at mid-range, 10 samples (deg)
+     - at most 2
+     - 1.35
+     -
+     -
+     -
+     - extracted core
+   * - samples locked at all three published points, of 10
+     - every one
+     - 9
+     - 9
+     - 9
+     - 9
+     - extracted core
+   * - ring lock range, single-core bench (MHz)
+     - at least 20 (project)
+     - 27.1
+     - 31.3
+     - 24.4
+     - 24.8
+     - schematic
+   * - ring lock range of the model (MHz)
+     -
+     - 24.9
+     - 28.5
+     - 23.1
+     - 23.1
+     - model parameters
+   * - model minus transistor output phase, worst published point (deg)
+     - at most 10 at tt
+     - 7.7
+     -
+     -
+     -
+     - model and extracted core
+
+The output phase range counts the contiguous steps of 0.05 V that the phase bench reads as locked after 35 ns of settling. The model places the true lock edges further out (output ranges of 536 to 542 degrees, ``doc/model.rst``).
+
+Phase, rejection and power against control
+------------------------------------------
+
+.. image:: phase_curve.png
+
+Points are the phase bench's steps on the transistors (run on commit a8b9cd4), hollow where the bench reads a step as unlocked, and lines the model's output phase at 1 mV steps from the same mid-range. The rejection panel shows 8 GHz (circles) and 16 GHz (crosses) below the 24 GHz output, and the power panel every step, unlocked ones included.
+
+Mismatch
+--------
+
+Ten mismatch draws are run at each of the four corners (the same ten draws at every corner). One draw does not lock at the lower published end at any corner, so the rows that hold every sample are not met. The locked samples give at least 33.0 dB of 8 GHz and 33.8 dB of 16 GHz rejection and span 252 to 270 degrees between the published ends.
+
+The model's population of 10,000 samples at each corner gives the yield. With the common and per-core frequency spread of the transistor runs, 82.8 % of parts lock at all three published points at tt, 90.1 % at slow_cold, 80.0 % at slow_hot and 78.4 % at fast_hot, and every part that locks meets both rejection limits and the 240 degree span. A part that fails loses lock at a published end.
+
+.. image:: population_tt.png
+
+Supply pushing
+--------------
+
+A 10 mV step of ``vdd`` at mid-range turns the output by 4.8 degrees at tt, 4.9 at slow_cold, 9.8 at slow_hot and 4.9 at fast_hot, and the output stays locked (pushing bench, extracted core). The project's limit is 3 degrees, which this edition does not meet.
+
+Temperature span of one trim
+----------------------------
+
+The trim table holds one ``vcoarse`` for each corner at that corner's temperature. The core bench runs the drawn core free at mid-range 10 K below and above it, and the free-running frequency falls by 1.14 MHz/K at tt, 0.62 at slow_cold, 1.03 at slow_hot and 1.18 at fast_hot (run on commit a8b9cd4). A temperature change moves all three cores together, so it moves both published ends towards or away from the lock edges. With that drift as a common offset, the model keeps both ends locked over the corner temperature plus or minus 6.9 K at tt, 15.3 K at slow_cold, 7.0 K at slow_hot and 6.0 K at fast_hot (the smaller side of each). The lock range's own change with temperature is left out, and the model reads lock up to the true edge, which the transistor benches reach only after a longer settle. A part that must hold its phase over more than about 12 K must therefore be trimmed again, or use a wider lock range.
+
+Phase noise
+-----------
+
+The locked phase noise is an estimate from the model: Leeson's formula for one free-running core with the noise factor from ``.noise`` at the operating point, and the reference, 9.5 dB up, inside the lock bandwidth of 23 to 28 MHz. The reference is an assumed synthesizer (-110, -125 and -145 dBc/Hz at 100 kHz, 1 MHz and 10 MHz at 8 GHz), since the testbench's source is noiseless.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset
+     - estimated output phase noise at 24 GHz (dBc/Hz), tt / slow_cold / slow_hot / fast_hot
+   * - 100 kHz
+     - -100.2 / -100.3 / -100.3 / -100.2
+   * - 1 MHz
+     - -111.3 / -111.8 / -111.6 / -110.8
+   * - 10 MHz
+     - -114.1 / -114.8 / -114.6 / -113.3
+
+Layout
+------
+
+.. image:: oscillator_core_layout.png
+
+The drawn ``oscillator_core`` holds the three cores side by side in one orientation, with the six ring resistors in one row between dummies. The tank inductors, the output spirals and every other block lie outside it.
 
 Changes from the published design
 ---------------------------------
@@ -101,7 +260,7 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
      - emitter followers into one node
      - collector currents summed in one load tuned to 24 GHz with a 16 GHz trap, then one follower, because followers on one emitter node select the highest base instead of adding, and the tuned load attenuates the 8 and 16 GHz residuals that the cancellation leaves
 
-Results
--------
+Model
+-----
 
-The results table, with the run that made each figure, is kept in the README.
+The Adler model in ``shifter/model.py`` and its parameters are described in ``doc/model.rst``. Its output phase agrees with the transistors within 7.7 degrees at mid-range and both published ends at tt (``model`` bench of the run on commit a8b9cd4).

@@ -399,7 +399,7 @@ The ring resistors overstate the ring's stiffness 2.4 times
    With the coupling taken as 1 / (2 R C) from the ring's 125.8 ohm and the tank's 392 fF (1.61 GHz) the model agreed with the transistors within 4.3 degrees of output phase, but its spacing error at the published ends was -1.04 and -1.38 degrees against -3.41 and -3.67, and its 8 GHz rejection 49.1 and 46.7 dB against 40.5 and 38.9 dB (model bench at tt). Scratch lock runs had already shown the ring carry twice the spacing error of the hand formula for a common detuning (0.15 degree per MHz against 0.071, note on the spacing error sigma under Open misses), and in the spread table 5.7 MHz of common spread came with 1.0 degree of free-running spacing sigma, where the hand formula gives about 0.25 degree for per-core offsets of that size. A 1 fF probe on each node of core 2 in the free-running drawn core lowers the common frequency by a third of core 2's own shift and turns the two spacings beside core 2 by 2 delta / (3 K), which reads K / 2 pi = 0.67 GHz at tt. The cause is not isolated. The amplitude of a core follows the in-phase part of its ring currents, and its frequency follows its amplitude through the varactors and the pair's capacitance, which the phase equations do not hold. With the measured coupling the spacing errors at the ends read -2.75 and -3.08 degrees and the 8 GHz rejection 40.8 and 39.8 dB, within 0.7 degree and 1 dB of the transistors. The model takes the measured coupling.
 
 Model phase moves 4 % less than the transistors' between the ends
-   With the measured coupling the output phase agrees within 1.7 degrees at mid-range and 7.7 degrees at the upper end (model bench at tt), inside the specification's 10 degrees but with little to spare. The model's phase moves less than the transistors' towards both ends, as a lock range about 4 % too large or a fine reach about 2 % too small would. Neither the injected current into swinging drains nor the reference's load on the tank while it drives the injection pair is modelled. This stays open.
+   With the measured coupling the output phase agrees within 1.7 degrees at mid-range and 7.7 degrees at the upper end (model bench at tt), inside the specification's 10 degrees but with little to spare. The model's phase moves less than the transistors' towards both ends, as a lock range about 4 % too large or a fine reach about 2 % too small would. The reference's load on the tank while it drives the injection pair is not modelled. Nor is the drain swing: with core 1's drains driven at 0.266 V per side in the phase of lock at mid-range, in place of held at ``vdd``, the injected current reads 104.1 uA against 97.6 uA (scratch copy of the injection half of the single-core deck at tt, the current taken as the difference of runs with and without the tone). That would make the lock range 6.6 % larger and move the model's ends further from the transistors', so some of today's agreement comes from errors that cancel. The model keeps the held drains, the bench as it stands. This stays open.
 
 Noise factor of 25 against the inductor's loss
    ``benches/core_noise_tb.sp`` shorts each core's tank at AC and reads core 1's short-circuit noise current at 8 GHz at the operating point. Against the tank inductor's own loss the noise factor is 24.7 at tt and 17.0 at slow_hot. Half of it is the four ring resistors on core 1's nodes and most of the rest the cross-coupled pair, whose gm at the balanced point is 15.7 mS per side. Taken against every resistive loss (inductor, ring and feeds) the factor would be about 1.8. Leeson's formula is evaluated with the inductor's Q and loss, so that the three stay consistent. The figure is an estimate: the pair switches over the cycle, the tail's noise is common mode under the short and is left out, and ngspice has no periodic noise analysis.
@@ -571,6 +571,10 @@ CPU rate and run times
 The run of ``bash .ci/run`` on commit 1c1d5c1 (tuned output, compensated bias block, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 68.0 minutes of wall time and 474.8 CPU minutes on 8 cores (``time``: 472.0 user and 2.8 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF FAIL for ``phase_shifter`` on ``spacing_sigma`` alone (note under Open misses), with the ring fault caught; every other failing row was listed. The spec check took 60.6 minutes. Its benches' wall time, from the run folders' file times: ``mismatch`` 40 runs of 409 s on average (273 minutes in all), ``phase`` 4 runs of 1,160 s, ``core`` 379 s, ``pushing`` 292 s, ``lock`` 279 s, ``startup`` 267 s, ``output_path`` 184 s, ``centre`` 161 s and ``bias_loops`` 12 s a run. The CPU is 2.4 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes.
 
 The run of ``bash .ci/run`` on commit 0a215e8 (the extracted core kept as four finger groups a transistor, trim searched again, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 95.5 minutes of wall time and 691.8 CPU minutes on 8 cores (``time``: 688.8 user and 3.0 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, with the ring fault caught. The spec check took 87.1 minutes. The core's 84 transistor instances in place of 21 cost the runs of the whole circuit about half as much again: from the run folders' file times, ``mismatch`` took 40 runs of 628 s on average (419 minutes in all), ``phase`` 4 runs of 1,784 s, ``core`` 454 s, ``lock`` 444 s, ``startup`` 379 s, ``pushing`` 353 s, ``centre`` 199 s, ``output_path`` 148 s and ``bias_loops`` 10 s a run. The CPU is 3.5 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes, and the wall time leaves 25 minutes of CI's 120 on this machine.
+
+The run of ``bash .ci/run`` on commit a8b9cd4 (the Adler model with its bench at tt and the single-core bench at the four corners, fresh clone, empty HOME, a copy of the shared folder beside it, and on the machine only single-process model runs of a few seconds besides) took 67.2 minutes of wall time and 484.7 CPU minutes on 8 cores (``time``: 482.9 user and 1.9 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, with both circuit faults caught (``faults`` 4.8 minutes) and LVS catching the layout fault. The spec check took 61.8 minutes. From the run folders' file times, ``mismatch`` took 40 runs of 415 s on average, ``phase`` 4 runs of 1,160 s, ``core`` 367 s, ``startup`` 311 s, ``pushing`` 268 s, ``lock`` 266 s, ``centre`` 202 s, ``output_path`` 109 s, ``lockrange`` 45 s and ``bias_loops`` 8 s a run, and ``model`` 445 s at tt. Every figure that the run on 0a215e8 also printed came out the same, on the same netlists, yet its whole-circuit runs took about two thirds of the time (628 s a mismatch run there), so that run's 95.5 minutes and 691.8 CPU minutes were probably inflated by a load that was not seen. The CPU is 2.4 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes.
+
+Design runs outside CI for the model, timed with ``time`` on an otherwise idle machine: the ``model`` bench at tt took 6.1 minutes of wall time and 12.2 CPU minutes (the whole circuit's 150 ns from one power-up beside the block simulations), the ``lockrange`` bench 36 s a corner, ``make demo`` 2.7 minutes and 13.6 CPU minutes (ten runs side by side), and ``make model-parameters`` 6.4 minutes and 41.7 CPU minutes for the four corners side by side. On the model, a dense sweep of 901 points takes about 1 s and a population of 10,000 samples about 25 CPU seconds.
 
 Design runs outside CI for the finger groups, wall time from the run folders (CPU was not timed separately): the trim search took 44 to 55 minutes a corner with the four corners side by side, the mismatch bench with 10 samples at tt 23 minutes with four lock runs beside it, and each set of 10 lock runs of the block-by-block spacing table 14 to 17 minutes with a second set beside it.
 

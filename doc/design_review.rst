@@ -21,7 +21,7 @@ The plan was read against the specification for failures in normal operation, at
      - With one core injected, cores 2 and 3 are held only by the ring. At R = 250 ohm and 0.3 mA of injection the spacing error at 64 % of the lock range is 9.8 degrees and 8 GHz rejection is 13 dB.
      - high
      - I_inj x R / A is held at or below 0.066 (125 ohm ring, 0.16 mA per node), and rejection is budgeted at 95 % of the lock range.
-     - ``phase.reject_8g_db`` at every corner: met, 33.2 dB at worst (slow_cold, run on commit 1c1d5c1, extracted core) with the tuned sum load and the injection tail at 0.25 mA. The model's three-phase solve is not built yet and is listed in ``signoff/pending``.
+     - ``phase.reject_8g_db`` at every corner: met, 33.2 dB at worst (slow_cold, run on commit 1c1d5c1, extracted core) with the tuned sum load and the injection tail at 0.25 mA. The model's three-phase solve, with its ring coupling measured on the drawn core, gives -2.75 and -3.08 degrees of spacing error at the published ends at tt against -3.41 and -3.67 on the transistors (``model`` bench, ``doc/model.rst``).
    * - R3
      - Points 7 ns apart, entered from an unlocked end, drift more than 1 degree, so a 292 degree span reads 236 degrees.
      - high
@@ -201,4 +201,4 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - The mismatch rows' 40 samples are 10 draws repeated at four corners, so they say little about yield.
      - medium
      - Size the lock range for the population, and take the yield from the model's population.
-     - Not built yet: the model and its population are listed. The design notes say that the 40 samples are 10 draws.
+     - ``make population`` (10,000 samples at each corner on the model, offsets drawn to give the transistor runs' 5.9 MHz of common spread and 1.35 degrees of spacing sigma) puts 78 to 90 % of parts locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``). The lock range is not sized for the population yet. The design notes say that the 40 samples are 10 draws.

@@ -15,13 +15,12 @@ from . import bench, measure, model
 SINGLE_CORE = bench.ROOT / "benches" / "single_core_tb.sp"
 RING = bench.ROOT / "benches" / "ring_tb.sp"
 HARMONICS = bench.ROOT / "benches" / "output_harmonics_tb.sp"
+NOISE = bench.ROOT / "benches" / "core_noise_tb.sp"
 SINGLE_STOP = 30e-9
 SINGLE_WINDOW = 5e-9
 HARMONICS_STOP = 20e-9
 # 1 fF on each node of core 2 lowers its own frequency by about 10 MHz
 STIFFNESS_PROBE_F = 1e-15
-NOISE = bench.ROOT / "benches" / "core_noise_tb.sp"
-BOLTZMANN = 1.380649e-23
 
 # the 8 GHz reference of the phase-noise estimate, an assumed synthesizer and not a bench result
 # (the testbench's source is noiseless): a system replaces it with its own reference

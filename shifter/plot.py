@@ -35,7 +35,8 @@ def model_sweep(path, mid):
     """The model's locked points at 1 mV steps, output phase taken from its value at mid-range."""
     parameters = model.load(path)
     low, high = parameters.vphase_v[0], parameters.vphase_v[-1]
-    grid = np.arange(low, high + MODEL_STEP / 2, MODEL_STEP)
+    count = int(round((high - low) / MODEL_STEP)) + 1
+    grid = np.minimum(low + MODEL_STEP * np.arange(count), high)
     results = [result for result in model.sweep(parameters, grid) if result.locked]
     if not results:
         raise SystemExit(f"error: {path}: the model locks nowhere")
@@ -60,9 +61,15 @@ def main(argv=None):
         rows = sweep(Path(args.run) / "spec" / "phase" / corner / "command.log")
         colour = COLOURS[corner]
         vphase = [row[0] for row in rows]
-        upper.plot(vphase, [row[2] for row in rows], marker="o", linestyle="none", color=colour, label=corner)
-        middle.plot(vphase, [row[4] for row in rows], marker="o", linestyle="none", color=colour)
-        middle.plot(vphase, [row[5] for row in rows], marker="x", linestyle="none", color=colour)
+        # steps the bench reads as unlocked are drawn hollow
+        for locked, face in ((True, colour), (False, "none")):
+            chosen = [row for row in rows if row[1] == locked]
+            label = corner if locked else None
+            upper.plot([row[0] for row in chosen], [row[2] for row in chosen], marker="o", linestyle="none", color=colour,
+                       markerfacecolor=face, label=label)
+            middle.plot([row[0] for row in chosen], [row[4] for row in chosen], marker="o", linestyle="none", color=colour,
+                        markerfacecolor=face)
+            middle.plot([row[0] for row in chosen], [row[5] for row in chosen], marker="x", linestyle="none", color=colour)
         lower.plot(vphase, [row[3] for row in rows], marker="o", color=colour)
         if args.model:
             mid = vphase[[row[2] for row in rows].index(0.0)]
@@ -73,7 +80,7 @@ def main(argv=None):
     middle.axhline(20, color="grey", linestyle="--")
     lower.set_ylabel("output power (dBm)")
     lower.set_xlabel("vphase (V)")
-    upper.legend(title="points: transistors" + (", lines: model" if args.model else ""))
+    upper.legend(title="points: transistors" + (", lines: model" if args.model else ""), loc="upper left", fontsize="small")
     for axes in (upper, middle, lower):
         axes.grid(True)
     figure.tight_layout()

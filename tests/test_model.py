@@ -249,6 +249,29 @@ def test_population_marks_unlocked_samples():
     assert np.all((samples.reject_8g_db[unlocked] == 0.0) & (samples.reject_16g_db[unlocked] == 0.0))
 
 
+def test_swing_spread_moves_the_spacing_and_keeps_the_frequency_draws():
+    parameters = model.load(CASE)
+    plain = model.population(parameters, 8, 5, 2e6, 1e6)
+    spread = model.population(parameters, 8, 5, 2e6, 1e6, amplitude_sigma=0.02)
+
+    assert np.array_equal(plain.common_hz, spread.common_hz) and np.array_equal(plain.core_hz, spread.core_hz)
+    assert np.std(spread.spacing_error_deg) > 2 * np.std(plain.spacing_error_deg)
+
+
+def test_a_swing_step_pulls_like_a_frequency_offset():
+    # core 3 swinging more by e pulls its two neighbours by K sin(60 deg) e in opposite senses, and the
+    # ring's differential modes answer at 3K/2, so the spacing between them turns by (2 / sqrt 3) e
+    parameters = model.load(CASE)
+    step = 0.01
+    swings = np.array(parameters.amplitude_v) * np.array([1.0, 1.0, 1.0 + step])
+    stepped = model.solve(parameters, parameters.control["vphase_mid"], amplitude_v=swings)
+    nominal = model.solve(parameters, parameters.control["vphase_mid"])
+    turned = abs(stepped.spacing_error_deg - nominal.spacing_error_deg)
+    coupling = 2 * np.pi * parameters.coupling_hz
+    offset = coupling * np.sin(np.radians(60.0)) * step
+    assert math.radians(turned) == pytest.approx(2 * offset / (1.5 * coupling), rel=0.05)
+
+
 # command line
 
 def test_sweep_command_writes_csv(tmp_path, capsys):

@@ -1,0 +1,238 @@
+Adler model
+===========
+
+The model predicts the locked phases of the three cores from a handful of parameters, so that phase against control, leakage under mismatch and locked phase noise can be read without an hour of transient simulation. It is ``shifter/model.py``, and its parameters come from block simulations in ``shifter/parameters.py`` at the same corner.
+
+Equations
+---------
+
+Each core's phase is taken against the reference in a frame turning at 8 GHz. Core k has its own free-running frequency f_k, its fundamental swing A_k per side, and two ring neighbours j. Core 1 alone is pulled by the injected current.
+
+.. code-block:: text
+
+   dtheta_k/dt = 2 pi (f_k - f_ref)
+                 + K  sum_j (A_j / A_k) sin(theta_j + pi - theta_k)
+                 + [k = 1]  L sin(psi - theta_1)
+
+A locked state has every rate at zero and every eigenvalue of the Jacobian in the left half-plane. Weighting the equations by A_k squared cancels the ring, so the three cores lock only while the weighted mean detuning lies within the ring's lock range A_1^2 L / sum A_k^2, which is L/3 for equal swings. The solver starts Newton's method from the Adler phase of that mean detuning with the other cores 120 degrees behind in turn, checks the eigenvalues, and falls back to a bounded fixed-step integration.
+
+The amplifiers limit, so each path contributes a unit phasor at each harmonic. With S_n the sum of exp(j n theta_k) over the cores, the output phase is the angle of S_3 plus the output path's phase, and the 8 and 16 GHz rejection is |S_3| / (r_n |S_n|), where r_n is the ratio of one path's amplitude at that harmonic to its amplitude at 24 GHz.
+
+The locked phase noise is an estimate. The free-running core follows Leeson's formula, 2 F k T / P (1 + (f_0 / (2 Q df))^2) with F the noise factor against the tank inductor's loss, P = A^2 / (2 R_p) and Q the inductor's. The 24 GHz output follows the reference, 9.54 dB up, inside the lock bandwidth f_L (the ring's lock range times cos(theta_1 - psi)), and the free-running core outside it: 9 (S_ref f_L^2 + S_free df^2) / (f_L^2 + df^2).
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation
+   * - free-running curve f(vphase)
+     - the drawn core in its place (injection stage with its input terminated, amplifiers and output stage, reference at zero amplitude), from one power-up at mid-range and 12 ns of settling after each step. The model bench reads the three published points, and the ``parameters`` bench adds a grid from 0.10 to 1.00 V.
+   * - swings A_k
+     - the same run at mid-range. Core 1 is given the mean of the other two, because its own tail line is set to that swing under injection.
+   * - lock range L and phase psi
+     - ``benches/single_core_tb.sp``: the injection stage from the -5 dBm source with core 1's drains held at ``vdd``, the injected current per node and its phase against ``ref_in``, and the tank's effective capacitance C from an ``.ac`` run of ``tank_inductor``. L = I / (2 C A_1).
+   * - ring coupling K
+     - the drawn core free-running at mid-range with 1 fF on each node of core 2. The common frequency moves by a third of core 2's own shift, and the spacings either side of core 2 by 2 delta / (3 K). ``benches/ring_tb.sp`` gives the ring's resistance for comparison.
+   * - output phase and ratios r_1, r_2
+     - the output phase from the free-running run at mid-range (24 GHz output against the cores' third harmonics), the ratios from ``benches/output_harmonics_tb.sp`` (core 1's amplifier alone driven at its swing).
+   * - noise factor F, Q, R_p
+     - ``benches/core_noise_tb.sp``: ``.noise`` at the operating point with each tank shorted at AC, core 1's short-circuit current against the inductor's share.
+   * - reference noise
+     - not simulated. The testbench's source is noiseless, so the estimate assumes an 8 GHz synthesizer of -100, -110, -125 and -145 dBc/Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, which a system replaces with its own reference.
+
+``make model-parameters`` runs the ``parameters`` bench at the four corners and keeps its files in ``doc/model/``. They gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - ring lock range (MHz)
+     - 24.9
+     - 28.5
+     - 23.1
+     - 23.1
+   * - single-core lock range L / 2 pi (MHz)
+     - 74.6
+     - 85.4
+     - 69.2
+     - 69.3
+   * - injection phase psi (deg)
+     - 168.4
+     - 168.4
+     - 167.6
+     - 168.6
+   * - ring coupling K / 2 pi (GHz)
+     - 0.675
+     - 0.672
+     - 0.536
+     - 0.648
+   * - 1 / (2 R C) from the ring resistors (GHz)
+     - 1.613
+     - 1.657
+     - 1.209
+     - 1.586
+   * - output phase (deg)
+     - -32.0
+     - -51.0
+     - -63.9
+     - -16.3
+   * - r_1, r_2 (dB)
+     - -4.7, -20.3
+     - -4.3, -16.6
+     - -2.7, -13.2
+     - -4.4, -19.7
+   * - core 1 swing (V)
+     - 0.266
+     - 0.233
+     - 0.304
+     - 0.287
+   * - noise factor, inductor Q
+     - 24.7, 15.0
+     - 29.6, 18.4
+     - 17.0, 12.2
+     - 20.6, 12.2
+
+The measured ring coupling is 2.4 times weaker than the ring resistors give. The phase equations leave out that a core's swing follows the in-phase part of its ring currents and its frequency follows its swing, and the measured figure takes that in (design notes, Adler model).
+
+Agreement with the transistors
+------------------------------
+
+The ``model`` bench runs the whole circuit at mid-range and at both published ends from one power-up (40 ns of settling after each jump) and compares the output phase. At tt (``model`` bench of the sign-off run on commit a8b9cd4, extracted core, the same figures as a ``signoff sim`` run on commit 37c6140):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - output phase, transistors / model (deg)
+     - spacing error, transistors / model (deg)
+     - 8 GHz rejection, transistors / model (dB)
+   * - mid (0.388 V)
+     - 110.5 / 112.2
+     - 0.19 / -0.19
+     - 56.4 / 64.1
+   * - high (0.505 V)
+     - -120.1 / -112.4
+     - -3.41 / -2.75
+     - 40.5 / 40.8
+   * - low (0.270 V)
+     - -18.6 / -20.7
+     - -3.67 / -3.08
+     - 38.9 / 39.8
+
+``agreement_deg`` is 7.7 degrees against the specification's 10. The model's phase moves about 4 % less than the transistors' between the ends, which is most of the difference.
+
+Dense sweeps
+------------
+
+``make sweep`` solves the model at 1 mV steps from 0.10 to 1.00 V at each corner on the files in ``doc/model/`` (``python3 -m shifter.model sweep doc/model/CORNER.toml --step 0.001``). The model reads a point as locked up to the true lock edge, where the phase bench's 35 ns of settling does not, so its range is wider than the transistors' (377 to 499 degrees).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - locked control range (V)
+     - 0.148 to 0.641
+     - 0.100 to 0.816
+     - 0.188 to 0.655
+     - 0.172 to 0.648
+   * - output phase range (deg)
+     - 539
+     - 536
+     - 542
+     - 542
+   * - worst 8 GHz rejection (dB)
+     - 36.5
+     - 35.0
+     - 33.0
+     - 36.2
+   * - worst 16 GHz rejection (dB)
+     - 46.0
+     - 41.2
+     - 37.5
+     - 45.5
+   * - worst spacing error (deg)
+     - -4.50
+     - -5.10
+     - -5.31
+     - -4.46
+
+The worst rejection falls at the lock edges. At slow_cold the lower edge lies below 0.10 V, so the sweep ends there.
+
+Mismatch population
+-------------------
+
+``make population`` draws 10,000 samples at each corner (seed 1), each with one offset common to the three cores and one of each core's own, and solves them at mid-range and at both published ends. The transistor runs give 5.9 MHz of common free-running spread (centre bench, 8 samples at tt) and 1.35 degrees of spacing sigma at mid-range (mismatch bench, 10 samples at tt). 5.5 MHz for each core's own offset and 5.0 MHz in common give both on the model at tt (5.9 MHz of total common spread and 1.24 degrees). The spread of the swings is not drawn. A sample that does not lock at a point reads 0 dB of rejection and 0 degrees of span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - samples locked at all three points
+     - 8,280
+     - 9,013
+     - 7,998
+     - 7,842
+   * - samples meeting 20 dB at 8 and 16 GHz and a 240 degree span
+     - 8,280
+     - 9,013
+     - 7,998
+     - 7,842
+   * - worst locked sample, 8 and 16 GHz rejection (dB)
+     - 34.7, 44.1
+     - 33.1, 39.3
+     - 31.0, 35.3
+     - 34.1, 43.3
+   * - locked span of the locked samples (deg)
+     - 268 to 342
+     - 262 to 339
+     - 268 to 342
+     - 271 to 345
+   * - spacing error sigma at mid-range (deg)
+     - 1.24
+     - 1.25
+     - 1.56
+     - 1.32
+
+Every sample that fails does so by losing lock at a published end. The ends sit at 0.69 of the lock range on nominal devices, and a common shift of about 1.3 sigma takes one of them past the lock edge, so 78 to 90 % of parts lock over the published range. The transistor runs agree in kind: 1 of 10 samples at each corner lost lock at the lower end. Every locked sample meets both rejection rows and the span row.
+
+Phase noise estimate
+--------------------
+
+``python3 -m shifter.model noise doc/model/CORNER.toml`` at mid-range, with the assumed reference above. These are estimates: ngspice has no periodic noise analysis, the noise factor comes from ``.noise`` at the operating point, and the cores' coupling, which would lower the free-running noise by up to 4.8 dB, is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset
+     - free-running core at 8 GHz (dBc/Hz)
+     - reference at 8 GHz (dBc/Hz)
+     - locked output at 24 GHz, tt / slow_cold / slow_hot / fast_hot (dBc/Hz)
+   * - 100 kHz
+     - -75.1 (tt)
+     - -110.0
+     - -100.2 / -100.3 / -100.3 / -100.2
+   * - 1 MHz
+     - -95.1 (tt)
+     - -125.0
+     - -111.3 / -111.8 / -111.6 / -110.8
+   * - 10 MHz
+     - -115.1 (tt)
+     - -145.0
+     - -114.1 / -114.8 / -114.6 / -113.3
+
+The lock bandwidth is 23 to 28 MHz, so the output follows the reference at the first two offsets, and at 10 MHz the free-running core already adds most of the noise.

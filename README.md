@@ -36,7 +36,7 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-21, on commit 0a215e8, with the tuned output, the compensated bias block and the extracted core kept as four finger groups a transistor. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers of each transistor merged into four groups, and every other block from its schematic, so signoff's own table labels the rows as schematic. No row comes from the model. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`: every failing row stands in `signoff/pending` with its reason, so the IP is not signed off. Only a last line of SIGNOFF PASS is signed off.
+Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-21, on commit a8b9cd4, with the tuned output, the compensated bias block and the extracted core kept as four finger groups a transistor. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers of each transistor merged into four groups, and every other block from its schematic, so signoff's own table labels the rows as schematic. The model agreement row compares the Adler model, on parameters from block simulations of the same run, with the whole circuit. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`: every failing row stands in `signoff/pending` with its reason, so the IP is not signed off. Only a last line of SIGNOFF PASS is signed off.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,8 @@ Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.to
 | 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (1 of 10 unlocked at an end; locked worst 35.3) | 0.0 (1 of 10; locked worst 33.0) | 0.0 (1 of 10; locked worst 33.5) | 0.0 (1 of 10; locked worst 35.1) | missed, pending |
 | 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 39.1) | 0.0 (locked worst 35.1) | 0.0 (locked worst 33.8) | 0.0 (locked worst 43.8) | missed, pending |
 | spacing error sigma, 10 samples (deg) | at most 2 | 1.35 | | | | met |
-| model agreement (deg) | at most 10 | | | | | model not built, pending |
+| model agreement, worst of mid-range and both published ends (deg) | at most 10 | 7.7 | | | | met |
+| ring lock range from the single-core bench (MHz), project row | at least 20 | 27.1 | 31.3 | 24.4 | 24.8 | met |
 | iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met |
 | spacing offset at mid-range (deg), project row | at most 0.5 | 0.19 | 0.30 | 0.56 | 0.29 | missed at slow_hot, pending |
 | supply pushing, 10 mV step (deg), project row | at most 3 | 4.8 | 4.9 | 9.8 | 4.9 | missed, pending |
@@ -69,7 +70,7 @@ Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.to
 | tails after a 1 us supply ramp (fraction of final), project row | at least 0.9 | 0.997 | 0.997 | 0.996 | 0.997 | met |
 | tails after a 1 ns supply ramp (fraction of final), project row | at least 0.9 | -0.001 | -0.002 | -0.002 | -0.007 | missed, pending |
 
-Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end; the 40 samples are 10 draws, each at the four corners. The start-up bench catches the planted fault that wires the ring straight, and LVS of the drawn core catches the planted fault that draws a ring resistor to the wrong core node, both in the run above.
+Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end; the 40 samples are 10 draws, each at the four corners. The start-up bench catches the planted fault that wires the ring straight, the single-core bench's lock-range row catches the one that draws the injection tail copy at a quarter of its width (the model's lock-range parameter falls to 8.9 to 10.8 MHz at the four corners), and LVS of the drawn core catches the one that draws a ring resistor to the wrong core node, all three in the run above.
 
 The output path block bench (`signoff sim signoff/phase_shifter.toml output_path`, the same netlists) gives, with the cores driven at 0.27 V per side:
 
@@ -81,9 +82,9 @@ The output path block bench (`signoff sim signoff/phase_shifter.toml output_path
 | sum node resonance (GHz) and loaded Q | 24.8, 3.8 | 24.1, 3.9 | 23.6, 3.5 | 25.5, 3.5 |
 | follower sink current (mA) | 4.5 | 3.6 | 3.9 | 5.2 |
 
-![output phase and 8 GHz rejection against vphase](doc/phase_curve.png)
+![output phase, rejection and output power against vphase](doc/phase_curve.png)
 
-The plot shows the phase bench of the run on commit 0a215e8: the output phase from mid-range and the 8 GHz rejection at each step of the two half-sweeps, for the four corners, the steps past the lock edge included. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
+The plot shows the phase bench of the run on commit a8b9cd4 at the four corners (points, hollow where the bench reads a step as unlocked) and the model's output phase at 1 mV steps from the parameter files in `doc/model/` (lines): output phase from mid-range, 8 and 16 GHz rejection, and output power. It is generated by `make plot` (`python3 -m shifter.plot`, which needs matplotlib) from the run folder.
 
 ## Tools
 
@@ -137,6 +138,15 @@ The block benches are plain decks that `signoff sim` runs at any corner. Each bl
 | `bias_loops` | `benches/bias_loops_tb.sp` | `bias_mirror` fed through the same PMOS mirror and loaded by copies of every tail and sink on its lines and of the six fine and coarse varactor gate networks. `.ac` runs break the two follower loops and the tail loop at their 0 V probes (Tian's method), and transients ramp the supply and reference over 1 us and over 1 ns. | `bank_loop_pm_deg`, `var_loop_pm_deg`, each loop's DC gain and crossover, `tail_loop_gain` (magnitude at 1 kHz), `tailfeed_margin_v` (drain-source voltage of `XMtailfeed` over its saturation voltage), `tail_slow_ramp_min` and `tail_fast_ramp_min` (smallest tail current at the end of each ramp as a fraction of its final value), and for the 1 ns ramp the time after which each tail stays above 0.9 of its final current |
 | `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
 
+The model's block simulations are decks that `shifter/parameters.py` runs after the signoff header and netlist, and the command benches that use them:
+
+| bench | decks | what it runs | figures |
+|---|---|---|---|
+| `lockrange` | `benches/single_core_tb.sp` | core 1 alone with its tank, the injection stage as a load, one amplifier and two ring resistors across it, free-running from the operating point for 30 ns, and beside it a second injection stage driven at -5 dBm with its core 1 drains held at `vdd`, and an `.ac` run of one `tank_inductor` half | `lock_range_mhz` (I / (6 C A), the ring's lock range), `single_lock_range_mhz`, `injection_ua`, `injection_phase_deg`, `tank_capacitance_ff`, `single_amplitude_v`, `single_frequency_ghz` |
+| `model` | `benches/phase_shifter_tb.sp`, `single_core_tb.sp`, `ring_tb.sp`, `output_harmonics_tb.sp`, `core_noise_tb.sp` | the free-running drawn core at the three published points (12 ns after each step) and with a 1 fF probe on core 2, the single-core deck, the ring's admittance, core 1's amplifier alone, `.noise` with the tanks shorted, and the whole circuit locked at mid-range and both published ends from one power-up; then the model at the same three points | `agreement_deg`, the model's parameters (`lock_range_mhz`, `single_lock_range_mhz`, `injection_phase_deg`, `ring_coupling_ghz`, `output_phase_deg`, `ratio_8g_db`, `ratio_16g_db`, `swing1_v`, `noise_factor`, `tank_q`), `free_mid_ghz`, `lock_bandwidth_mhz` and the phase-noise estimates at 100 kHz, 1 MHz and 10 MHz |
+| `parameters` | as `model` | the block simulations of `model` with the free-running curve over 0.10 to 1.00 V, without the whole circuit locked; writes `model_parameters.toml` in its run folder (`make model-parameters`) | the model's parameters |
+| `demo` | as `model` | each published point locked from its own power-up and the block simulations, side by side (`make demo`) | `agreement_deg`, `locked_points` |
+
 The coarse tune of the core bench comes from `build/trim.spice`, which `make netlists` writes from `signoff/trim.toml`. A deck is told only the supply and the temperature, so the corner is recognised by those two, and a supply and temperature that match no entry stop the run with an error. A scratch corner can set `vcoarse` among its params instead, which also overrides the table.
 
 ## Layout of the repository
@@ -147,7 +157,7 @@ The coarse tune of the core bench comes from `build/trim.spice`, which `make net
 | `spice/` | `oscillator_core` and `phase_shifter` above the leaves, and the `tank_inductor` model |
 | `layout/` | the Magic script that draws `oscillator_core` (`make layout`), its GDS and plot helpers, and the finger merge of its extraction (`make extracted`) |
 | `benches/` | the whole-circuit testbench that the command benches run, and the block benches |
-| `shifter/` | measurement code, bench runner and trim search |
+| `shifter/` | measurement code, bench runner, trim search, the Adler model and its parameter benches |
 | `signoff/` | configuration, locked limits, trim table and pending list |
-| `tests/` | measurement tests, test inputs and planted faults |
-| `doc/` | datasheet, design review, design notes |
+| `tests/` | measurement and model tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | datasheet, model reference with the recorded long runs, design review, design notes, and the model's parameter files (`doc/model/`, written by `make model-parameters`) |
