@@ -193,21 +193,21 @@ Points are the phase bench's steps on the transistors (run on commit a8b9cd4), h
 Mismatch
 --------
 
-Ten mismatch draws are run at each of the four corners (the same ten draws at every corner). One draw does not lock at the lower published end at any corner, so the rows that hold every sample are not met. The locked samples give at least 33.0 dB of 8 GHz and 33.8 dB of 16 GHz rejection and span 252 to 270 degrees between the published ends.
+Ten mismatch draws are run at each of the four corners (the same ten draws at every corner, mismatch bench of the run on commit a8b9cd4, extracted core). One draw does not lock at the lower published end at any corner, so the rows that hold every sample are not met. The locked samples give at least 33.0 dB of 8 GHz and 33.8 dB of 16 GHz rejection and span 252 to 270 degrees between the published ends.
 
-The model's population of 10,000 samples at each corner gives the yield. With the common and per-core frequency spread of the transistor runs, 82.8 % of parts lock at all three published points at tt, 90.1 % at slow_cold, 80.0 % at slow_hot and 78.4 % at fast_hot, and every part that locks meets both rejection limits and the 240 degree span. A part that fails loses lock at a published end.
+The model's population of 10,000 samples at each corner gives the yield (``make population``, ``doc/model.rst``). With the common and per-core frequency spread of the transistor runs, 82.8 % of parts lock at all three published points at tt, 90.1 % at slow_cold, 80.0 % at slow_hot and 78.4 % at fast_hot, and every part that locks meets both rejection limits and the 240 degree span. A part that fails loses lock at a published end.
 
 .. image:: population_tt.png
 
 Supply pushing
 --------------
 
-A 10 mV step of ``vdd`` at mid-range turns the output by 4.8 degrees at tt, 4.9 at slow_cold, 9.8 at slow_hot and 4.9 at fast_hot, and the output stays locked (pushing bench, extracted core). The project's limit is 3 degrees, which this edition does not meet.
+A 10 mV step of ``vdd`` at mid-range turns the output by 4.8 degrees at tt, 4.9 at slow_cold, 9.8 at slow_hot and 4.9 at fast_hot, and the output stays locked (pushing bench of the run on commit a8b9cd4, extracted core). The project's limit is 3 degrees, which this edition does not meet.
 
 Temperature span of one trim
 ----------------------------
 
-The trim table holds one ``vcoarse`` for each corner at that corner's temperature. The core bench runs the drawn core free at mid-range 10 K below and above it, and the free-running frequency falls by 1.14 MHz/K at tt, 0.62 at slow_cold, 1.03 at slow_hot and 1.18 at fast_hot (run on commit a8b9cd4). A temperature change moves all three cores together, so it moves both published ends towards or away from the lock edges. With that drift as a common offset, the model keeps both ends locked over the corner temperature plus or minus 6.9 K at tt, 15.3 K at slow_cold, 7.0 K at slow_hot and 6.0 K at fast_hot (the smaller side of each). The lock range's own change with temperature is left out, and the model reads lock up to the true edge, which the transistor benches reach only after a longer settle. A part that must hold its phase over more than about 12 K must therefore be trimmed again, or use a wider lock range.
+The trim table holds one ``vcoarse`` for each corner at that corner's temperature. The core bench runs the drawn core free at mid-range 10 K below and above it, and the free-running frequency falls by 1.14 MHz/K at tt, 0.62 at slow_cold, 1.03 at slow_hot and 1.18 at fast_hot (run on commit a8b9cd4). A temperature change moves all three cores together, so it moves both published ends towards or away from the lock edges. With that drift as a common offset, the model keeps both ends locked over the corner temperature plus or minus 6.9 K at tt, 15.3 K at slow_cold, 7.0 K at slow_hot and 6.0 K at fast_hot (the smaller side of each). The lock range's own change with temperature is left out, and the model reads lock up to the true edge, which the transistor benches reach only after a longer settle. A part whose temperature moves by more than about 6 K from the temperature of its trim must have its coarse tune set again.
 
 Phase noise
 -----------
