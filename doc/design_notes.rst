@@ -574,6 +574,8 @@ The run of ``bash .ci/run`` on commit 0a215e8 (the extracted core kept as four f
 
 The run of ``bash .ci/run`` on commit a8b9cd4 (the Adler model with its bench at tt and the single-core bench at the four corners, fresh clone, empty HOME, a copy of the shared folder beside it, and on the machine only single-process model runs of a few seconds besides) took 67.2 minutes of wall time and 484.7 CPU minutes on 8 cores (``time``: 482.9 user and 1.9 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, with both circuit faults caught (``faults`` 4.8 minutes) and LVS catching the layout fault. The spec check took 61.8 minutes. From the run folders' file times, ``mismatch`` took 40 runs of 415 s on average, ``phase`` 4 runs of 1,160 s, ``core`` 367 s, ``startup`` 311 s, ``pushing`` 268 s, ``lock`` 266 s, ``centre`` 202 s, ``output_path`` 109 s, ``lockrange`` 45 s and ``bias_loops`` 8 s a run, and ``model`` 445 s at tt. Every figure that the run on 0a215e8 also printed came out the same, on the same netlists, yet its whole-circuit runs took about two thirds of the time (628 s a mismatch run there), so that run's 95.5 minutes and 691.8 CPU minutes were probably inflated by a load that was not seen. The CPU is 2.4 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes.
 
+The run of ``bash .ci/run`` on commit b7f7887 (the documents and the plot script of the figures above, the same circuit and benches, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 64.3 minutes of wall time and 467.3 CPU minutes (``time``: 465.4 user and 1.9 system), with the spec check 59.1 minutes and the faults 4.6 minutes. It ended as the run on a8b9cd4 did, with the same figures, SIGNOFF PASS for ``oscillator_core``, SIGNOFF OPEN for ``phase_shifter`` and every fault caught.
+
 Design runs outside CI for the model, timed with ``time`` on an otherwise idle machine: the ``model`` bench at tt took 6.1 minutes of wall time and 12.2 CPU minutes (the whole circuit's 150 ns from one power-up beside the block simulations), the ``lockrange`` bench 36 s a corner, ``make demo`` 2.7 minutes and 13.6 CPU minutes (ten runs side by side), and ``make model-parameters`` 6.4 minutes and 41.7 CPU minutes for the four corners side by side. On the model, a dense sweep of 901 points takes about 1 s and a population of 10,000 samples about 25 CPU seconds.
 
 Design runs outside CI for the finger groups, wall time from the run folders (CPU was not timed separately): the trim search took 44 to 55 minutes a corner with the four corners side by side, the mismatch bench with 10 samples at tt 23 minutes with four lock runs beside it, and each set of 10 lock runs of the block-by-block spacing table 14 to 17 minutes with a second set beside it.
