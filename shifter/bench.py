@@ -176,11 +176,16 @@ def reference_emf(dbm=-5.0, ohm=50.0):
     return 2 * math.sqrt(2 * ohm * 10 ** (dbm / 10) * 1e-3)
 
 
-def corner_vdd():
+def corner_number(name):
+    """A number that signoff sets for the corner, such as SIGNOFF_VDD or SIGNOFF_TEMP."""
     try:
-        return float(os.environ["SIGNOFF_VDD"])
+        return float(os.environ[name])
     except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+        raise BenchError(f"{name} is not set to a number") from None
+
+
+def corner_vdd():
+    return corner_number("SIGNOFF_VDD")
 
 
 def between(wave, start, stop):

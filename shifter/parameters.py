@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -109,12 +108,13 @@ def curve_levels(entry, grid=()):
             + [level for level in grid if level < entry["vphase_low"]] + [entry["vphase_low"]])
 
 
-def free_running_curve(settings, entry, levels, name="free_running"):
+def free_running_curve(settings, entry, levels, name="free_running", extra=""):
     """Free-running frequency of the three cores at each level, from one power-up, with each core's
-    swing and the phase of the 24 GHz output against the cores' third harmonics."""
+    swing and the phase of the 24 GHz output against the cores' third harmonics. extra holds
+    bench-only element lines, such as a probe load."""
     points, windows, stop = bench.staircase(levels, first_settle=FREE_FIRST, settle=FREE_SETTLE, window=FREE_WINDOW)
     wave = bench.run_deck(name, settings["SIGNOFF_DIR"], {"vcoarse": entry["vcoarse"], "ref_emf": 0.0},
-                          points, stop, settings, powered=True)
+                          points, stop, settings, powered=True, extra=extra)
     curve = {}
     for level, (start, end) in zip(levels, windows):
         middle = (start + end) / 2
@@ -139,16 +139,11 @@ def ring_stiffness(settings, entry):
     """The ring's coupling as the cores feel it: core 2 is pulled off by a probe load, and the
     spacing moves by 2 delta / (3 K) either side of core 2 while the common frequency moves by delta / 3.
 
-    Returns the free-running frequency and spacings at mid-range with the probe in place.
+    Returns the free-running point at mid-range with the probe in place.
     """
     level = entry["vphase_mid"]
-    stop = FREE_FIRST + FREE_WINDOW
     probe = "\n".join(f"cprobe{side} xdut.{side}2 0 {STIFFNESS_PROBE_F:.6g}" for side in ("p", "n"))
-    wave = bench.run_deck("stiffness", settings["SIGNOFF_DIR"], {"vcoarse": entry["vcoarse"], "ref_emf": 0.0},
-                          [(0.0, level), (stop, level)], stop, settings, powered=True, extra=probe)
-    frequency = measure.free_running_frequency(bench.between(wave, FREE_FIRST, stop), tail_fraction=1.0)
-    spacing = measure.window_figures(wave, FREE_FIRST, stop - 10e-12, f_ref=frequency)["spacing_deg"]
-    return {"frequency_hz": frequency, "spacing_deg": spacing}
+    return free_running_curve(settings, entry, [level], "stiffness", extra=probe)[level]
 
 
 def coupling_from_probe(free, probed):
@@ -221,17 +216,10 @@ def model_parameters(settings, entry, runs, workers=3):
             "ring": {"coupling_hz": coupling_hz, "resistance_ohm": resistance["ring_resistance_ohm"]},
             "output": {"phase_deg": mid["path_phase_deg"], **paths},
             "noise": {"tank_q": noise["tank_q"], "signal_power_w": amplitudes[0] ** 2 / (2 * noise["tank_rp_ohm"]),
-                      "noise_factor": noise["noise_factor"], "temperature_k": 273.15 + corner_temperature(),
+                      "noise_factor": noise["noise_factor"], "temperature_k": 273.15 + bench.corner_number("SIGNOFF_TEMP"),
                       "flicker_corner_hz": 0.0},
             "reference_noise": {"offset_hz": list(REFERENCE_OFFSET_HZ), "dbc_hz": list(REFERENCE_DBC_HZ)},
             "control": {key: entry[key] for key in ("vphase_mid", "vphase_low", "vphase_high")}}
-
-
-def corner_temperature():
-    try:
-        return float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise bench.BenchError("SIGNOFF_TEMP is not set to a number") from None
 
 
 # benches

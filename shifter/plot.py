@@ -43,7 +43,7 @@ def model_sweep(path, mid):
     vphase = np.array([result.vphase_v for result in results])
     phase = np.degrees(np.unwrap(np.radians([result.output_phase_deg for result in results])))
     phase -= np.interp(mid, vphase, phase)
-    return vphase, phase, [result.reject_8g_db for result in results], [result.reject_16g_db for result in results]
+    return vphase, phase
 
 
 def main(argv=None):
@@ -73,7 +73,7 @@ def main(argv=None):
         lower.plot(vphase, [row[3] for row in rows], marker="o", color=colour)
         if args.model:
             mid = vphase[[row[2] for row in rows].index(0.0)]
-            model_vphase, model_phase, _, _ = model_sweep(Path(args.model) / f"{corner}.toml", mid)
+            model_vphase, model_phase = model_sweep(Path(args.model) / f"{corner}.toml", mid)
             upper.plot(model_vphase, model_phase, color=colour, linewidth=1)
     upper.set_ylabel("output phase from mid-range (deg)")
     middle.set_ylabel("rejection, 8 GHz (o) and 16 GHz (x) (dB)")
