@@ -576,6 +576,8 @@ The run of ``bash .ci/run`` on commit a8b9cd4 (the Adler model with its bench at
 
 The run of ``bash .ci/run`` on commit b7f7887 (the documents and the plot script of the figures above, the same circuit and benches, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 64.3 minutes of wall time and 467.3 CPU minutes (``time``: 465.4 user and 1.9 system), with the spec check 59.1 minutes and the faults 4.6 minutes. It ended as the run on a8b9cd4 did, with the same figures, SIGNOFF PASS for ``oscillator_core``, SIGNOFF OPEN for ``phase_shifter`` and every fault caught.
 
+The run of ``bash .ci/run`` on commit 35753eb (the stiffness probe run through the free-running curve's code, the same simulations, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 62.4 minutes of wall time and 455.3 CPU minutes (``time``: 453.4 user and 1.9 system), with the spec check 56.7 minutes and the faults 5.0 minutes. Its figures are those of the two runs before it, ``agreement_deg`` 7.69 degrees included, with the same verdicts and every fault caught.
+
 Design runs outside CI for the model, timed with ``time`` on an otherwise idle machine: the ``model`` bench at tt took 6.1 minutes of wall time and 12.2 CPU minutes (the whole circuit's 150 ns from one power-up beside the block simulations), the ``lockrange`` bench 36 s a corner, ``make demo`` 2.7 minutes and 13.6 CPU minutes (ten runs side by side), and ``make model-parameters`` 6.4 minutes and 41.7 CPU minutes for the four corners side by side. On the model, a dense sweep of 901 points takes about 1 s and a population of 10,000 samples about 25 CPU seconds.
 
 Design runs outside CI for the finger groups, wall time from the run folders (CPU was not timed separately): the trim search took 44 to 55 minutes a corner with the four corners side by side, the mismatch bench with 10 samples at tt 23 minutes with four lock runs beside it, and each set of 10 lock runs of the block-by-block spacing table 14 to 17 minutes with a second set beside it.
