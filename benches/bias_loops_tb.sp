@@ -21,9 +21,9 @@ xcore3_copy core_drain vtail_core 0 0 sg13_lv_nmos w=176u l=0.25u ng=176 mm_ok=0
 vcore_copy core_drain 0 0.5
 xcore1_copy core1_drain vtail_core1 0 0 sg13_lv_nmos w=176u l=0.25u ng=176 mm_ok=0
 vcore1_copy core1_drain 0 0.5
-xinj1_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=10u l=0.25u ng=10 mm_ok=0
-xinj2_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=10u l=0.25u ng=10 mm_ok=0
-xinj3_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=10u l=0.25u ng=10 mm_ok=0
+xinj1_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=28u l=0.25u ng=28 mm_ok=0
+xinj2_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=28u l=0.25u ng=28 mm_ok=0
+xinj3_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=28u l=0.25u ng=28 mm_ok=0
 vinj_copy inj_drain 0 0.25
 xamp1_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=44u l=0.25u ng=44 mm_ok=0
 xamp2_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=44u l=0.25u ng=44 mm_ok=0

@@ -1,9 +1,10 @@
 injection stage block bench: -5 dBm at 8 GHz from 50 ohm, drains held at vdd
 .param ref_emf={2 * sqrt(2 * 50 * pow(10, -0.5) * 1e-3)}
 
-* supply and reference current ramp together
-vsupply vdd 0 pwl(0 0 1n {vdd})
-iref vdd iref pwl(0 0 1n 100u)
+* supply and reference current on from the operating point
+* after a supply ramp the pair's gate bias takes about 50 ns to charge its 2.4 pF of coupling and ground capacitors
+vsupply vdd 0 dc {vdd}
+iref vdd iref dc 100u
 riref vdd iref 1meg
 
 * 8 GHz reference
