@@ -7,11 +7,12 @@ set tail_l 0.25
 set tail_nf 176
 set fixed_cap 3.4
 set fine_cap 6.7
+set fine_cap_l 14.1
 set fine_res_w 1
 set fine_res_l 18
-set fine_var_w 5
+set fine_var_w 10.5
 set fine_var_l 0.25
-set fine_var_nf 5
+set fine_var_nf 7
 set coarse_cap 27
 set coarse_res_w 1
 set coarse_res_l 7.5
@@ -33,6 +34,14 @@ set spine 15.5
 # the fine capacitor's Metal5 plate, 0.6 um wider than the MIM, keeps 0.6 um from the
 # spine's via pad, which carries the other plate
 set fine_x [expr {$spine + 0.6 + 0.6 + $fine_cap / 2.0 + 0.6}]
+
+# the fine capacitor is drawn tall, fine_cap wide and fine_cap_l high above a fixed bottom
+# edge, so that its Metal5 plate stays clear of the vphase drop at x = 26
+set fine_y [expr {21.65 + $fine_cap_l / 2.0}]
+
+# the vphase drop sits midway between two of the fine varactor's finger columns, where its
+# pad closes the gaps; beside a column it leaves an M2 notch, so the finger count must be odd
+set fine_var_x 26
 
 # the tail and the coarse varactor are drawn in two rows each
 set tail_rows 2
@@ -140,7 +149,7 @@ set coarse_row_nf [expr {$coarse_var_nf / $coarse_rows}]
 set coarse_var [mos_cell [expr {double($coarse_var_w) / $coarse_rows}] $coarse_var_l $coarse_row_nf]
 set coarse_finger [expr {double($coarse_var_w) / $coarse_var_nf}]
 set fixed [generate cap_cmim w $fixed_cap l $fixed_cap]
-set fine_mim [generate cap_cmim w $fine_cap l $fine_cap]
+set fine_mim [generate cap_cmim w $fine_cap l $fine_cap_l]
 set coarse_mim [generate cap_cmim w $coarse_cap l $coarse_cap]
 set fine_res [generate rppd w $fine_res_w l $fine_res_l guard 0 bar 0]
 set coarse_res [generate rppd w $coarse_res_w l $coarse_res_l guard 0 bar 0]
@@ -150,7 +159,7 @@ set ring_res [generate rsil w $ring_res_w l $ring_res_l guard 0 bar 0]
 proc half {side} {
     global pair pair_nf pair_l pair_finger fine_var fine_var_nf fine_var_l fine_finger
     global coarse_var coarse_row_nf coarse_var_l coarse_finger fixed fine_mim coarse_mim
-    global fine_res fine_res_l coarse_res coarse_res_l bus_y spine fine_x
+    global fine_res fine_res_l coarse_res coarse_res_l bus_y spine fine_x fine_y fine_var_x
     set s [expr {-$side}]
     proc X {value} "expr {$side * \$value}"
 
@@ -175,15 +184,15 @@ proc half {side} {
     vwire m4 [X $spine] $drain 39.2 0.8
 
     # fine bank
-    set bars [mos $fine_var [X 26] 19.5 $fine_var_nf $fine_var_l $fine_finger down down top $s]
+    set bars [mos $fine_var [X $fine_var_x] 19.5 $fine_var_nf $fine_var_l $fine_finger down down top $s]
     set bar [dict get $bars drain]
     lassign [dict get $bars gate] gate_x gate_y
-    stack [X 26] $bar 2 4
-    vwire m4 [X 26] $bar [dict get $bus_y vphase] 0.6
-    stack [X 26] [dict get $bus_y vphase] 3 4
+    stack [X $fine_var_x] $bar 2 4
+    vwire m4 [X $fine_var_x] $bar [dict get $bus_y vphase] 0.6
+    stack [X $fine_var_x] [dict get $bus_y vphase] 3 4
     vwire m2 $gate_x $gate_y 20.6 0.4
     hwire m2 $gate_x [X 12] 20.6 0.4
-    place $fine_mim [X $fine_x] 25
+    place $fine_mim [X $fine_x] $fine_y
     hwire m6 [X $fine_x] [X $spine] 25 2.0
     stack [X $spine] 25 4 6
     vwire m5 [X $fine_x] 20.6 25 1.2

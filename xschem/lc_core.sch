@@ -36,21 +36,21 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=p}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=n}
 T {18 fF across the tank puts tt at 8.00 GHz with vcoarse near mid-range} 850 -60 0 0 0.2 0.2 {}
 T {fine bank} -20 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C2 model=cap_cmim w=6.7e-6 l=6.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C2 model=cap_cmim w=6.7e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l15 sig_type=std_logic lab=p}
 C {lab_pin.sym} 0 730 0 0 {name=l16 sig_type=std_logic lab=fine_gate_p}
-T {67 fF, 4x the varactor, so the gate sees most of the swing} 50 640 0 0 0.2 0.2 {}
+T {143 fF, 4.4x the varactor, so the gate sees most of the swing} 50 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 700 0 0 {name=R1 w=1e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 670 0 0 {name=l17 sig_type=std_logic lab=fine_gate_p}
 C {lab_pin.sym} 200 730 0 0 {name=l18 sig_type=std_logic lab=vvar}
 T {4.7 k costs 0.17 mS at the tank} 250 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M4 l=0.25u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M4 l=0.25u w=10.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l19 sig_type=std_logic lab=vphase}
 C {lab_pin.sym} 380 700 0 1 {name=l20 sig_type=std_logic lab=fine_gate_p}
 C {lab_pin.sym} 420 730 0 0 {name=l21 sig_type=std_logic lab=vphase}
 C {lab_pin.sym} 420 700 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {5 um for about +-23 MHz over vphase, 1.2 lock ranges, most of it within 0.2 V of mid-range; l=0.25u to limit channel loss} 450 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C3 model=cap_cmim w=6.7e-6 l=6.7e-6 m=1 spiceprefix=X}
+T {10.5 um for about +-61 MHz over vphase, so the +-130 degree ends of the widest lock range lie inside with 5 MHz to spare; l=0.25u to limit channel loss} 450 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C3 model=cap_cmim w=6.7e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 670 0 0 {name=l23 sig_type=std_logic lab=n}
 C {lab_pin.sym} 800 730 0 0 {name=l24 sig_type=std_logic lab=fine_gate_n}
 T {as C2} 850 640 0 0 0.2 0.2 {}
@@ -58,7 +58,7 @@ C {sg13g2_pr/rppd.sym} 1000 700 0 0 {name=R2 w=1e-6 l=18e-6 model=rppd body=vss 
 C {lab_pin.sym} 1000 670 0 0 {name=l25 sig_type=std_logic lab=fine_gate_n}
 C {lab_pin.sym} 1000 730 0 0 {name=l26 sig_type=std_logic lab=vvar}
 T {as R1} 1050 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M5 l=0.25u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=M5 l=0.25u w=10.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=l27 sig_type=std_logic lab=vphase}
 C {lab_pin.sym} 1180 700 0 1 {name=l28 sig_type=std_logic lab=fine_gate_n}
 C {lab_pin.sym} 1220 730 0 0 {name=l29 sig_type=std_logic lab=vphase}
