@@ -34,9 +34,9 @@ vsink_copy sink_drain 0 0.33
 
 * varactor gate networks of one tank side, tank node at ac ground on vdd
 .subckt varactor_gates tank vphase vcoarse vvar vbank vss
-xfine_cap tank fine_gate cap_cmim w=6.7e-6 l=6.7e-6 m=1
+xfine_cap tank fine_gate cap_cmim w=6.7e-6 l=14.1e-6 m=1
 xfine_feed fine_gate vvar vss rppd w=1e-6 l=18e-6 m=1 b=0
-xfine vphase fine_gate vphase vss sg13_lv_nmos w=5u l=0.25u ng=5 mm_ok=0
+xfine vphase fine_gate vphase vss sg13_lv_nmos w=10.5u l=0.25u ng=7 mm_ok=0
 xcoarse_cap tank coarse_gate cap_cmim w=27.0e-6 l=27.0e-6 m=1
 xcoarse_feed coarse_gate vbank vss rppd w=1e-6 l=7.5e-6 m=1 b=0
 xcoarse vcoarse coarse_gate vcoarse vss sg13_lv_nmos w=120u l=0.25u ng=60 mm_ok=0
