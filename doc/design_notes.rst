@@ -24,6 +24,9 @@ Core 1 swung 5 % above the others
 Fine reach fell with the replica bias
    With the fine gates biased from the replica (``vvar`` 0.84 V at tt in place of about 0.97 V) the 3 um fine bank moved the cores only 28 MHz between vphase 0.30 and 0.70 V and about 17 MHz between 0.10 and 1.00 V (trim search at tt), so the locked output could not turn 260 degrees. The bank was widened to 5 um varactors with 67 fF coupling capacitors, the same ratio of coupling to varactor capacitance.
 
+Fine bank at 11 um overshot its reach
+   For the tripled injection the fine bank must reach about 58 to 65 MHz either side of 8 GHz at tt and slow_cold. A series estimate from the varactor's small-signal C-V gave 2.25 times the 5 um bank's reach for 11 um varactors with 150 fF coupling capacitors. The core bench read 126.5 MHz at tt and 131.2 MHz at slow_cold over vphase 0.10 to 1.00 V (vcoarse 0.565 V), 2.3 times the 5 um bank's 54.4 and 57.2 MHz, which puts slow_cold at about +-66 MHz once centred. The bank was scaled to 10.5 um with 143 fF, which reads 122.6 and 125.7 MHz centred on 8 GHz (core bench, vcoarse 0.5905 and 0.5902 V). A first layout with 10 fingers failed M2.b, because the vphase drop's pad on the finger bar left a 0.2 um notch beside the next finger column. The drop now sits midway between two columns, which needs an odd finger count (7 fingers of 1.5 um).
+
 Bias
 ----
 
