@@ -5,7 +5,7 @@ set pair_nf 24
 set tail_w 176
 set tail_l 0.25
 set tail_nf 176
-set fixed_cap 3.4
+set fixed_cap 2.4
 set fine_cap 6.7
 set fine_cap_l 14.1
 set fine_res_w 1

@@ -31,10 +31,10 @@ C {lab_pin.sym} 180 300 0 1 {name=l10 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 220 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {44x the master, 176 unit fingers (1u/0.25u) for 4.4 mA} 250 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=p}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=n}
-T {18 fF across the tank puts tt at 8.00 GHz with vcoarse near mid-range} 850 -60 0 0 0.2 0.2 {}
+T {2.4 um square across the tank keeps vcoarse near mid-range under the wide injection pair and fine bank} 850 -60 0 0 0.2 0.2 {}
 T {fine bank} -20 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C2 model=cap_cmim w=6.7e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l15 sig_type=std_logic lab=p}
