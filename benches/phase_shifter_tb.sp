@@ -27,6 +27,9 @@ rload out 0 50
 * bench-only elements of a run, such as a probe load on one core
 @EXTRA@
 
+* settled tank state of a powered run, empty for a power-up
+@START@
+
 .control
 save v(vdd) v(iref) v(ref_in) v(out) v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2) v(xdut.p3) v(xdut.n3) i(vsupply)
 tran 1p @STOP@ 0 @STEP@

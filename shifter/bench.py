@@ -16,6 +16,7 @@ from . import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM = ROOT / "signoff" / "trim.toml"
+START = ROOT / "signoff" / "tank_start.toml"
 DECK = ROOT / "benches" / "phase_shifter_tb.sp"
 
 LOW, HIGH = 0.10, 1.00
@@ -32,6 +33,16 @@ EDGE = 100e-12
 # control and supply edges start this far off the tank noise sources' 50 ps grid: an edge that
 # lands on a grid point a rounding error away stops ngspice with 'timestep too small'
 GRID_OFFSET = 3e-12
+NOISE_GRID = 50e-12
+
+# tank start: each core's differential voltage is held at zero, then on its settled waveform
+# from its first voltage peak, and let go once every core has passed a peak
+START_SIEMENS = 1.0
+START_EDGE = 0.1e-12
+START_HOLD = 10e-12
+START_GRID_MARGIN = 1e-12
+START_SWING_V = (0.05, 1.0)
+START_SPACING_DEG = 20.0
 
 # trapezoidal integration at 2 ps gives the free-running frequency of gear at 1 ps within
 # 0.15 MHz, at two thirds of the CPU, and the trim table was searched with gear at 1 ps
@@ -69,6 +80,71 @@ def trim(corner, path=TRIM):
         if not isinstance(entry.get(key), (int, float)):
             raise BenchError(f"{path}: corner {corner} lacks a number for {key}")
     return entry
+
+
+def tank_start(corner, path=START):
+    """Settled swing per side (V) and phase against the reference source (deg) of the three cores."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no tank start table") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if corner not in table:
+        raise BenchError(f"{path}: no entry for corner {corner!r} (it has {', '.join(table) or 'none'})")
+    entry = table[corner]
+
+    values = {}
+    for key in ("swing_v", "phase_deg"):
+        row = entry.get(key)
+        if (not isinstance(row, list) or len(row) != 3
+                or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in row)):
+            raise BenchError(f"{path}: corner {corner} needs {key} as three numbers, one for each core")
+        values[key] = [float(value) for value in row]
+    swings, phases = values["swing_v"], values["phase_deg"]
+
+    low, high = START_SWING_V
+    if not all(low <= swing <= high for swing in swings):
+        raise BenchError(f"{path}: corner {corner} swing_v {swings} lies outside {low} to {high} V")
+    spacings = [measure.wrap_deg(phases[(index + 1) % 3] - phases[index]) for index in range(3)]
+    if not any(all(abs(measure.wrap_deg(rotation * spacing - 120.0)) <= START_SPACING_DEG for spacing in spacings)
+               for rotation in (1, -1)):
+        raise BenchError(f"{path}: corner {corner} phase_deg {phases} does not space the cores 120 degrees apart")
+    return swings, phases
+
+
+def off_grid(time, period=1 / F_REF, earliest=3e-12):
+    """time, moved on by whole periods until it is clear of time zero and of the noise grid."""
+    while True:
+        near = time % NOISE_GRID
+        if time >= earliest and START_GRID_MARGIN < near < NOISE_GRID - START_GRID_MARGIN:
+            return time
+        time += period
+
+
+def start_lines(swings, phases, frequency=F_REF):
+    """Deck lines that start the tanks on their settled waveforms after the operating point.
+
+    A node .ic cannot do it, because in the operating point each half winding is a short from
+    its tank node to vdd, so a held swing drives some 80 mA through the winding loss, and the
+    voltages alone cannot tell cores 2 and 3 apart. Each core is clamped instead from its first
+    voltage peak on, where its winding carries only the DC current of the operating point.
+    """
+    period = 1 / frequency
+    lines, peaks = [], []
+    for core, (swing, phase) in enumerate(zip(swings, phases), 1):
+        # phase against the reference, a sine, so a cosine phase of phase - 90 at time zero
+        angle = phase - 90.0
+        peak = off_grid((-angle / 360.0) % 1.0 * period)
+        peaks.append(peak)
+        p, n = f"xdut.p{core}", f"xdut.n{core}"
+        lines += [f"vstartwave{core} startwave{core} 0 sin(0 {2 * swing:.6g} {frequency:.9g} 0 0 {angle + 90.0:.6g})",
+                  f"vstartgate{core} startgate{core} 0 pwl(0 0 {peak:.9g} 0 {peak + START_EDGE:.9g} 1)",
+                  f"bstart{core} {n} {p} i = {START_SIEMENS:g} * v(starthold) * "
+                  f"(v(startgate{core}) * v(startwave{core}) - v({p}) + v({n}))"]
+    release = off_grid(max(peaks) + START_HOLD)
+    lines.append(f"vstarthold starthold 0 pwl(0 1 {release:.9g} 1 {release + START_EDGE:.9g} 0)")
+    return "\n".join(lines)
 
 
 def staircase(levels, first_settle=FIRST_SETTLE, settle=SETTLE, window=WINDOW, edge=EDGE):
@@ -143,10 +219,13 @@ def run_deck(name, folder, params, vphase, stop, settings, step=MAX_STEP, supply
     """Write the testbench with this run's parameters and run ngspice in FOLDER; return the waveforms.
 
     A powered run starts from the operating point with vdd and iref on, where the bias has
-    settled, so a locked run needs no power-up. supply_step steps vdd by PUSH_STEP_V at that time.
-    extra holds bench-only element lines. method None keeps the configuration's gear.
+    settled, and its tanks start on the corner's settled waveforms, so a locked run needs no
+    power-up. supply_step steps vdd by PUSH_STEP_V at that time. extra holds bench-only
+    element lines. method None keeps the configuration's gear.
     """
-    title, body = fill(DECK, {"@EXTRA@": extra, "@DATA@": f"{name}.txt", "@VPHASE@": pwl(vphase), "@STOP@": f"{stop:.6g}",
+    start = start_lines(*tank_start(settings["SIGNOFF_CORNER"])) if powered else ""
+    title, body = fill(DECK, {"@EXTRA@": extra, "@START@": start, "@DATA@": f"{name}.txt", "@VPHASE@": pwl(vphase),
+                              "@STOP@": f"{stop:.6g}",
                               "@STEP@": f"{step:.6g}",
                               "@SUPPLY@": supply_pwl(step_at=supply_step, ramp=None if powered else 1e-9),
                               "@IREF@": "dc {iref}" if powered else "pwl(0 0 1n {iref})"})
@@ -221,6 +300,9 @@ def lock(settings):
     wave = run_deck("lock", settings["SIGNOFF_DIR"], settings_of(entry, reference_emf()), points, stop, settings, powered=True)
     figures = measure.window_figures(wave, start, end)
     swing = {f"swing{core}_v": figures["amplitude"][f"core{core}"] / 2 for core in (1, 2, 3)}
+    # against the reference source, a sine, which is the form of tank_start
+    spectra = measure.cycle_dft(wave, start, end, measure.CORES)
+    phase = {f"phase{core}_deg": measure.wrap_deg(math.degrees(np.angle(spectra[f"core{core}"][0])) + 90.0) for core in (1, 2, 3)}
     report({"frequency_error_mhz": measure.frequency_error_mhz(wave, start, end),
             "supply_mw": 1e3 * vdd * mean_in(wave, "isupply", start, end),
             "iref_headroom_v": mean_in(wave, "supply", start, end) - mean_in(wave, "irefpin", start, end),
@@ -228,7 +310,7 @@ def lock(settings):
             "pout_dbm": figures["pout_dbm"],
             "spacing_error_deg": figures["spacing_error_deg"],
             "spacing_offset_deg": abs(figures["spacing_error_deg"]),
-            **swing})
+            **swing, **phase})
 
 
 def half_sweep(settings, entry, direction, step=STEP, reach=REACH):

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from shifter import bench
@@ -53,3 +55,54 @@ def test_supply_ramp_and_step():
     stepped = bench.supply_pwl(step_at=65e-9, step_v=0.01)
     assert stepped == "pwl(0 0 1e-09 {vdd} 6.5003e-08 {vdd} 6.6003e-08 {vdd+0.01})"
     assert bench.supply_pwl(step_at=60e-9, ramp=None) == "pwl(0 {vdd} 6.0003e-08 {vdd} 6.1003e-08 {vdd+0.01})"
+
+
+START_TABLE = "[tt]\nswing_v = [0.27, 0.265, 0.266]\nphase_deg = [40.0, -80.0, 160.0]\n"
+
+
+def test_tank_start_reads_a_corner(tmp_path):
+    table = tmp_path / "tank_start.toml"
+    table.write_text(START_TABLE)
+    swings, phases = bench.tank_start("tt", table)
+    assert swings == [0.27, 0.265, 0.266]
+    assert phases == [40.0, -80.0, 160.0]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no tank start table"),
+    ("[tt\nswing_v = ", "tank_start.toml"),
+    ("[slow_hot]\nswing_v = [0.27, 0.27, 0.27]\nphase_deg = [0.0, 120.0, 240.0]\n", "no entry for corner 'tt'"),
+    ("[tt]\nphase_deg = [0.0, 120.0, 240.0]\n", "swing_v as three numbers"),
+    ("[tt]\nswing_v = [0.27, 0.27]\nphase_deg = [0.0, 120.0, 240.0]\n", "swing_v as three numbers"),
+    ("[tt]\nswing_v = [0.27, 0.27, 0.27]\nphase_deg = [0.0, 120.0, nan]\n", "phase_deg as three numbers"),
+    ("[tt]\nswing_v = [0.27, 0.0, 0.27]\nphase_deg = [0.0, 120.0, 240.0]\n", "outside"),
+    ("[tt]\nswing_v = [0.27, 0.27, 0.27]\nphase_deg = [0.0, 90.0, 240.0]\n", "120 degrees apart"),
+])
+def test_bad_tank_start_is_refused(tmp_path, text, message):
+    table = tmp_path / "tank_start.toml"
+    if text is not None:
+        table.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.tank_start("tt", table)
+
+
+def test_tank_start_clamps_each_core_from_its_voltage_peak():
+    lines = bench.start_lines([0.27, 0.265, 0.266], [40.0, -80.0, 160.0]).splitlines()
+    period = 1 / bench.F_REF
+    gates = [line for line in lines if line.startswith("vstartgate")]
+    peaks = [float(line.split("pwl(")[1].split()[2]) for line in gates]
+    for peak, phase in zip(peaks, [40.0, -80.0, 160.0]):
+        # the cosine phase at time zero is the phase against the sine reference less 90 degrees
+        assert math.cos(2 * math.pi * bench.F_REF * peak + math.radians(phase - 90.0)) == pytest.approx(1.0, abs=1e-9)
+        assert 3e-12 <= peak < 2 * period
+        assert bench.START_GRID_MARGIN < peak % bench.NOISE_GRID < bench.NOISE_GRID - bench.START_GRID_MARGIN
+    hold = [line for line in lines if line.startswith("vstarthold")][0]
+    assert float(hold.split("pwl(")[1].split()[2]) >= max(peaks) + bench.START_HOLD
+    assert "vstartwave1 startwave1 0 sin(0 0.54 8e+09 0 0 40)" in lines
+
+
+def test_off_grid_moves_by_whole_periods():
+    period = 1 / bench.F_REF
+    assert bench.off_grid(20e-12) == pytest.approx(20e-12)
+    assert bench.off_grid(0.0) == pytest.approx(period)
+    assert bench.off_grid(50e-12) == pytest.approx(50e-12 + period)
