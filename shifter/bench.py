@@ -27,6 +27,8 @@ FIRST_SETTLE = 55e-9
 SETTLE = 35e-9
 JUMP_SETTLE = 40e-9
 PUSH_SETTLE = 40e-9
+FREE_FIRST_SETTLE = 10e-9
+FREE_JUMP_SETTLE = 10e-9
 PUSH_STEP_V = 0.010
 WINDOW = 5e-9
 EDGE = 100e-12
@@ -272,12 +274,12 @@ def between(wave, start, stop):
     return measure.Waveforms({name: values[inside] for name, values in wave.items()}, wave.source)
 
 
-def free_running(settings, vcoarse, name, settle_low=45e-9, settle_high=12e-9, span=5e-9):
+def free_running(settings, vcoarse, name, settle_low=FREE_FIRST_SETTLE, settle_high=FREE_JUMP_SETTLE, span=WINDOW):
     """Free-running core frequency at vphase = LOW and then HIGH, with the reference at zero amplitude."""
     switch = settle_low + span
     stop = switch + settle_high + span
-    points = [(0.0, LOW), (switch, LOW), (switch + EDGE, HIGH), (stop, HIGH)]
-    wave = run_deck(name, settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings)
+    points = [(0.0, LOW), (switch + GRID_OFFSET, LOW), (switch + GRID_OFFSET + EDGE, HIGH), (stop, HIGH)]
+    wave = run_deck(name, settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings, powered=True)
     return (measure.free_running_frequency(between(wave, settle_low, switch), tail_fraction=1.0),
             measure.free_running_frequency(between(wave, stop - span, stop), tail_fraction=1.0))
 

@@ -45,10 +45,11 @@ def search_coarse(settings, start):
     return tried[-1]
 
 
-def free_running_curve(settings, vcoarse, levels, first=45e-9, settle=6e-9, span=4e-9):
+def free_running_curve(settings, vcoarse, levels, first=bench.FREE_FIRST_SETTLE, settle=6e-9, span=4e-9):
     """Free-running frequency at each vphase level of one staircase run, with the reference at zero amplitude."""
     points, windows, stop = bench.staircase(levels, first_settle=first, settle=settle, window=span)
-    wave = bench.run_deck("curve", settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings)
+    wave = bench.run_deck("curve", settings["SIGNOFF_DIR"], {"vcoarse": vcoarse, "ref_emf": 0.0}, points, stop, settings,
+                          powered=True)
     return [measure.free_running_frequency(bench.between(wave, start, finish), tail_fraction=1.0) for start, finish in windows]
 
 
