@@ -132,7 +132,7 @@ Coarse bank bias followed the supply
    In the first cut the coarse varactor gates sat at 0.82 vdd, so the free-running frequency moved with the supply through the coarse bank at about 3 GHz/V and 10 mV of supply unlocked the output at tt. Both varactor biases now come from the reference and a replica threshold, and the ``pushing`` bench holds the output phase change for a 10 mV step.
 
 Free-running frequencies read while the bias settled
-   The first trim search with the replica biases read the free-running frequency 25 ns after the supply ramp, while ``vbank`` was still a few mV from its final value, and the curve against vphase came out non-monotonic. Free-running frequencies are now read from 45 ns on.
+   The first trim search with the replica biases read the free-running frequency 25 ns after the supply ramp, while ``vbank`` was still a few mV from its final value, and the curve against vphase came out non-monotonic. Free-running frequencies were then read from 45 ns on, which was still too early (note on the drift 45 ns after the ramp below).
 
 Simulator tolerance
    The lock window at tt was run at mid-range and at the first cut's +120 degree control point with three settings (scratch runs of the same testbench, the first cut's circuit). The output phase turned between the two points by 125.0 degrees at a 1 ps step and reltol 1e-4, 123.8 degrees at reltol 1e-3 (a third less CPU) and 113.5 degrees at a 2 ps step, where gear's numerical frequency error of about 25 MHz moves the operating point. Spacing error, rejection and output power agreed within 0.05 degree, 0.2 dB and 0.01 dB at reltol 1e-3. The benches run at 1 ps and reltol 1e-3.
@@ -152,6 +152,103 @@ Control edges on the noise grid stopped ngspice
 
 More injection traded against rejection at the lock edge
    With the injection tail at 15 unit fingers the trim sweep at tt was still locked 0.10 V below mid-range at -102 degrees, a lock range near plus or minus 33 MHz against 22 MHz at 10 fingers. The spacing error grows with the detuning that the ring must carry to cores 2 and 3. In the first cut 4 degrees of error at the +120 degree point gave 25.9 dB of 8 GHz rejection and 20 dB corresponds to about 8 degrees, so at 0.95 of a 33 MHz lock range the phase sweep's outermost locked points would read about 18 dB (estimate scaled from those lock-window runs, not simulated). The tail went back to 10 fingers and core 1's trim device back to 6 um.
+
+Node initial condition drove 80 mA through the windings
+   An ``.ic`` on the six tank nodes at vdd plus and minus the settled swing does not start the tanks on their waveforms. In the operating point each half winding is a short from its tank node to vdd, so the held swing drove 80.6 mA through the 3.35 ohm loss of each of core 1's windings, and core 1 rang to 1.24 V peak across its tank 71 ps after the release. The voltages alone also cannot tell cores 2 and 3 apart (cos 120 degrees equals cos -120 degrees), and the two ran in phase for the first 2 ns (scratch copy of the lock testbench at tt, 2 ns).
+
+Tank start on the locked waveforms
+   Every powered run of the whole-circuit testbench starts its tanks on their locked waveforms: lock, phase, mismatch and pushing, the free-running runs of the centre bench and the trim search, and the model bench's runs. After the operating point a 1 S clamp across each tank (``bstart1`` to ``bstart3``) holds its differential voltage at zero, and from the core's first voltage peak on at its settled waveform, until 10 ps after the last core's peak. At its voltage peak a tank's winding carries only its DC current, which the operating point has already set, so the clamp sets no winding current, and the common mode, the varactor gates and the amplifier bases start from their own operating point. Edges of the clamp that would fall within 1 ps of the noise grid are moved on by whole periods. The start-up bench keeps its supply ramp and has no start.
+
+   The swing per side and the phase of each core against the reference source come from ``signoff/tank_start.toml``, and a missing corner, a row that is not three numbers, a swing outside 0.05 to 1.0 V or phases not spaced 120 degrees apart in one rotation stop the bench. The lock bench prints both (``swing1_v`` to ``swing3_v``, ``phase1_deg`` to ``phase3_deg``) for the table. The entries for tt and slow_hot come from lock runs with the noise start and a coarse-only trim search (vcoarse 0.598 and 0.6559 V, vphase_mid 0.3982 and 0.4356 V), and those for slow_cold and fast_hot from lock runs at an estimated coarse tune (0.598 V and 0.615 V, vphase 0.40 and 0.405 V), which were not searched. An error in the table only lengthens the settling, and the table should be taken again from the lock bench once the trim table has been searched.
+
+Free-running frequency still drifting 45 ns after the ramp
+   The free-running runs ramped the supply and read vphase 0.10 V over 45 to 50 ns and 1.00 V 12 ns later. With the present bias block the frequency was still falling there by 0.2 to 0.4 MHz per ns. At tt and vcoarse 0.5964 V a ramped run read 7971.98 MHz at 45 ns, 7967.78 MHz at 94 ns and 7967.37 MHz at 146 ns, while a powered run with the tank start read 7967.69 MHz over 2 to 6 ns and 7967.32 +- 0.04 MHz from 8 to 46 ns, and after the step to 1.00 V 8022.70 MHz 6 ns after the step and 8022.74 MHz from 7 ns on (scratch runs of the centre run's schedule). The ramped reading was therefore 4.6 MHz high at 0.10 V and 2.0 MHz high at 1.00 V, and the centre it gives 3.3 MHz high. The free-running runs now start powered with the tank start and the reference at zero amplitude, read 0.10 V over 10 to 15 ns and 1.00 V over 10 to 15 ns after the step (30 ns in place of 67 ns), and the trim search's curve starts its staircase 10 ns after the start in place of 45 ns. At tt with vcoarse 0.598 V the centre bench reads 7969.19 and 8024.36 MHz against 7973.87 and 8026.64 MHz with the ramp (trim search run), a centre error of 3.23 MHz against 0.26 MHz. The trim table was searched with the ramped runs, so its coarse tunes sit about 3 mV low, and a new search with this bench will move them up.
+
+Lock time constant with the tripled injection
+   The output phase was followed in sub-windows of 0.5 ns after vphase steps of 0.03 V from mid-range and after a start at mid-range phases with vcoarse moved so that the lock point lies near the lock edge (scratch runs of the lock testbench with the tank start, trim table of the coarse-only search). The fine bank reaches only about 0.35 of the present lock range, so the point near the edge was set with vcoarse.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - lock point
+        - disturbance
+        - time constant (ns)
+        - within 0.5 degree after (ns)
+      * - tt
+        - mid-range
+        - vphase step of 0.03 V, 11.6 degrees of output
+        - 2.5
+        - 8
+      * - tt
+        - 0.8 of the lock range (vcoarse -34 mV, output 158 degrees from mid-range)
+        - start at the mid-range phases
+        - 3.5
+        - 21
+      * - tt
+        - 0.8 of the lock range
+        - vphase step of 0.03 V, 17 degrees
+        - 3.3 to 3.8
+        - 11 to 14
+      * - slow_hot
+        - mid-range
+        - vphase step of 0.03 V, 10.9 degrees
+        - 2.8
+        - 9
+      * - slow_hot
+        - 0.7 of the lock range (vcoarse -32 mV, output 133 degrees from mid-range)
+        - start at the mid-range phases
+        - 3.5
+        - 19
+      * - slow_hot
+        - 0.7 of the lock range
+        - vphase step of 0.03 V, 14 degrees
+        - 3.3 to 3.9
+        - 11 to 13
+
+   With the noise start the powered lock bench reaches full swing in about 3 ns, because the reference drives core 1 at once. The output phase then came within 0.5 degree of its final value after 12.3 ns at tt and 13.2 ns at slow_hot, and with the tank start after 9 ns at both corners (lock runs, the tank start shows a first excursion of 3.5 degrees at 2 ns). The tank start therefore saves the locked benches only about 3 ns, and the settles follow the lock time constant.
+
+Locked benches started 15 ns before the first step
+   With a first settle of 15 ns the lock bench agreed with the long run (below), but the mismatch bench read both published ends 1.0 degree lower against mid-range (``high_deg`` 28.87 against 29.86 and ``low_deg`` -31.44 against -30.45 degrees at tt, ``span_deg`` within 0.01 degree), and the pushing bench, with 20 ns after its supply step, turned by -0.33 degree against +0.47 degree at tt. The jump itself is not the cause, because a run with 55 ns before the first jump and 20 ns jumps read the ends within 0.06 degree of the long run, so some part of the circuit is still settling 20 ns after the start in a way that the mid-range phase does not show. The cause was not found. With 30 ns before the first jump the ends agreed within 0.02 degree (mismatch bench at tt, nominal devices, ``--samples 0``). The pushing bench with 15 ns before and 20 ns after its supply step also stopped ngspice at slow_hot with 'timestep too small' in ``xamp3`` at 21.003 ns, the end of the supply edge, where the same step after 55 ns ran through.
+
+Settles
+   The settles follow a lock time constant of 2.5 to 3.5 ns. The first settle before any step is 30 ns (note above). A 0.05 V step of the phase sweep moves the output by up to 20 degrees at tt and settles for 15 ns, about five time constants. A mismatch jump settles for 20 ns, which brings a jump of 130 to 160 degrees to a lock point at 0.7 to 0.8 of the lock range within 0.5 degree and a jump of twice that within about 1 degree by the end of its window. The supply step of the pushing bench settles for 40 ns as before, because its output still moved by 0.2 degree between 20 and 40 ns after the step (pushing bench at tt). The figures of the benches with these settles against runs with the earlier settles (55 ns first, 35 ns a sweep step, 40 ns a jump or after the supply step, from the same trim table) are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench and corner
+        - figure
+        - earlier settles
+        - present settles
+      * - ``lock``, tt
+        - output phase, spacing error, 8 and 16 GHz rejection, power
+        - 123.14 deg, -5.514 deg, 36.83 dB, 44.18 dB, -9.136 dBm
+        - 123.18 deg, -5.516 deg, 36.83 dB, 44.18 dB, -9.136 dBm
+      * - ``mismatch``, tt, nominal devices
+        - ``high_deg``, ``low_deg``, ``span_deg``
+        - 29.864, -30.447, 60.311 deg
+        - 29.845, -30.432, 60.277 deg
+      * - ``mismatch``, tt, nominal devices
+        - spacing error, 8 and 16 GHz rejection at worst
+        - -5.512 deg, 35.703 dB, 43.519 dB
+        - -5.510 deg, 35.703 dB, 43.519 dB
+      * - ``phase``, tt, upper half-sweep, seven points from 0.398 to 0.698 V
+        - output phase at each point
+        - 123.15 to -172.58 deg
+        - within 0.06 degree at the first six points, 1.02 degree higher at 0.698 V
+      * - ``phase``, tt, upper half-sweep
+        - 8 and 16 GHz rejection, power, at each point
+        - 36.01 to 37.09 dB, 42.22 to 44.18 dB, -9.136 to -9.154 dBm
+        - within 0.05 dB at the first six points, 0.05 and 0.17 dB at 0.698 V, power within 0.005 dB
+      * - ``pushing``, slow_hot
+        - ``phase_change_deg``
+        - 0.516 deg
+        - 0.540 deg
+
+   The earlier lock and mismatch runs started from noise, the others from the tank start. Each sweep run holds the upper half-sweep alone (scratch command of the phase bench's ``half_sweep``). The last point of the sweep sits where the fine curve has flattened (about 0.4 MHz from 0.65 to 0.70 V), and the run with the earlier settles moved by only 0.45 degree over that step against 1.41 degrees with the present ones, about 1.2 degrees being expected from the free-running curve. Which of the two is short was not found.
+
+   The Adler sweep test (``test_adler_sweep_locked_range``) reads the phase bench's settle, and with its 9 ns lock time constant and 15 ns of settling it reads 3 of the 9 locked points and a span of 59.9 degrees against 326.5 degrees, so it still fails as listed.
 
 Drawn core
 ----------
@@ -635,7 +732,48 @@ The run on commit 9e9aca5 (shielded ring channel, supply-rejecting bias block, f
 Pending rows that the circuit meets fail the sign-off
    signoff fails a pending row whose figure passes ("nothing fails under the pending row ... remove the row"), so a change that mends a listed row must take the row off the list in the same commit. The run on commit 9e9aca5 failed for that reason alone on ``reject_16g`` and ``spacing_sigma``, which the shielded core meets.
 
-The mismatch rows are still the largest part. Every sample needs its 55 ns to lock at mid-range and 40 ns for each jump, because the lock time constant is 7 to 10 ns.
+The mismatch rows are still the largest part. With the tripled injection the lock time constant is 2.5 to 3.5 ns, and every sample now runs 85 ns in place of 150 ns (note on settles under Benches). The table gives each whole-circuit bench's simulated time and the ngspice wall time of one run, from the run folders' file times, while other ngspice runs kept the 8 cores busy, so the times of a row compare with each other but not with a CI run. Runs are at tt on nominal devices unless a row names the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated time, earlier settles
+     - wall time (s)
+     - simulated time, present settles
+     - wall time (s)
+   * - ``mismatch``
+     - 150 ns
+     - 598
+     - 85 ns (30 ns to lock at mid-range, two 20 ns jumps, three 5 ns windows)
+     - 365
+   * - ``phase``, one half-sweep
+     - 300 ns
+     - 1,226
+     - 155 ns
+     - 650
+   * - ``pushing``, slow_hot, tank start in both
+     - 105 ns
+     - 433
+     - 80 ns
+     - 307
+   * - ``lock``
+     - 65 ns
+     - 275
+     - 40 ns
+     - 167
+   * - ``centre``
+     - 67 ns after a supply ramp (a free-running run of the trim search)
+     - 219
+     - 30 ns
+     - 137
+   * - ``startup``
+     - 40 ns, gear at 0.5 ps
+     - not run
+     - unchanged
+     - not run
+
+Each free-running run of the trim search's coarse search now runs 30 ns in place of 67 ns, and its curve 100 ns in place of 135 ns. The coarse-only search at slow_hot with the earlier runs took 24.3 minutes of wall time and 23.9 CPU minutes.
 
 Design runs outside CI for the shielded core and the supply-rejecting bias block, wall time from the run folders (CPU was not timed separately): a trim search took 21 to 32 minutes a corner with four corners and two or three other ngspice runs side by side, a lock or pushing run 6 to 8 minutes with eight runs side by side, and the mismatch bench with 10 samples at tt about 25 minutes while 13 ngspice runs shared the 8 cores.
 

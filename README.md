@@ -158,6 +158,6 @@ The coarse tune of the core bench comes from `build/trim.spice`, which `make net
 | `layout/` | the Magic script that draws `oscillator_core` (`make layout`), its GDS and plot helpers, and the finger merge of its extraction (`make extracted`) |
 | `benches/` | the whole-circuit testbench that the command benches run, and the block benches |
 | `shifter/` | measurement code, bench runner, trim search, the Adler model and its parameter benches |
-| `signoff/` | configuration, locked limits, trim table and pending list |
+| `signoff/` | configuration, locked limits, trim table, the tanks' start state for the powered runs (`tank_start.toml`) and pending list |
 | `tests/` | measurement and model tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | datasheet, model reference with the recorded long runs, design review, design notes, and the model's parameter files (`doc/model/`, written by `make model-parameters`) |
