@@ -27,6 +27,33 @@ Fine reach fell with the replica bias
 Fine bank at 11 um overshot its reach
    For the tripled injection the fine bank must reach about 58 to 65 MHz either side of 8 GHz at tt and slow_cold. A series estimate from the varactor's small-signal C-V gave 2.25 times the 5 um bank's reach for 11 um varactors with 150 fF coupling capacitors. The core bench read 126.5 MHz at tt and 131.2 MHz at slow_cold over vphase 0.10 to 1.00 V (vcoarse 0.565 V), 2.3 times the 5 um bank's 54.4 and 57.2 MHz, which puts slow_cold at about +-66 MHz once centred. The bank was scaled to 10.5 um with 143 fF, which reads 122.6 and 125.7 MHz centred on 8 GHz (core bench, vcoarse 0.5905 and 0.5902 V). A first layout with 10 fingers failed M2.b, because the vphase drop's pad on the finger bar left a 0.2 um notch beside the next finger column. The drop now sits midway between two columns, which needs an odd finger count (7 fingers of 1.5 um).
 
+Coarse bank ran out of range under the wider injection pair
+   The 28 um injection pair and the 10.5 um fine bank added about 25 fF per tank node. The trim search on the whole circuit then drove vcoarse from 0.65 to 0.85 V at tt and to 1.16 V at slow_cold while the mean of the two ends of the fine range rose only from 7.940 to 7.965 GHz, because the coarse varactors were already near their smallest capacitance (``signoff sim ... trim`` with ``TRIM_ONLY=coarse``, extracted core). The fixed capacitor across each tank was cut from 3.4 to 2.4 um square, which puts the mean of the ends at 8.03 GHz at vcoarse 0.56 V at tt, where the coarse bank moves it by about 1.4 MHz/mV.
+
+Core 1 swung 8 to 10 % above the others with the tripled injection
+   With the injection at 0.28 mA per node and ``Rtrim`` at 3 um, core 1 swung 0.253 V per side against 0.230 V at slow_cold and 0.307 V against 0.283 V at fast_hot, and the lock bench read a mid-range spacing error of -6.3 and -5.5 degrees (``signoff sim ... lock``, 5 um fine bank, coarse tune searched again for the new injection). ``Rtrim`` was lengthened, and the lock bench run at the four corners at each length:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``Rtrim`` length
+        - tt
+        - slow_cold
+        - slow_hot
+        - fast_hot
+      * - 8.4 um
+        - -0.61 deg, core 1 +1.0 %
+        - +0.48 deg, +0.6 %
+        - -2.11 deg, +3.2 %
+        - -1.50 deg, +2.4 %
+      * - 10.4 um
+        - +1.15 deg, -1.7 %
+        - +1.74 deg, -2.7 %
+        - -0.46 deg, +0.6 %
+        - +0.21 deg, +0.1 %
+
+   The error is not zero at equal swings, and the swing at which it is zero differs between corners by about 1.2 % of swing, the error being about 1.7 degrees higher at slow_cold than at slow_hot for the same length. One core-1 ratio therefore cannot hold the error within 0.5 degree at all four corners. Interpolating the two lengths, 9.5 um gives about +0.4, +1.2, -1.2 and -0.5 degree at tt, slow_cold, slow_hot and fast_hot, the smallest worst case, and was taken. The cause of the corner term was not isolated. A second trim that tracks it (such as a frequency offset of core 1, or a correction taken from the injection current) would be needed to meet the ``spacing_offset`` row.
+
 Bias
 ----
 

@@ -435,8 +435,8 @@ def adler_sweep():
     return adler_half_sweep(-1, 100), adler_half_sweep(1, 200)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with a 9 ns lock time constant, 35 ns of settling leaves the "
-                   "outermost locked steps short of their Adler phase, so the span reads 7.8 degrees under the true one")
+@pytest.mark.xfail(strict=True, reason="listed miss: with a 9 ns lock time constant, 15 ns of settling leaves most "
+                   "steps short of their Adler phase, so 3 of 9 points read as locked and the span 59.9 against 326.5 degrees")
 def test_adler_sweep_locked_range():
     (down, down_x, _), (up, up_x, _) = adler_sweep()
 

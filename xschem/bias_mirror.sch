@@ -42,7 +42,7 @@ T {tail feed and pmos mirror cascoded, so no tail device sees a drain that follo
 T {Mtaildiode is 29.1u against 32u because the feed drain sits near 0.25 V and the pin near 0.43 V, this keeps 4.29 mA at tt} 1000 -160 0 0 0.25 0.25 {}
 T {the mirror is 0.5u long so that it stays saturated under the cascodes at slow_hot, and its gates load taildiode less} 1000 -140 0 0 0.25 0.25 {}
 T {Mtailstart keeps the feed conducting while bias is still low, so the loop through Mtailfeedcascode has no zero-current state} 1000 -120 0 0 0.25 0.25 {}
-T {Mtailfeedcascode at 160 um keeps Mtailfeed 37 mV or more into saturation at ff, 85 C and 1.08 V, where 80 um left it at the edge} 1000 -200 0 0 0.25 0.25 {}
+T {Mtailfeedcascode at 160 um keeps Mtailfeed 37 mV or more into saturation at ff, 85 C and 1.08 V, where 80 um left it at the edge} 1000 -60 0 0 0.25 0.25 {}
 T {tailcascode: one Vsg and 100 uA through Rcascode below vdd, a current that lets it settle with the tail line} 1000 -100 0 0 0.25 0.25 {}
 T {Ccascode holds the cascode gates low at the ramp, so the mirror starts fully on as before} 1000 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 20 0 0 {name=Mtailfeedcascode l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
