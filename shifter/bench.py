@@ -68,16 +68,21 @@ def environment():
     return {name: os.environ[name] for name in wanted}
 
 
-def trim(corner, path=TRIM):
+def corner_entry(path, corner, what):
+    """The table of a TOML file at path for one corner; what names the file in errors."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise BenchError(f"{path}: no trim table") from None
+        raise BenchError(f"{path}: no {what}") from None
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"{path}: {error}") from None
     if corner not in table:
         raise BenchError(f"{path}: no entry for corner {corner!r} (it has {', '.join(table) or 'none'})")
-    entry = table[corner]
+    return table[corner]
+
+
+def trim(corner, path=TRIM):
+    entry = corner_entry(path, corner, "trim table")
     for key in TRIM_KEYS:
         if not isinstance(entry.get(key), (int, float)):
             raise BenchError(f"{path}: corner {corner} lacks a number for {key}")
@@ -86,15 +91,7 @@ def trim(corner, path=TRIM):
 
 def tank_start(corner, path=START):
     """Settled swing per side (V) and phase against the reference source (deg) of the three cores."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no tank start table") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if corner not in table:
-        raise BenchError(f"{path}: no entry for corner {corner!r} (it has {', '.join(table) or 'none'})")
-    entry = table[corner]
+    entry = corner_entry(path, corner, "tank start table")
 
     values = {}
     for key in ("swing_v", "phase_deg"):
