@@ -25,9 +25,9 @@ xinj1_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=28u l=0.25u ng=28 mm_ok=0
 xinj2_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=28u l=0.25u ng=28 mm_ok=0
 xinj3_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=28u l=0.25u ng=28 mm_ok=0
 vinj_copy inj_drain 0 0.25
-xamp1_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=44u l=0.25u ng=44 mm_ok=0
-xamp2_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=44u l=0.25u ng=44 mm_ok=0
-xamp3_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=44u l=0.25u ng=44 mm_ok=0
+xamp1_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=46u l=0.25u ng=46 mm_ok=0
+xamp2_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=46u l=0.25u ng=46 mm_ok=0
+xamp3_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=46u l=0.25u ng=46 mm_ok=0
 vamp_copy amp_drain 0 0.35
 xsink_copy sink_drain vsink 0 0 sg13_lv_nmos w=336u l=0.25u ng=168 mm_ok=0
 vsink_copy sink_drain 0 0.33

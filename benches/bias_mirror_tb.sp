@@ -46,7 +46,7 @@ xcore1_copy core1_drain vtail_core1 0 0 sg13_lv_nmos w=176u l=0.25u ng=176 mm_ok
 vcore1_copy core1_drain 0 0.5
 xinj_copy inj_drain vtail_inj 0 0 sg13_lv_nmos w=10u l=0.25u ng=10 mm_ok=0
 vinj_copy inj_drain 0 0.25
-xamp_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=44u l=0.25u ng=44 mm_ok=0
+xamp_copy amp_drain vtail_amp 0 0 sg13_lv_nmos w=46u l=0.25u ng=46 mm_ok=0
 vamp_copy amp_drain 0 0.35
 xsink_copy sink_drain vsink 0 0 sg13_lv_nmos w=336u l=0.25u ng=168 mm_ok=0
 vsink_copy sink_drain 0 0.3

@@ -6,7 +6,7 @@ LESTRA produces a 24.000 GHz local-oscillator tone, locked to an 8.000 GHz refer
 Operation
 ---------
 
-The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.25 mA tail that injects current into the first of three LC oscillators, whose own tail runs at 0.95 of the others' so that it swings as far as they do. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair (nx=1, 1.1 mA). The three collector currents are summed in one load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. The load is a 0.82 nH spiral to ``vdd`` with 533 ohm in parallel, resonant at 24 GHz with a loaded Q of 3.5 to 3.9, and a series trap at 16 GHz (22 fF and a 4.5 nH spiral) to ``vss``, so that what the cancellation leaves at 8 and 16 GHz is attenuated again. Both spirals are lumped models with a stated Q and lie outside the drawn blocks, like the tank inductors. An npn13G2 emitter follower (nx=6, 55 ohm base stopper, 3.6 to 5.2 mA sink) drives ``out`` through a 0.6 pF DC block.
+The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.7 mA tail that injects about 0.28 mA of 8 GHz current into each node of the first of three LC oscillators. That oscillator's own tail runs below the others', so that the injection does not lift its swing above theirs at mid-range. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair (nx=1, 1.1 mA). The three collector currents are summed in one load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. The load is a 0.82 nH spiral to ``vdd`` with 533 ohm in parallel, resonant at 24 GHz with a loaded Q of 3.5 to 3.9, and a series trap at 16 GHz (22 fF and a 4.5 nH spiral) to ``vss``, so that what the cancellation leaves at 8 and 16 GHz is attenuated again. Both spirals are lumped models with a stated Q and lie outside the drawn blocks, like the tank inductors. An npn13G2 emitter follower (nx=6, 55 ohm base stopper, 3.6 to 5.2 mA sink) drives ``out`` through a 0.6 pF DC block.
 
 ``vcoarse`` sets the free-running frequency once for each corner. Its value, the mid-range control ``vphase_mid`` at which the oscillators run free at 8 GHz, and the ends ``vphase_low`` and ``vphase_high`` that turn the output by minus and plus 130 degrees on nominal devices are found by ``make trim`` and kept in ``signoff/trim.toml``. The varactor gate biases come from the reference current and a replica of the varactor's threshold, with no resistive path from ``vdd``, so the fine C-V step sits near the same control voltage at every corner.
 

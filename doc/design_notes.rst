@@ -52,7 +52,7 @@ Core 1 swung 8 to 10 % above the others with the tripled injection
         - -0.46 deg, +0.6 %
         - +0.21 deg, +0.1 %
 
-   The error is not zero at equal swings, and the swing at which it is zero differs between corners by about 1.2 % of swing, the error being about 1.7 degrees higher at slow_cold than at slow_hot for the same length. One core-1 ratio therefore cannot hold the error within 0.5 degree at all four corners. Interpolating the two lengths, 9.5 um gives about +0.4, +1.2, -1.2 and -0.5 degree at tt, slow_cold, slow_hot and fast_hot, the smallest worst case, and was taken. The cause of the corner term was not isolated. A second trim that tracks it (such as a frequency offset of core 1, or a correction taken from the injection current) would be needed to meet the ``spacing_offset`` row.
+   The error is not zero at equal swings, and the swing at which it is zero differs between corners by about 1.2 % of swing, the error being about 1.7 degrees higher at slow_cold than at slow_hot for the same length. One core-1 ratio therefore cannot hold the error within 0.5 degree at all four corners. Interpolating the two lengths, 9.5 um gives about +0.4, +1.2, -1.2 and -0.5 degree at tt, slow_cold, slow_hot and fast_hot, the smallest worst case, and was taken. With the 10.5 um fine bank, the smaller fixed capacitor and the trim table searched for both, the lock bench read -0.83, -0.98, +2.06 and +1.38 degrees instead (``signoff run`` on commit 4de8f47). Core 3 now swings 1.3 to 2.3 % above core 2 at tt, slow_hot and fast_hot, where the two were within 0.5 % before, so the term that differs between corners is not core 1's swing alone. Its cause was not isolated. A second trim that tracks it (such as a frequency offset of core 1, or a correction taken from the injection current) would be needed to meet the ``spacing_offset`` row.
 
 Bias
 ----
@@ -86,6 +86,12 @@ vvar loop had 33 degrees of phase margin
 
 Tails cannot follow a 1 ns ramp
    With the supply and the reference ramped together in 1 ns, every tail is still at zero current when the ramp ends (-0.007 to -0.001 of its final value, the small negative part being the gate lines' feedthrough into the held drains). The reference current is itself ramped in the testbench and has delivered only 50 fC by then, while the ``iref`` pin alone carries 2.0 to 2.2 pF of feed and sink gates, so no tail that copies the reference can be at 0.9 of its current at 1 ns. The pin comes within 10 mV of its final value 12.7 to 14.6 ns after the start, and the tails stay above 0.9 of their final current from 13.8 to 15.3 ns (the sink) and 17.0 to 19.7 ns (the tails) on (loop bench at the four corners). After a 1 us ramp every tail is within 0.4 % of its final current. The fast-ramp row stays listed.
+
+Injection
+---------
+
+Injection bench read the gate bias still charging
+   The injection was tripled by widening the pair to 28 um and its tail copy to 28 unit fingers (0.7 mA), with the input coupling capacitor grown from 0.15 to 0.6 pF so that the wider gate keeps most of the reference swing, and the dummy pairs of cores 2 and 3 grown to match. The single-core bench then read 280 to 294 uA per node of core 1 and a ring lock range I / (6 C A) of 80, 91, 72 and 73 MHz at tt, slow_cold, slow_hot and fast_hot (``signoff sim ... lockrange``, against 27, 31, 24 and 25 MHz before), while the injection bench read 84 uA at tt and 61 uA at slow_hot. The pair's gate bias ``vinj`` charges the 0.6 pF decoupling capacitor and, through the 3.3 kohm feeds, the four 0.6 pF gate capacitors from a 50 uA diode branch, so after the 1 ns supply ramp it was still rising at the bench's 25 to 30 ns window (0.41 V of its final 0.77 V, scratch copy of the bench run to 80 ns, where the current reached 275 uA). A 30 ns window after a ramp therefore reads the power-up and not the stage. The bench now starts from the operating point and reads 282, 282, 296 and 282 uA at the four corners. Lock is reached about 50 ns after power-up rather than 20 ns, which no row bounds. The bias bench's ``vinj_push_mv`` reads the same charging (82 mV at ff, 85 C and 1.08 V) and not the supply step.
 
 Output path
 -----------
@@ -145,6 +151,9 @@ Output at slow_hot needed more than 0.1 V at sum
 
 Free-running frequency rose with the lighter amplifiers
    The nx=1 pairs at 1.1 mA put less diffusion capacitance on the tanks than the nx=2 pairs at 4 mA, and the first whole-circuit run with the tuned output ran free 67 MHz above the trim table's centre at tt (centre bench), three times the lock range, so it did not lock. The trim table was searched again at the four corners (``signoff sim ... trim`` with ``TRIM_START`` 17 mV below each old value), which lowered ``vcoarse`` by 24 to 34 mV.
+
+Output at the far end of the sweep fell below the target
+   With the tripled injection the phase sweep stays locked out to 180 to 200 degrees from mid-range, and core 1's swing changes along it with the in-phase part of the injected current, so the output ripple grew from 0.06 to 0.10 dB to 0.38 to 0.74 dB. The lowest point, at the far end of the sweep, read -12.08 dBm at slow_cold and -12.15 dBm at slow_hot against the -12 dBm target (``signoff run`` on commit 4de8f47), while within the published range the output kept -11.9 dBm or more. The amplifier tails were raised from 44 to 46 unit fingers (1.15 mA), which reads -11.91 dBm at slow_hot, 0.367 V of pair collector-emitter voltage at fast_hot (at least 0.35 V) and a centre error of 2.58 MHz at tt with the trim table unchanged (``signoff sim ... phase``, ``output_path`` and ``centre``).
 
 Benches
 -------
@@ -507,6 +516,39 @@ With the replica-referenced biases a crossing moves the free-running frequency b
 The core amplitude is lowest at ``x_ss_bcs``, 0.18 V per side against 0.25 V at tt. Scratch runs of the core with vphase held at 0.40 V, at 27 C and 1.2 V with one corner changed at a time, place most of it on the kit's resistor corner. Core 1 swings 0.197 V with bcs resistors alone, 0.226 V with ss MOS alone, and 0.246 to 0.247 V with bcs capacitors or npn alone, as at tt. With the cores 120 degrees apart, the two ring resistors on each tank node (``rsil``, about 120 ohm each) load it like one resistor of about 120 ohm to AC ground, against 754 ohm for the winding loss, so the ring is the largest tank load. At bcs ``rsil`` falls by 14 % and ``rppd`` by 10 %. Re-centring vcoarse and vphase for the shifted varactor biases did not recover the swing. The output path still gives -15.0 dBm and 26.2 dB of 8 GHz rejection at that swing.
 
 The bench's ``reach_low_mhz`` and ``reach_high_mhz`` should not be read as the fine curve's shape, because they are taken against ``freq_mid_ghz``, which is read at 20 to 24 ns while the cores are still settling. With vphase held at 0.40 V (a scratch copy of the deck) the frequency falls by 20 MHz at tt and 27 MHz at ``x_fast_low`` between the 20 ns and the 44 ns window, while the core tail gate rises by 5 and 8 mV. ``reach_high_mhz`` therefore reads 6 to 18 MHz at the centred crossings, while the stepped points rise by 29 to 39 MHz from 0.40 to 1.00 V. The 0.10 V point, read at 26 to 30 ns, is still 6 to 9 MHz high from the same settling, so ``centre_offset_mhz`` reads 3 to 4 MHz high and each centring value is about 1 mV low.
+
+Crossings with the tripled injection
+   The crossings were run again once the injection was tripled, the fine bank widened to 10.5 um and the fixed capacitor cut, with the trim table searched for those changes (scratch configuration as above, outside CI, extracted core, the other blocks on the schematic). The core bench took the coarse tune of the named corner, fast_hot's 0.5688 V at ``x_fast_low`` and tt's 0.5467 V at the other two, and was not re-centred.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - injection per node (uA), ``s11_db``
+        - ``XMtailfeed`` margin (mV), loop margins (deg)
+        - iref headroom (V), vvar and vbank settling at 30 ns (mV)
+        - output path: dBm, 8 and 16 GHz rejection (dB), pair vce (V)
+        - core: ``centre_offset_mhz``, ``fine_reach_mhz``, fine stress (V)
+      * - ``x_fast_low``
+        - 274.0, -26.0
+        - 37 (-0.1 before the wider feed cascode), 73.7 and 75.8
+        - 0.69, 0.38 and 0.18
+        - -10.3, 38.2, 59.3, 0.39
+        - +3.7, 117.4, 0.78
+      * - ``x_ss_bcs``
+        - 260.1, -20.8
+        - 77, 65.1 and 59.5
+        - 0.73, 0.35 and 0.17
+        - -9.5, 38.6, 63.9, 0.43
+        - +8.2, 115.7, 0.93
+      * - ``x_ff_wcs``
+        - 310.9, -22.3
+        - 59, 66.4 and 57.8
+        - 0.81, 0.07 and 0.01
+        - -9.3, 38.7, 45.6, 0.46
+        - -48.7, 119.2, 0.82
+
+   The tail feed ``XMtailfeed`` sat 0.1 mV below saturation at ``x_fast_low`` with the 80 um feed cascode. The cascode was widened to 160 um, which leaves 37 mV there and 46 to 87 mV at the four corners (``bias_loops``). The 1 ns ramp row misses at the crossings as at every corner, for the reason given in ``signoff/pending``. Every other block figure meets its row. At ``x_ff_wcs`` the named corner's coarse tune leaves the centre of the fine range 48.7 MHz below 8 GHz, so the -130 degree end would lie about 100 MHz below the free-running frequency, past a lock range of about 75 MHz. The coarse tune stays a trim for each part. The whole-circuit benches were not run at the crossings.
 
 Adler model
 -----------

@@ -49,10 +49,10 @@ C {devices/lab_pin.sym} 600 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l18 sig_type=std_logic lab=dum}
 T {14 ohm keeps dum about as quiet as sum
 at 8 GHz, so inp and inn load the tank alike} 640 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.25u w=44u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.25u w=46u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l19 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l20 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {1.1 mA, 44 unit fingers of the mirror, for 0.17 V of 24 GHz on the tuned sum
-load at tt and -12 dBm out at slow_hot, where the follower passes 0.63} 40 240 0 0 0.2 0.2 {}
+T {1.15 mA, 46 unit fingers of the mirror, for 0.18 V of 24 GHz on the tuned sum
+load at tt and -12 dBm out at slow_hot 180 degrees from mid-range, where the follower passes 0.63} 40 240 0 0 0.2 0.2 {}

@@ -128,7 +128,7 @@ The long runs on the model are make targets, and their results, failures include
 
 ## Block benches
 
-The block benches are plain decks that `signoff sim` runs at any corner. Each block is biased by the real `bias_mirror` from a 100 uA reference. The core, bias and injection benches ramp the supply in 1 ns, and every transient with RF on it runs at a 1 ps maximum step.
+The block benches are plain decks that `signoff sim` runs at any corner. Each block is biased by the real `bias_mirror` from a 100 uA reference. The core and bias benches ramp the supply in 1 ns, the injection bench starts from the operating point, and every transient with RF on it runs at a 1 ps maximum step.
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
@@ -136,7 +136,7 @@ The block benches are plain decks that `signoff sim` runs at any corner. Each bl
 | `output_path` | `benches/output_path_tb.sp` | `output_path` (the three `output_amplifier` cells, `output_stage` and the load and trap spirals) into 50 ohm, biased by `bias_mirror` on its own supply and driven by 8 GHz sources of 0.27 V per side, 120 degrees apart, through 20 ohm per side. An `.ac` run with a 1 A probe current into the sum node at the operating point, then two 40 ns transients from the operating point, the second with core 3 turned by 3 degrees, spectrum over the last 5 ns. | `sum_conductance_min_ms` (smallest real part of the sum node's admittance from 1 to 100 GHz), `sum_resonance_ghz`, `sum_loaded_q`, `sum_24g_ohm`, `sum_16g_ohm`, `sum_8g_ohm`, `sink_ma` and `sink_margin_v` (the follower sink's current and drain-source voltage over its saturation voltage), `pout_dbm`, `path_supply_ma`, `sum_24g_v`, `pair_vce_min_v` (smallest collector-emitter voltage of a sum-side npn over the last 5 ns), `reject_8g_db`, `reject_16g_db`, `pout_3deg_dbm` |
 | `bias` | `benches/bias_mirror_tb.sp` | `bias_mirror` fed through a kit PMOS mirror and loaded by the three cores with their tanks and ring, the injection stage and the output path, supply ramped in 1 ns and stepped up 10 mV at 50 ns. Tail currents are read from bench-side copies of the tail devices. | `iref_headroom_v`, `vvar_v`, `vbank_v`, `vvar_settle_mv` and `vbank_settle_mv` (distance from the final value 30 ns after the ramp), `itail_core_ma`, `itail_core1_ma`, `itail_inj_ma`, `itail_amp_ma`, `isink_ma`, `bias_supply_ma`, and the step of each output over the 10 mV (`vtail_core_push_mv`, `vtail_core1_push_mv`, `vtail_inj_push_mv`, `vtail_amp_push_mv`, `vinj_push_mv`, `vvar_push_mv`, `vbank_push_mv`, 24 ns after the step) |
 | `bias_loops` | `benches/bias_loops_tb.sp` | `bias_mirror` fed through the same PMOS mirror and loaded by copies of every tail and sink on its lines and of the six fine and coarse varactor gate networks. `.ac` runs break the two follower loops and the tail loop at their 0 V probes (Tian's method), and transients ramp the supply and reference over 1 us and over 1 ns. | `bank_loop_pm_deg`, `var_loop_pm_deg`, each loop's DC gain and crossover, `tail_loop_gain` (magnitude at 1 kHz), `tailfeed_margin_v` (drain-source voltage of `XMtailfeed` over its saturation voltage), `tail_slow_ramp_min` and `tail_fast_ramp_min` (smallest tail current at the end of each ramp as a fraction of its final value), and for the 1 ns ramp the time after which each tail stays above 0.9 of its final current |
-| `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
+| `injection` | `benches/injection_tb.sp` | `injection_stage` from a 50 ohm source at -5 dBm and 8 GHz, every drain held at `vdd` through 100 pH, from the operating point. 30 ns, spectrum over the last 5 ns. | `iinj_ua` (peak 8 GHz current into each node of core 1), `s11_db` |
 
 The model's block simulations are decks that `shifter/parameters.py` runs after the signoff header and netlist, and the command benches that use them:
 
