@@ -52,7 +52,10 @@ Core 1 swung 8 to 10 % above the others with the tripled injection
         - -0.46 deg, +0.6 %
         - +0.21 deg, +0.1 %
 
-   The error is not zero at equal swings, and the swing at which it is zero differs between corners by about 1.2 % of swing, the error being about 1.7 degrees higher at slow_cold than at slow_hot for the same length. One core-1 ratio therefore cannot hold the error within 0.5 degree at all four corners. Interpolating the two lengths, 9.5 um gives about +0.4, +1.2, -1.2 and -0.5 degree at tt, slow_cold, slow_hot and fast_hot, the smallest worst case, and was taken. With the 10.5 um fine bank, the smaller fixed capacitor and the trim table searched for both, the lock bench read -0.83, -0.98, +2.06 and +1.38 degrees instead (``signoff run`` on commit 4de8f47). Core 3 now swings 1.3 to 2.3 % above core 2 at tt, slow_hot and fast_hot, where the two were within 0.5 % before, so the term that differs between corners is not core 1's swing alone. Its cause was not isolated. A second trim that tracks it (such as a frequency offset of core 1, or a correction taken from the injection current) would be needed to meet the ``spacing_offset`` row.
+   The error is not zero at equal swings, and the swing at which it is zero differs between corners by about 1.2 % of swing, the error being about 1.7 degrees higher at slow_cold than at slow_hot for the same length. One core-1 ratio therefore cannot hold the error within 0.5 degree at all four corners. Interpolating the two lengths, 9.5 um gives about +0.4, +1.2, -1.2 and -0.5 degree at tt, slow_cold, slow_hot and fast_hot, the smallest worst case, and was taken. With the 10.5 um fine bank, the smaller fixed capacitor and the trim table searched for both, the lock bench read -0.83, -0.98, +2.06 and +1.38 degrees instead (``signoff run`` on commit 4de8f47). Core 3 now swings 1.3 to 2.3 % above core 2 at tt, slow_hot and fast_hot, where the two were within 0.5 % before, so the term that differs between corners is not core 1's swing alone. Its cause was not isolated.
+
+Free-running start-up missed at slow_cold with the lower core 1 tail
+   With ``Rtrim`` at 9.5 um the start-up bench at slow_cold never settled: without the reference core 1 swung 18 % below cores 2 and 3 (0.39 against 0.47 V peak across the tank at 38 ns), and the spacings held at -114.4 and -131.6 degrees, outside the row's 10 degree band (``signoff sim ... startup``, 40 ns). ``Rtrim`` was shortened to 6.5 um, and the start-up bench settles in 18.0, 24.8, 20.7 and 18.9 ns at tt, slow_cold, slow_hot and fast_hot. The lock bench then reads a mid-range spacing error of -2.23, -2.33, -3.56 and -2.77 degrees, and pushing at slow_hot 2.97 degrees against 2.94 at 9.5 um. One core 1 tail line cannot serve both the locked and the free-running state, so the ``spacing_offset`` row stays listed. A second trim that tracks it (such as a frequency offset of core 1, or a correction taken from the injection current) would be needed to meet the ``spacing_offset`` row.
 
 Bias
 ----

@@ -105,9 +105,9 @@ C {lab_pin.sym} 880 -10 0 0 {name=l35 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 840 20 0 0 {name=l36 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 880 50 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 20 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {core 1 tail: 25 uA through Rtrim lowers its gate line against the swing that the injection adds to core 1, 9.5 um set on the extracted core} -120 140 0 0 0.25 0.25 {}
+T {core 1 tail: 25 uA through Rtrim lowers its gate line against the swing that the injection adds to core 1; at 6.5 um, since 9.5 um kept core 1 from starting in the 120 degree mode at slow_cold} -120 140 0 0 0.25 0.25 {}
 T {Mtrim width sets the ratio, the core-1 line keeps the master's own matching} -120 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 260 0 0 {name=Rtrim w=4e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 260 0 0 {name=Rtrim w=4e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 230 0 0 {name=l39 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -100 290 0 0 {name=l40 sig_type=std_logic lab=bias1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 260 0 0 {name=Mtrim l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
