@@ -52,25 +52,25 @@ The operating range of ``vphase`` turns the output by minus and plus 130 degrees
      - ``vphase_mid`` (V)
      - ``vphase_high`` (V)
    * - tt
+     - 0.547
+     - 0.247
+     - 0.393
      - 0.539
-     - 0.270
-     - 0.388
-     - 0.505
    * - slow_cold
-     - 0.538
-     - 0.267
-     - 0.387
-     - 0.501
+     - 0.540
+     - 0.248
+     - 0.395
+     - 0.536
    * - slow_hot
      - 0.588
-     - 0.295
-     - 0.416
-     - 0.541
+     - 0.268
+     - 0.418
+     - 0.570
    * - fast_hot
-     - 0.553
-     - 0.275
-     - 0.394
-     - 0.517
+     - 0.569
+     - 0.244
+     - 0.393
+     - 0.548
 
 The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the sign-off run on commit a8b9cd4, extracted core: 107 degrees between 0.340 and 0.438 V). The slope grows towards the ends of the range, as the Adler characteristic does.
 

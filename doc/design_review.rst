@@ -166,7 +166,7 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - The injected current follows the pair's gm, and the ratio of core tail to swing differs by 1.27 between slow_cold and slow_hot, so 0.28 mA of injection gives about +-76 MHz at slow_cold and +-60 MHz at slow_hot. A 50 to 55 MHz fine bank then puts one end outside the fine range, and a pair wide enough to switch fully loads the 150 fF input capacitor down to 0.11 to 0.14 V.
      - high
      - Fine bank sized for slow_cold with margin (about +-58 MHz), input coupling capacitor of at least 0.6 pF.
-     - Not built yet: the injection is still 0.25 mA (lock range about +-22 MHz) and the fine range 27 to 31 MHz either side of 8 GHz (``centre`` at every corner, run on commit 1c1d5c1).
+     - Built. The injection pair is 28 um on a 0.7 mA tail with a 0.6 pF input capacitor, and the injection bench reads 282 to 296 uA per node at the four corners. The fine bank is 10.5 um with 143 fF coupling capacitors and reaches 58 to 65 MHz either side of 8 GHz (``core`` bench), and the trim search finds both published ends inside the fine range at every corner (trim table of commit 4de8f47). The single-core bench reads a ring lock range of 80, 91, 72 and 73 MHz at tt, slow_cold, slow_hot and fast_hot (``lockrange``, project row ``lock_range`` at 60 MHz or more).
    * - R22
      - Tripling the lock range triples the carried detuning and the spacing error at the ends, which costs the tuned load's 16 GHz gain, so 16 GHz would become the binding row.
      - high
@@ -181,7 +181,7 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - About 15 ns of the first settle is core start-up, and reading an end near the lock edge as locked needs about 20 ns, so settling does not fall to a third with the lock range.
      - medium
      - Start the locked benches from a tank initial condition, settle each jump for about 20 ns, and hold a run at 200 CPU minutes.
-     - Not built yet. The CPU minutes of the sign-off run are in the design notes.
+     - Built. The locked benches start from the tanks' locked waveforms (``signoff/tank_start.toml``), and the settles (30 ns first, 15 ns a sweep step, 20 ns a mismatch jump, 40 ns after the pushing step) were chosen from lock time constants of 2.5 to 3.5 ns (design notes). The CPU minutes of each sign-off run are in the design notes.
    * - R25
      - The tail loop is positive feedback with a DC gain far below one, so a phase-margin row cannot show it stable, and ``XMtailfeed`` near triode would let the loop set the tails.
      - medium

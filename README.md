@@ -29,10 +29,10 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 | corner | `vcoarse` (V) | `vphase_low` (V) | `vphase_mid` (V) | `vphase_high` (V) |
 |---|---|---|---|---|
-| tt | 0.539 | 0.270 | 0.388 | 0.505 |
-| slow_cold | 0.538 | 0.267 | 0.387 | 0.501 |
-| slow_hot | 0.588 | 0.295 | 0.416 | 0.541 |
-| fast_hot | 0.553 | 0.275 | 0.394 | 0.517 |
+| tt | 0.547 | 0.247 | 0.393 | 0.539 |
+| slow_cold | 0.540 | 0.248 | 0.395 | 0.536 |
+| slow_hot | 0.588 | 0.268 | 0.418 | 0.570 |
+| fast_hot | 0.569 | 0.244 | 0.393 | 0.548 |
 
 ## Results
 
