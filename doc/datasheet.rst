@@ -72,12 +72,12 @@ The operating range of ``vphase`` turns the output by minus and plus 130 degrees
      - 0.393
      - 0.548
 
-The output turns about 1.1 degrees per mV of ``vphase`` near mid-range at tt (phase bench of the sign-off run on commit a8b9cd4, extracted core: 107 degrees between 0.340 and 0.438 V). The slope grows towards the ends of the range, as the Adler characteristic does.
+The output turns about 0.9 degrees per mV of ``vphase`` near mid-range at tt (trim search of commit 4de8f47, extracted core: 34 degrees between 0.393 and 0.430 V, 68 degrees to 0.468 V). The slope falls towards the upper end of the range, where the fine bank's C-V curve flattens.
 
 Performance
 -----------
 
-Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic. They come from the sign-off run (``bash .ci/run``, ``signoff run signoff/phase_shifter.toml``) on commit a8b9cd4. The model agreement compares the Adler model, on parameters from the block simulations of the same run at tt, with the whole circuit. Other model figures come from the parameter files in ``doc/model/`` (``make model-parameters``).
+Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic, for the circuit of commit c5d1717. The sign-off run on that circuit had not finished when this edition was written, so the source column names the run: (a) ``signoff run`` on commit c5d1717, stopped during its mismatch bench after 24 of the 40 samples, (c) ``signoff sim`` of the single bench on the same netlists, (d) ``signoff sim`` on commit 3a71f4f, which differs only in a 9.5 um ``Rtrim``, and (e) the single-core bench on commit 9c781e0, before the fine bank was widened.
 
 .. list-table::
    :header-rows: 1
@@ -91,97 +91,90 @@ Whole-circuit figures are simulated with the oscillator core from its drawn layo
      - source
    * - output frequency error, locked at mid-range (MHz)
      - at most 1
-     - 0.008
-     - 0.011
-     - 0.014
-     - 0.016
-     - extracted core
+     - 0.004
+     - 0.001
+     - 0.007
+     - 0.005
+     - extracted core, (a)
    * - output phase range, contiguous locked steps (deg)
      - at least 240
-     - 388
-     - 499
-     - 387
-     - 377
-     - extracted core
+     - 381
+     - 358
+     - 371
+     - 353
+     - extracted core, (a)
    * - lowest 24 GHz output into 50 ohm (dBm)
      - at least -20
-     - -9.2
-     - -11.5
-     - -11.7
-     - -8.3
-     - extracted core
+     - -9.3
+     - -11.6
+     - -11.8
+     - -8.2
+     - extracted core, (a)
    * - output ripple over the range (dB)
      - at most 3
-     - 0.06
-     - 0.10
-     - 0.06
-     - 0.05
-     - extracted core
+     - 0.39
+     - 0.46
+     - 0.45
+     - 0.29
+     - extracted core, (a)
    * - 8 GHz rejection, worst locked step (dB)
      - at least 20
-     - 35.6
-     - 32.7
-     - 34.2
-     - 37.2
-     - extracted core
+     - 26.3
+     - 24.9
+     - 24.6
+     - 28.0
+     - extracted core, (a)
    * - 16 GHz rejection, worst locked step (dB)
      - at least 20
-     - 45.4
-     - 38.2
-     - 37.9
-     - 57.9
-     - extracted core
+     - 37.4
+     - 31.4
+     - 28.6
+     - 49.5
+     - extracted core, (a)
    * - start-up into the 120 degree mode (ns)
      - at most 30
-     - 17.6
-     - 25.9
-     - 20.1
+     - 18.0
+     - 24.8
+     - 20.7
      - 18.9
-     - extracted core
+     - extracted core, (c)
    * - supply power (mW)
      - at most 50 at tt
-     - 28.3
+     - 29.9
      -
      -
      -
-     - extracted core
+     - extracted core, (a)
    * - spacing error sigma at mid-range, 10 samples (deg)
      - at most 2
-     - 1.35
+     - 2.51
      -
      -
      -
-     - extracted core
-   * - samples locked at all three published points, of 10
+     - extracted core, (a)
+   * - samples locked at all three published points
      - every one
-     - 9
-     - 9
-     - 9
-     - 9
-     - extracted core
+     - 10 of 10
+     - 9 of 9 run
+     - 5 of 5 run
+     - 3 of 3 run
+     - extracted core, (a)
    * - ring lock range, single-core bench (MHz)
-     - at least 20 (project)
-     - 27.1
-     - 31.3
-     - 24.4
-     - 24.8
-     - schematic
-   * - ring lock range of the model (MHz)
-     -
-     - 24.9
-     - 28.5
-     - 23.1
-     - 23.1
-     - model parameters
+     - at least 60 (project)
+     - 79.8
+     - 91.5
+     - 71.7
+     - 73.3
+     - schematic, (e)
    * - model minus transistor output phase, worst published point (deg)
      - at most 10 at tt
-     - 7.7
+     - 2.5
      -
      -
      -
-     - model and extracted core
+     - model and extracted core, (d)
 
-The output phase range counts the contiguous steps of 0.05 V that the phase bench reads as locked after 35 ns of settling. The model places the true lock edges further out (output ranges of 536 to 542 degrees, ``doc/model.rst``).
+The output phase range counts the contiguous steps of 0.05 V that the phase bench reads as locked after 15 ns of settling, the run starting from the tanks' locked waveforms. Beyond about 180 degrees from mid-range at slow_cold and fast_hot the sweep reaches the end of the fine range rather than the lock edge.
 
 Phase, rejection and power against control
 ------------------------------------------
@@ -193,26 +186,26 @@ Points are the phase bench's steps on the transistors (run on commit a8b9cd4), h
 Mismatch
 --------
 
-Ten mismatch draws are run at each of the four corners (the same ten draws at every corner, mismatch bench of the run on commit a8b9cd4, extracted core). One draw does not lock at the lower published end at any corner, so the rows that hold every sample are not met. The locked samples give at least 33.0 dB of 8 GHz and 33.8 dB of 16 GHz rejection and span 252 to 270 degrees between the published ends.
+Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of the run on commit c5d1717, stopped after 10 samples at tt, 9 at slow_cold, 5 at slow_hot and 3 at fast_hot had printed). Every sample run locks at mid-range and at both published ends, with at least 25.7 dB of 8 GHz and 28.5 dB of 16 GHz rejection, and spans 241 to 267 degrees between the ends. The spacing sigma at tt reads 2.51 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.23 degrees makes the signed error of the furthest spacing bimodal.
 
-The model's population of 10,000 samples at each corner gives the yield (``make population``, ``doc/model.rst``). With the common and per-core frequency spread of the transistor runs, 82.8 % of parts lock at all three published points at tt, 90.1 % at slow_cold, 80.0 % at slow_hot and 78.4 % at fast_hot, and every part that locks meets both rejection limits and the 240 degree span. A part that fails loses lock at a published end.
+The model's population of 10,000 samples at each corner gives the yield (``make population``, ``doc/model.rst``). Its parameter files and the population were made for the circuit of commit a8b9cd4 (0.25 mA injection, 5 um fine bank) and were not repeated for this edition, so the following figures describe that circuit. With the common and per-core frequency spread of the transistor runs, 82.8 % of parts lock at all three published points at tt, 90.1 % at slow_cold, 80.0 % at slow_hot and 78.4 % at fast_hot, and every part that locks meets both rejection limits and the 240 degree span. A part that fails loses lock at a published end.
 
 .. image:: population_tt.png
 
 Supply pushing
 --------------
 
-A 10 mV step of ``vdd`` at mid-range turns the output by 4.8 degrees at tt, 4.9 at slow_cold, 9.8 at slow_hot and 4.9 at fast_hot, and the output stays locked (pushing bench of the run on commit a8b9cd4, extracted core). The project's limit is 3 degrees, which this edition does not meet.
+A 10 mV step of ``vdd`` at mid-range turns the output by 2.97 degrees at slow_hot (``signoff sim ... pushing`` on commit c5d1717), and by 0.96, 0.95 and 0.91 degrees at tt, slow_cold and fast_hot with the 9.5 um ``Rtrim`` of commit 3a71f4f, where slow_hot read 2.94 degrees. The output stays locked. The project's limit is 3 degrees.
 
 Temperature span of one trim
 ----------------------------
 
-The trim table holds one ``vcoarse`` for each corner at that corner's temperature. The core bench runs the drawn core free at mid-range 10 K below and above it, and the free-running frequency falls by 1.14 MHz/K at tt, 0.62 at slow_cold, 1.03 at slow_hot and 1.18 at fast_hot (run on commit a8b9cd4). A temperature change moves all three cores together, so it moves both published ends towards or away from the lock edges. With that drift as a common offset, the model keeps both ends locked over the corner temperature plus or minus 6.9 K at tt, 15.3 K at slow_cold, 7.0 K at slow_hot and 6.0 K at fast_hot (the smaller side of each). The lock range's own change with temperature is left out, and the model reads lock up to the true edge, which the transistor benches reach only after a longer settle. A part whose temperature moves by more than about 6 K from the temperature of its trim must have its coarse tune set again.
+The trim table holds one ``vcoarse`` for each corner at that corner's temperature. For the circuit of commit a8b9cd4 (0.25 mA injection) the core bench read a free-running drift of 1.14 MHz/K at tt, 0.62 at slow_cold, 1.03 at slow_hot and 1.18 at fast_hot, and the model kept both published ends locked over the corner temperature plus or minus 6.9 K at tt, 15.3 K at slow_cold, 7.0 K at slow_hot and 6.0 K at fast_hot. With the 10.5 um fine bank the core bench read 0.81, 0.39, 0.93 and 0.94 MHz/K at tt, slow_cold, slow_hot and fast_hot (runs made while the fine bank was sized, with the earlier injection), and each end lies at about 0.69 of a lock range of 72 to 91 MHz, so about 19 to 24 MHz of common shift, or roughly 20 K at the hot corners and tt, separates an end from 0.95 of the lock range. That is a hand estimate from the two figures, not a run of the model, which was not repeated for this circuit. A part whose temperature moves further must have its coarse tune set again.
 
 Phase noise
 -----------
 
-The locked phase noise is an estimate from the model: Leeson's formula for one free-running core with the noise factor from ``.noise`` at the operating point, and the reference, 9.5 dB up, inside the lock bandwidth of 23 to 28 MHz. The reference is an assumed synthesizer (-110, -125 and -145 dBc/Hz at 100 kHz, 1 MHz and 10 MHz at 8 GHz), since the testbench's source is noiseless.
+The locked phase noise is an estimate from the model, on the parameter files of commit a8b9cd4 (0.25 mA injection), not repeated for this edition: Leeson's formula for one free-running core with the noise factor from ``.noise`` at the operating point, and the reference, 9.5 dB up, inside the lock bandwidth of 23 to 28 MHz. The reference is an assumed synthesizer (-110, -125 and -145 dBc/Hz at 100 kHz, 1 MHz and 10 MHz at 8 GHz), since the testbench's source is noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -263,4 +256,4 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
 Model
 -----
 
-The Adler model in ``shifter/model.py`` and its parameters are described in ``doc/model.rst``. Its output phase agrees with the transistors within 7.7 degrees at mid-range and both published ends at tt (``model`` bench of the run on commit a8b9cd4).
+The Adler model in ``shifter/model.py`` and its parameters are described in ``doc/model.rst``. Its output phase agrees with the transistors within 2.5 degrees at mid-range and both published ends at tt (``model`` bench on commit 3a71f4f, 9.5 um ``Rtrim``; 7.7 degrees on the circuit of commit a8b9cd4).

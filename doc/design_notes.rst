@@ -853,3 +853,5 @@ Each free-running run of the trim search's coarse search now runs 30 ns in place
 Design runs outside CI for the shielded core and the supply-rejecting bias block, wall time from the run folders (CPU was not timed separately): a trim search took 21 to 32 minutes a corner with four corners and two or three other ngspice runs side by side, a lock or pushing run 6 to 8 minutes with eight runs side by side, and the mismatch bench with 10 samples at tt about 25 minutes while 13 ngspice runs shared the 8 cores.
 
 Design runs outside CI, for scale: ``make spread`` with four samples at tt took 14.4 minutes of wall time and 49.5 CPU minutes before these changes, and the trim search on the extracted core took 26 to 30 minutes a corner with the four corners side by side.
+
+Design runs outside CI for the tripled injection, wall time from the run folders (CPU was not timed separately): the coarse-only trim search took 20 to 25 minutes a corner with the new free-running runs and four corners side by side, the full search 28 minutes a corner, a lock run 3 to 7 minutes and a start-up run 5 to 8 minutes with up to twelve ngspice runs sharing the 8 cores. ``signoff run`` on commit 4de8f47, with ``make model-parameters`` niced beside it, had printed the lock, phase and 38 mismatch runs after 50 minutes and was stopped, and ``make model-parameters`` reached the signoff time-out of its bench (40 minutes) under that load twice, so the parameter files in ``doc/model/`` are still those of commit a8b9cd4. ``bash .ci/run`` on commit c5d1717 (fresh clone, empty HOME, a copy of the shared folder beside it) was stopped after 35 minutes, with 33 of its 40 mismatch runs started, once those runs showed the spacing sigma at tt over its row. The run on commit 7042efd, which lists that row, was still running when these notes were last written, so no wall or CPU minutes of a whole run of this circuit are recorded. Scaled by simulated time from the run on commit 35753eb, a whole run of this circuit comes to about 290 CPU minutes, against the 200 that a 2-core machine allows within CI's 120 minutes (an estimate, not a measurement).

@@ -171,7 +171,7 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - Tripling the lock range triples the carried detuning and the spacing error at the ends, which costs the tuned load's 16 GHz gain, so 16 GHz would become the binding row.
      - high
      - A series trap at 16 GHz from ``sum`` to vss, and the 24 GHz resonance tuned with it in place.
-     - ``output_path`` with one core 3 degrees off: 16 GHz rejection 42.6 to 62.6 dB and 8 GHz 37.6 to 39.2 dB over the corners (40 dB aimed at for each). ``phase.reject_16g_db`` 39.3 dB or more at today's injection (run on commit 1c1d5c1). The larger injection is not built yet.
+     - ``output_path`` with one core 3 degrees off: 16 GHz rejection 42.6 to 62.6 dB and 8 GHz 37.6 to 39.2 dB over the corners (40 dB aimed at for each). ``phase.reject_16g_db`` 39.3 dB or more at today's injection (run on commit 1c1d5c1). With the tripled injection the phase bench's worst locked point reads 28.6 to 49.5 dB at 16 GHz and 24.6 to 28.0 dB at 8 GHz over the corners, and the mismatch samples run at least 28.5 and 25.7 dB (``signoff run`` on commit c5d1717, stopped after 24 of the 40 mismatch samples had printed).
    * - R23
      - The follower's sink, mirrored from vdd through a resistor, kept about 2 mA in triode at the 1.08 V corners, so the output cut off near -16 dBm, and a follower driving a capacitive load shows a negative input conductance.
      - medium
@@ -201,4 +201,4 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - The mismatch rows' 40 samples are 10 draws repeated at four corners, so they say little about yield.
      - medium
      - Size the lock range for the population, and take the yield from the model's population.
-     - ``make population`` (10,000 samples at each corner on the model, offsets drawn to give the transistor runs' 5.9 MHz of common spread and 1.35 degrees of spacing sigma) puts 78 to 90 % of parts locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``). The lock range is not sized for the population yet. The design notes say that the 40 samples are 10 draws.
+     - ``make population`` (10,000 samples at each corner on the model, offsets drawn to give the transistor runs' 5.9 MHz of common spread and 1.35 degrees of spacing sigma) puts 78 to 90 % of parts locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``). These figures are for the circuit of commit a8b9cd4. The lock range is now 72 to 91 MHz with the ends at about 0.69 of it, which leaves 19 to 24 MHz, 3 to 4 sigma of the common spread, to 0.95 of the lock range, and every mismatch sample run on commit c5d1717 (24 of the 40) locks at all three points. The population was not repeated for this circuit. The design notes say that the 40 samples are 10 draws.

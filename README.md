@@ -36,43 +36,35 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-Every figure below is from `bash .ci/run` (`signoff run signoff/phase_shifter.toml`) in a fresh clone on 2026-12-21, on commit a8b9cd4, with the tuned output, the compensated bias block and the extracted core kept as four finger groups a transistor. The oscillator core (three `lc_core` cells and the ring) is simulated from its drawn layout, Magic's C-only extraction with the fingers of each transistor merged into four groups, and every other block from its schematic, so signoff's own table labels the rows as schematic. The model agreement row compares the Adler model, on parameters from block simulations of the same run, with the whole circuit. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`: every failing row stands in `signoff/pending` with its reason, so the IP is not signed off. Only a last line of SIGNOFF PASS is signed off.
+The figures below are for the circuit of commit c5d1717 (injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47), with the oscillator core simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. A `bash .ci/run` on that circuit (commit 7042efd, fresh clone with a copy of `shared/` beside it and an empty HOME) had not finished when this table was written, so each row names the run it comes from: (a) `signoff run` on commit c5d1717, stopped during its mismatch bench after 24 of the 40 samples had printed, (b) the run on commit 7042efd in progress, (c) `signoff sim` runs of single benches on the same netlists, (d) `signoff sim` runs on commit 3a71f4f, whose only difference is a 9.5 um ``Rtrim``, and (e) runs on commit 9c781e0 with the 5 um fine bank. Only a last line of SIGNOFF PASS is signed off, and this edition is not.
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot | state |
-|---|---|---|---|---|---|---|
-| lock frequency error (MHz) | at most 1 | 0.008 | 0.011 | 0.014 | 0.016 | met |
-| output phase range (deg) | at least 240 (stretch 300) | 388 | 499 | 387 | 377 | met, stretch met |
-| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.2 | -11.5 | -11.7 | -8.3 | met, target met |
-| output ripple over the range (dB) | at most 3 | 0.06 | 0.10 | 0.06 | 0.05 | met |
-| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 35.6 | 32.7 | 34.2 | 37.2 | met, stretch met |
-| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 45.4 | 38.2 | 37.9 | 57.9 | met, stretch met |
-| start-up into the 120 degree mode (ns) | at most 30 | 17.6 | 25.9 | 20.1 | 18.9 | met |
-| supply power (mW) | at most 50 at tt (project target 40) | 28.3 | | | | met, target met |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (1 of 10 unlocked at an end; locked worst 35.3) | 0.0 (1 of 10; locked worst 33.0) | 0.0 (1 of 10; locked worst 33.5) | 0.0 (1 of 10; locked worst 35.1) | missed, pending |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 0.0 (locked worst 39.1) | 0.0 (locked worst 35.1) | 0.0 (locked worst 33.8) | 0.0 (locked worst 43.8) | missed, pending |
-| spacing error sigma, 10 samples (deg) | at most 2 | 1.35 | | | | met |
-| model agreement, worst of mid-range and both published ends (deg) | at most 10 | 7.7 | | | | met |
-| ring lock range from the single-core bench (MHz), project row | at least 20 | 27.1 | 31.3 | 24.4 | 24.8 | met |
-| iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met |
-| spacing offset at mid-range (deg), project row | at most 0.5 | 0.19 | 0.30 | 0.56 | 0.29 | missed at slow_hot, pending |
-| supply pushing, 10 mV step (deg), project row | at most 3 | 4.8 | 4.9 | 9.8 | 4.9 | missed, pending |
-| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 0 (locked 255 to 268) | 0 (locked 252 to 270) | 0 (locked 255 to 267) | 0 (locked 257 to 265) | missed, pending |
-| trim centre error (MHz), project row | at most 5 | 0.24 | 0.59 | 0.23 | 0.32 | met |
-| fine reach balance, project row | at least 0.7 | 0.98 | 0.96 | 0.98 | 0.98 | met |
-| fine varactor stress (V), project row | at most 1.32 | 0.90 | 0.96 | 0.98 | 0.82 | met |
-| coarse varactor stress (V), project row | at most 1.32 | 0.54 | 0.55 | 0.59 | 0.55 | met |
-| sum node conductance, 1 to 100 GHz (mS), project row | above 0 | 3.19 | 3.19 | 3.66 | 3.23 | met |
-| sum-side npn collector-emitter voltage (V), project row | at least 0.35 | 0.44 | 0.50 | 0.45 | 0.37 | met |
-| vbank loop phase margin (deg), project row | at least 45 | 66.1 | 66.5 | 71.8 | 71.8 | met |
-| vvar loop phase margin (deg), project row | at least 45 | 50.1 | 53.9 | 57.1 | 60.9 | met |
-| tail loop gain at 1 kHz, project row | at most 0.5 | 0.041 | 0.037 | 0.050 | 0.056 | met |
-| XMtailfeed saturation margin (V), project row | above 0 | 0.037 | 0.060 | 0.016 | 0.008 | met |
-| tails after a 1 us supply ramp (fraction of final), project row | at least 0.9 | 0.997 | 0.997 | 0.996 | 0.997 | met |
-| tails after a 1 ns supply ramp (fraction of final), project row | at least 0.9 | -0.001 | -0.002 | -0.002 | -0.007 | missed, pending |
+| row | limit | tt | slow_cold | slow_hot | fast_hot | state | run |
+|---|---|---|---|---|---|---|---|
+| lock frequency error (MHz) | at most 1 | 0.004 | 0.001 | 0.007 | 0.005 | met | (a), (b) |
+| output phase range (deg) | at least 240 (stretch 300) | 381 | 358 | 371 | 353 | met, stretch met | (a) |
+| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.3 | -11.6 | -11.8 | -8.2 | met, target met | (a) |
+| output ripple over the range (dB) | at most 3 | 0.39 | 0.46 | 0.45 | 0.29 | met | (a) |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 26.3 | 24.9 | 24.6 | 28.0 | met, stretch missed | (a) |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 37.4 | 31.4 | 28.6 | 49.5 | met, stretch missed at slow_hot | (a) |
+| start-up into the 120 degree mode (ns) | at most 30 | 18.0 | 24.8 | 20.7 | 18.9 | met | (c) |
+| supply power (mW) | at most 50 at tt (project target 40) | 29.9 | | | | met, target met | (a), (b) |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 (9 samples) | 25.7 (5 samples) | 28.9 (3 samples) | met by the samples run | (a) |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 (9 samples) | 28.5 (5 samples) | 42.5 (3 samples) | met by the samples run | (a) |
+| spacing error sigma, 10 samples (deg) | at most 2 | 2.51 | | | | missed, pending | (a) |
+| model agreement, worst of mid-range and both published ends (deg) | at most 10 | 2.5 | | | | met | (d) |
+| ring lock range from the single-core bench (MHz), project row | at least 60 | 79.8 | 91.5 | 71.7 | 73.3 | met | (e) |
+| iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met | (a), (b) |
+| spacing offset at mid-range (deg), project row | at most 0.5 | 2.23 | 2.33 | 3.56 | 2.77 | missed, pending | (a), (b) |
+| supply pushing, 10 mV step (deg), project row | at most 3 | 0.96 | 0.95 | 2.97 | 0.91 | met | slow_hot (c), the others (d) |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 (9 samples) | 245 to 257 (5 samples) | 254 to 267 (3 samples) | met by the samples run | (a) |
+| trim centre error (MHz), project row | at most 5 | 2.58 | | | | met at tt, the other corners not run | (d) |
+| sum-side npn collector-emitter voltage (V), project row | at least 0.35 | | | | 0.37 | met at fast_hot, the lowest before | (d) |
+| XMtailfeed saturation margin (V), project row | above 0 | 0.069 | 0.087 | 0.053 | 0.046 | met | `signoff sim ... bias_loops` on commit a32d58f |
+| tails after a 1 ns supply ramp (fraction of final), project row | at least 0.9 | -0.0016 | | -0.0015 | | missed, pending | `signoff sim ... bias_loops` on commits a32d58f (tt) and 9c781e0 (slow_hot) |
 
-Mismatch rows give the worst of the 10 samples at each corner, 0 where a sample did not lock at a published end; the 40 samples are 10 draws, each at the four corners. The start-up bench catches the planted fault that wires the ring straight, the single-core bench's lock-range row catches the one that draws the injection tail copy at a quarter of its width (the model's lock-range parameter falls to 8.9 to 10.8 MHz at the four corners), and LVS of the drawn core catches the one that draws a ring resistor to the wrong core node, all three in the run above.
+Rows not shown (fine and coarse varactor stress, fine reach balance, sum node conductance, the bias loop margins and gains, the 1 us ramp) were met at every corner in the run on commit a8b9cd4 and in the block runs of this edition that touched them (design notes), and are not restated until a whole run of this circuit has finished. Mismatch rows give the worst sample at each corner, the 40 samples being 10 draws, each at the four corners. The start-up bench catches the planted fault that wires the ring straight, the single-core bench's lock-range row catches the one that draws the injection tail copy at a quarter of its width, and LVS of the drawn core catches the one that draws a ring resistor to the wrong core node (run on commit a8b9cd4; the faults of this circuit are judged in the run in progress).
 
-The output path block bench (`signoff sim signoff/phase_shifter.toml output_path`, the same netlists) gives, with the cores driven at 0.27 V per side:
+The output path block bench (`signoff sim signoff/phase_shifter.toml output_path`, run on commit a8b9cd4, before the amplifier tails grew from 44 to 46 fingers) gives, with the cores driven at 0.27 V per side:
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
