@@ -201,4 +201,4 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - The mismatch rows' 40 samples are 10 draws repeated at four corners, so they say little about yield.
      - medium
      - Size the lock range for the population, and take the yield from the model's population.
-     - ``make population`` (10,000 samples at each corner on the model, offsets drawn to give the transistor runs' 5.9 MHz of common spread and 1.35 degrees of spacing sigma) puts 78 to 90 % of parts locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``). These figures are for the circuit of commit a8b9cd4. The lock range is now 72 to 91 MHz with the ends at about 0.69 of it, which leaves 19 to 24 MHz, 3 to 4 sigma of the common spread, to 0.95 of the lock range, and every mismatch sample run on commit c5d1717 (24 of the 40) locks at all three points. The population was not repeated for this circuit. The design notes say that the 40 samples are 10 draws.
+     - ``make population`` (10,000 samples at each corner on the model, offsets drawn to give the transistor runs' 5.9 MHz of common spread and 1.35 degrees of spacing sigma) puts 78 to 90 % of parts locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``). These figures are for the circuit of commit a8b9cd4. The lock range is now 72 to 91 MHz with the ends at about 0.69 of it, which leaves 19 to 24 MHz, 3 to 4 sigma of the common spread, to 0.95 of the lock range, and every mismatch sample run on commit c5d1717 (24 of the 40, none at fast_hot) locks at all three points. The population was not repeated for this circuit. The design notes say that the 40 samples are 10 draws.

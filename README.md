@@ -48,15 +48,15 @@ The figures below are for the circuit of commit c5d1717 (injection tripled to 0.
 | 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 37.4 | 31.4 | 28.6 | 49.5 | met, stretch missed at slow_hot | (a) |
 | start-up into the 120 degree mode (ns) | at most 30 | 18.0 | 24.8 | 20.7 | 18.9 | met | (c) |
 | supply power (mW) | at most 50 at tt (project target 40) | 29.9 | | | | met, target met | (a), (b) |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 (9 samples) | 25.7 (5 samples) | 28.9 (3 samples) | met by the samples run | (a) |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 (9 samples) | 28.5 (5 samples) | 42.5 (3 samples) | met by the samples run | (a) |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 (9 samples) | 25.7 (5 samples) | not run | met by the samples run | (a) |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 (9 samples) | 28.5 (5 samples) | not run | met by the samples run | (a) |
 | spacing error sigma, 10 samples (deg) | at most 2 | 2.51 | | | | missed, pending | (a) |
 | model agreement, worst of mid-range and both published ends (deg) | at most 10 | 2.5 | | | | met | (d) |
 | ring lock range from the single-core bench (MHz), project row | at least 60 | 79.8 | 91.5 | 71.7 | 73.3 | met | (e) |
 | iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met | (a), (b) |
 | spacing offset at mid-range (deg), project row | at most 0.5 | 2.23 | 2.33 | 3.56 | 2.77 | missed, pending | (a), (b) |
 | supply pushing, 10 mV step (deg), project row | at most 3 | 0.96 | 0.95 | 2.97 | 0.91 | met | slow_hot (c), the others (d) |
-| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 (9 samples) | 245 to 257 (5 samples) | 254 to 267 (3 samples) | met by the samples run | (a) |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 (9 samples) | 245 to 257 (5 samples) | not run | met by the samples run | (a) |
 | trim centre error (MHz), project row | at most 5 | 2.58 | | | | met at tt, the other corners not run | (d) |
 | sum-side npn collector-emitter voltage (V), project row | at least 0.35 | | | | 0.37 | met at fast_hot, the lowest before | (d) |
 | XMtailfeed saturation margin (V), project row | above 0 | 0.069 | 0.087 | 0.053 | 0.046 | met | `signoff sim ... bias_loops` on commit a32d58f |
