@@ -181,7 +181,7 @@ Phase, rejection and power against control
 
 .. image:: phase_curve.png
 
-Points are the phase bench's steps on the transistors (run on commit a8b9cd4), hollow where the bench reads a step as unlocked, and lines the model's output phase at 1 mV steps from the same mid-range. The rejection panel shows 8 GHz (circles) and 16 GHz (crosses) below the 24 GHz output, and the power panel every step, unlocked ones included.
+Points are the phase bench's steps on the transistors (``bash .ci/run`` on commit 7042efd, extracted core), hollow where the bench reads a step as unlocked. The rejection panel shows 8 GHz (circles) and 16 GHz (crosses) below the 24 GHz output, and the power panel the 24 GHz output into 50 ohm. The model's sweep is not drawn, because its parameter files are still those of commit a8b9cd4.
 
 Mismatch
 --------
