@@ -156,8 +156,8 @@ Whole-circuit figures are simulated with the oscillator core from its drawn layo
      - every one
      - 10 of 10
      - 9 of 9 run
-     - 5 of 5 run
-     - not run
+     - 9 of 9 run
+     - not yet run
      - extracted core, (a)
    * - ring lock range, single-core bench (MHz)
      - at least 60 (project)
@@ -186,7 +186,7 @@ Points are the phase bench's steps on the transistors (``bash .ci/run`` on commi
 Mismatch
 --------
 
-Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of the run on commit c5d1717, stopped after 10 samples at tt, 9 at slow_cold and 5 at slow_hot had printed, none at fast_hot). Every sample run locks at mid-range and at both published ends, with at least 25.7 dB of 8 GHz and 28.5 dB of 16 GHz rejection, and spans 241 to 260 degrees between the ends. The spacing sigma at tt reads 2.51 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.23 degrees makes the signed error of the furthest spacing bimodal.
+Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of ``bash .ci/run`` on commit 7042efd, read while it ran, with 10 samples at tt and 9 each at slow_cold and slow_hot printed and none yet at fast_hot). Every sample printed locks at mid-range and at both published ends, with at least 24.8 dB of 8 GHz and 28.2 dB of 16 GHz rejection, and spans 241 to 263 degrees between the ends. The spacing sigma at tt reads 2.51 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.23 degrees makes the signed error of the furthest spacing bimodal.
 
 The model's population of 10,000 samples at each corner gives the yield (``make population``, ``doc/model.rst``). Its parameter files and the population were made for the circuit of commit a8b9cd4 (0.25 mA injection, 5 um fine bank) and were not repeated for this edition, so the following figures describe that circuit. With the common and per-core frequency spread of the transistor runs, 82.8 % of parts lock at all three published points at tt, 90.1 % at slow_cold, 80.0 % at slow_hot and 78.4 % at fast_hot, and every part that locks meets both rejection limits and the 240 degree span. A part that fails loses lock at a published end.
 

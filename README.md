@@ -36,7 +36,7 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-The figures below are for the circuit of commit c5d1717 (injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47), with the oscillator core simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. A `bash .ci/run` on that circuit (commit 7042efd, fresh clone with a copy of `shared/` beside it and an empty HOME) had not finished when this table was written, so each row names the run it comes from: (a) `signoff run` on commit c5d1717, stopped during its mismatch bench after 24 of the 40 samples had printed, (b) the run on commit 7042efd in progress, (c) `signoff sim` runs of single benches on the same netlists, (d) `signoff sim` runs on commit 3a71f4f, whose only difference is a 9.5 um ``Rtrim``, and (e) runs on commit 9c781e0 with the 5 um fine bank. Only a last line of SIGNOFF PASS is signed off, and this edition is not.
+The figures below are for the circuit of commit c5d1717 (injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47), with the oscillator core simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. A `bash .ci/run` on that circuit (commit 7042efd, fresh clone with a copy of `shared/` beside it and an empty HOME) had not finished when this table was written, so each row names the run it comes from: (a) `signoff run` on commit c5d1717, stopped during its mismatch bench after 24 of the 40 samples had printed, (b) the run on commit 7042efd in progress, read at 18:25 UTC with 28 of its 40 mismatch samples printed, (c) `signoff sim` runs of single benches on the same netlists, (d) `signoff sim` runs on commit 3a71f4f, whose only difference is a 9.5 um ``Rtrim``, and (e) runs on commit 9c781e0 with the 5 um fine bank. Only a last line of SIGNOFF PASS is signed off, and this edition is not.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state | run |
 |---|---|---|---|---|---|---|---|
@@ -48,15 +48,15 @@ The figures below are for the circuit of commit c5d1717 (injection tripled to 0.
 | 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 37.4 | 31.4 | 28.6 | 49.5 | met, stretch missed at slow_hot | (a) |
 | start-up into the 120 degree mode (ns) | at most 30 | 18.0 | 24.8 | 20.7 | 18.9 | met | (c) |
 | supply power (mW) | at most 50 at tt (project target 40) | 29.9 | | | | met, target met | (a), (b) |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 (9 samples) | 25.7 (5 samples) | not run | met by the samples run | (a) |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 (9 samples) | 28.5 (5 samples) | not run | met by the samples run | (a) |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 (9 samples) | 24.8 (9 samples) | not yet run | met by the samples run | (b), 18:25 |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 (9 samples) | 28.2 (9 samples) | not yet run | met by the samples run | (b), 18:25 |
 | spacing error sigma, 10 samples (deg) | at most 2 | 2.51 | | | | missed, pending | (a) |
 | model agreement, worst of mid-range and both published ends (deg) | at most 10 | 2.5 | | | | met | (d) |
 | ring lock range from the single-core bench (MHz), project row | at least 60 | 79.8 | 91.5 | 71.7 | 73.3 | met | (e) |
 | iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met | (a), (b) |
 | spacing offset at mid-range (deg), project row | at most 0.5 | 2.23 | 2.33 | 3.56 | 2.77 | missed, pending | (a), (b) |
 | supply pushing, 10 mV step (deg), project row | at most 3 | 0.96 | 0.95 | 2.97 | 0.91 | met | slow_hot (c), the others (d) |
-| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 (9 samples) | 245 to 257 (5 samples) | not run | met by the samples run | (a) |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 (9 samples) | 245 to 263 (9 samples) | not yet run | met by the samples run | (b), 18:25 |
 | trim centre error (MHz), project row | at most 5 | 2.58 | | | | met at tt, the other corners not run | (d) |
 | sum-side npn collector-emitter voltage (V), project row | at least 0.35 | | | | 0.37 | met at fast_hot, the lowest before | (d) |
 | XMtailfeed saturation margin (V), project row | above 0 | 0.069 | 0.087 | 0.053 | 0.046 | met | `signoff sim ... bias_loops` on commit a32d58f |
