@@ -51,6 +51,9 @@ START_SPACING_DEG = 20.0
 METHOD = "trap"
 MAX_STEP = 2e-12
 NGSPICE_ERRORS = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*singular matrix.*|.*simulation interrupted.*|.*aborted.*)$")
+# ngspice's note when gmin or source stepping has found the operating point after the plain
+# Newton start failed; a singular matrix printed before it was the start's, not the circuit's
+OP_STEPPING_DONE = re.compile(r"(?im)^note: .*stepping completed.*$")
 
 
 TRIM_KEYS = ("vcoarse", "vphase_mid", "vphase_low", "vphase_high")
@@ -183,6 +186,18 @@ def fill(deck, substitutions):
     return title, body
 
 
+def ngspice_errors(text):
+    """Error lines of an ngspice log.
+
+    A singular matrix at the operating point's first Newton step (a node held only by gates
+    of devices that the all-zero start leaves off) is not an error when ngspice then completed
+    the operating point by stepping; any singular matrix after that note still is.
+    """
+    stepped = OP_STEPPING_DONE.search(text)
+    return [match.group(0) for match in NGSPICE_ERRORS.finditer(text)
+            if not (stepped and match.start() < stepped.start() and "singular matrix" in match.group(0).lower())]
+
+
 def simulate(name, folder, title, body, params, settings, method=METHOD):
     """Run one deck in FOLDER after the signoff header and netlist; return its log text.
 
@@ -200,7 +215,7 @@ def simulate(name, folder, title, body, params, settings, method=METHOD):
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    errors = NGSPICE_ERRORS.findall(text)
+    errors = ngspice_errors(text)
     if done.returncode or errors:
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {errors[0] if errors else 'see ' + str(log)}")
     return text

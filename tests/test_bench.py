@@ -106,3 +106,25 @@ def test_off_grid_moves_by_whole_periods():
     assert bench.off_grid(20e-12) == pytest.approx(20e-12)
     assert bench.off_grid(0.0) == pytest.approx(period)
     assert bench.off_grid(50e-12) == pytest.approx(50e-12 + period)
+
+
+OP_START = """Warning: singular matrix:  check node xdut.vvar
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_start_recovered_by_stepping_is_not_an_error():
+    assert bench.ngspice_errors(OP_START + "No. of Data Rows : 47665\n") == []
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: singular matrix:  check node xdut.vvar\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed\nError: Transient op failed\nrun simulation(s) aborted\n",
+    OP_START + "Warning: singular matrix:  check node xdut.p1\n",
+    "Warning: singular matrix:  check node xdut.vvar\n",
+    OP_START + "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node xdut.p1\n",
+])
+def test_unrecovered_singular_matrix_and_failed_steps_are_errors(text):
+    assert bench.ngspice_errors(text)
