@@ -538,6 +538,31 @@ def population(parameters, count, seed, common_sigma_hz, core_sigma_hz, points=N
 
 # phase noise estimates
 
+def common_margin_hz(parameters, vphase, direction, limit_hz, resolution_hz=0.1e6):
+    """Largest common offset of all cores, up (direction +1) or down (-1), that keeps vphase locked.
+
+    Bisection between no offset and limit_hz, which must unlock the point; a point that is not
+    locked without an offset has no margin.
+    """
+    if direction not in (1, -1) or not limit_hz > resolution_hz > 0:
+        raise ModelError(f"margin search needs a direction of +1 or -1 and a limit above the resolution, "
+                         f"not {direction!r}, {limit_hz!r} and {resolution_hz!r} Hz")
+    count = len(parameters.amplitude_v)
+
+    def locked(offset_hz):
+        return solve(parameters, vphase, np.full(count, direction * offset_hz)).locked
+
+    if not locked(0.0):
+        return 0.0
+    if locked(limit_hz):
+        raise ModelError(f"vphase {vphase:g} V is still locked at a common offset of {direction * limit_hz / 1e6:+g} MHz")
+    low, high = 0.0, limit_hz
+    while high - low > resolution_hz:
+        middle = (low + high) / 2
+        low, high = (middle, high) if locked(middle) else (low, middle)
+    return low
+
+
 def leeson_dbc_hz(offset_hz, frequency_hz, tank_q, signal_power_w, noise_factor, temperature_k, flicker_corner_hz=0.0):
     """Leeson's estimate for one free-running core, in dBc/Hz."""
     floor = 2.0 * noise_factor * BOLTZMANN * temperature_k / signal_power_w
@@ -707,6 +732,23 @@ def run_population(parameters, args):
     print(f"spacing_sigma_deg = {sigma}")
 
 
+def run_margin(parameters, args):
+    drift = args.drift_mhz_per_k
+    if not (math.isfinite(drift) and drift != 0.0):
+        raise ModelError(f"--drift-mhz-per-k must be a finite, nonzero number, not {drift!r}")
+    limit = 4.0 * parameters.lock_range_hz
+    margins = {}
+    for name, vphase in zip(("mid", "high", "low"), control_points(parameters)):
+        for label, direction in (("up", 1), ("down", -1)):
+            margins[name, label] = common_margin_hz(parameters, vphase, direction, limit)
+            print(f"margin_{name}_{label}_mhz = {margins[name, label] / 1e6:.2f}")
+    # warming moves the cores by drift times the rise, so a negative drift spends the downward margin
+    warm, cold = ("down", "up") if drift < 0 else ("up", "down")
+    print(f"drift_mhz_per_k = {drift:g}")
+    print(f"span_warmer_k = {min(margins[name, warm] for name in ('mid', 'high', 'low')) / 1e6 / abs(drift):.1f}")
+    print(f"span_colder_k = {min(margins[name, cold] for name in ('mid', 'high', 'low')) / 1e6 / abs(drift):.1f}")
+
+
 def run_noise(parameters, args):
     vphase = args.vphase if args.vphase is not None else control_points(parameters)[0]
     bandwidth, rows = noise_estimates(parameters, vphase)
@@ -749,6 +791,13 @@ def main(argv=None):
     command.add_argument("--out", required=True, help="CSV to write")
     command.add_argument("--plot", help="PNG of the histograms")
     command.set_defaults(run=run_population)
+
+    command = commands.add_parser("margin", help="common offset that keeps each published point locked, "
+                                                 "and the temperature span of one trim for a given drift")
+    command.add_argument("parameters")
+    command.add_argument("--drift-mhz-per-k", type=float, required=True,
+                         help="free-running drift of the cores with temperature (MHz/K), from the core bench")
+    command.set_defaults(run=run_margin)
 
     command = commands.add_parser("noise", help="phase noise estimates at 100 kHz, 1 MHz and 10 MHz")
     command.add_argument("parameters")

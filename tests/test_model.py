@@ -292,3 +292,30 @@ def test_garbled_file_exits_1(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stderr.startswith("error: ")
+
+
+def test_common_margin_ends_at_the_lock_edge():
+    parameters = model.load(CASE)
+    mid, high, _ = model.control_points(parameters)
+    for vphase in (mid, high):
+        for direction in (1, -1):
+            margin = model.common_margin_hz(parameters, vphase, direction, 4 * parameters.lock_range_hz)
+            assert margin > 0
+            assert model.solve(parameters, vphase, np.full(3, direction * margin)).locked
+            assert not model.solve(parameters, vphase, np.full(3, direction * (margin + 0.2e6))).locked
+
+
+def test_common_margin_refuses_a_bad_search():
+    parameters = model.load(CASE)
+    with pytest.raises(ModelError, match="direction"):
+        model.common_margin_hz(parameters, model.control_points(parameters)[0], 0, 1e8)
+    with pytest.raises(ModelError, match="still locked"):
+        model.common_margin_hz(parameters, model.control_points(parameters)[0], 1, 1e6)
+
+
+@pytest.mark.parametrize("drift", ["0", "nan", "x"])
+def test_margin_command_refuses_a_bad_drift(drift):
+    done = subprocess.run([sys.executable, "-m", "shifter.model", "margin", str(CASE), "--drift-mhz-per-k", drift],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "drift" in done.stderr
