@@ -57,6 +57,11 @@ Core 1 swung 8 to 10 % above the others with the tripled injection
 Free-running start-up missed at slow_cold with the lower core 1 tail
    With ``Rtrim`` at 9.5 um the start-up bench at slow_cold never settled: without the reference core 1 swung 18 % below cores 2 and 3 (0.39 against 0.47 V peak across the tank at 38 ns), and the spacings held at -114.4 and -131.6 degrees, outside the row's 10 degree band (``signoff sim ... startup``, 40 ns). ``Rtrim`` was shortened to 6.5 um, and the start-up bench settles in 18.0, 24.8, 20.7 and 18.9 ns at tt, slow_cold, slow_hot and fast_hot. The lock bench then reads a mid-range spacing error of -2.23, -2.33, -3.56 and -2.77 degrees, and pushing at slow_hot 2.97 degrees against 2.94 at 9.5 um. One core 1 tail line cannot serve both the locked and the free-running state, so the ``spacing_offset`` row stays listed. A second trim that tracks it (such as a frequency offset of core 1, or a correction taken from the injection current) would be needed to meet the ``spacing_offset`` row.
 
+Which spacing carries the mid-range error
+   The lock bench prints each core's phase against the reference, so the three spacing errors can be read apart: e12, e23 and e31, each spacing's size less 120 degrees, which sum to zero. They split into two patterns, a times (-1, +2, -1), core 1 against the other two, and b times (0, -1, +1), core 3 displaced between its neighbours. At ``Rtrim`` 6.5 um (lock bench of the run on commit 7042efd) a is -0.43, -0.53, -0.19 and -0.32 degree and b +1.37, +1.27, +3.18 and +2.13 degrees at tt, slow_cold, slow_hot and fast_hot, core 1 swinging 2.3 to 3.5 % above the mean of the three, core 2 1.9 to 3.0 % below and core 3 0.4 to 0.5 % below. With ``Rtrim`` at 7.5 um (scratch copy of the whole circuit, same trim table, lock bench at the four corners) a comes to -0.01 to +0.21 degree, and b stays at +1.36, +1.27, +2.85 and +2.09 degrees: core 1's tail line moves a alone, by 0.38 to 0.54 degree per um. A 1 fF capacitor to vss on both nodes of one core (ideal capacitors in scratch copies, lock bench at tt, vcoarse raised 2.9 mV for the common shift) moves a by -1.08, +0.07 and -0.54 degree and b by -2.07, -0.43 and -0.46 degree for core 1, core 2 and core 3; at the four corners the core 1 capacitor moved the reported error, that of the furthest spacing e23, by -0.03 to -0.13 degree.
+
+   A fixed detuning of one core therefore cancels b at one corner only, and b differs by 1.9 degrees between slow_cold and slow_hot, against a row of 0.5 degree either side. b grows with the swing (0.24 V per side at slow_cold, 0.31 V at slow_hot), more than in proportion, which points at the swing's pull on each core's frequency through the varactors and the pair rather than at the phase of the injection. A knob that follows the swing, such as a level loop that holds the three swings equal, was not tried. This is the fourth attempt recorded on the row with the tripled injection; ``spacing_offset`` and ``spacing_sigma``, which the same b makes bimodal, stay listed.
+
 Bias
 ----
 
@@ -160,6 +165,9 @@ Output at the far end of the sweep fell below the target
 
 Benches
 -------
+
+A recovered operating point failed a mismatch sample
+   In the run of ``bash .ci/run`` on commit 7042efd, mismatch sample 6 at slow_cold printed no figures, so ``locked_span`` had no value there and the sign-off failed. ngspice had met a singular matrix at ``xdut.vvar`` on the operating point's first Newton step, completed the operating point by dynamic gmin stepping, and then ran the whole 85 ns transient (47,665 rows written). The bench took any line with 'singular matrix' as a failed run. The operating point it reached put ``vvar`` at 0.8872 V, ``vbank`` at 0.8808 V and the core tail line at 0.6283 V, against 0.8866, 0.8804 and 0.6298 V in sample 5 and 0.8864, 0.8795 and 0.6296 V in sample 7 (the runs' operating point prints). The node is held only by gates and by the follower's source, which the all-zero start of Newton leaves off, so the start, not the circuit, was singular. The bench now takes a singular matrix as recovered only when ngspice's note that gmin or source stepping completed follows it, and any later singular matrix, 'timestep too small', an error line or an abort still fails the run (``shifter.bench.ngspice_errors``, unit tests with the recovered and four failing logs).
 
 Planted ring fault stopped ngspice instead of failing the start-up row
    With the ring wired straight the in-phase mode wins and swings about 0.9 V per side, which drives the amplifier bases from 0.25 to 1.92 V while their collectors fall to 0.21 V. At a 1 ps maximum step ngspice stopped at 26 ns with 'timestep too small' in an npn13G2 of the amplifier, and a run that stops is no catch. Tighter iteration limits, a shunt resistance and trapezoidal integration did not help; reltol 1e-3 or a 0.5 ps maximum step did. The start-up bench now runs at 0.5 ps, and the other benches stay at 1 ps, because the trim table holds only for the step that it was searched with.
@@ -855,3 +863,8 @@ Design runs outside CI for the shielded core and the supply-rejecting bias block
 Design runs outside CI, for scale: ``make spread`` with four samples at tt took 14.4 minutes of wall time and 49.5 CPU minutes before these changes, and the trim search on the extracted core took 26 to 30 minutes a corner with the four corners side by side.
 
 Design runs outside CI for the tripled injection, wall time from the run folders (CPU was not timed separately): the coarse-only trim search took 20 to 25 minutes a corner with the new free-running runs and four corners side by side, the full search 28 minutes a corner, a lock run 3 to 7 minutes and a start-up run 5 to 8 minutes with up to twelve ngspice runs sharing the 8 cores. ``signoff run`` on commit 4de8f47, with ``make model-parameters`` niced beside it, had printed the lock, phase and 38 mismatch runs after 50 minutes and was stopped, and ``make model-parameters`` reached the signoff time-out of its bench (40 minutes) under that load twice, so the parameter files in ``doc/model/`` are still those of commit a8b9cd4. ``bash .ci/run`` on commit c5d1717 (fresh clone, empty HOME, a copy of the shared folder beside it) was stopped after 35 minutes, with 33 of its 40 mismatch runs started, once those runs showed the spacing sigma at tt over its row. The run on commit 7042efd, which lists that row, was still running when these notes were last written, so no wall or CPU minutes of a whole run of this circuit are recorded. Scaled by simulated time from the run on commit 35753eb, a whole run of this circuit comes to about 290 CPU minutes, against the 200 that a 2-core machine allows within CI's 120 minutes (an estimate, not a measurement).
+
+Cost of one simulated nanosecond of the whole circuit
+   On an idle machine the lock bench at tt (40 ns, trapezoidal at a 2 ps maximum step) took 134.6 s of wall time and 134.7 s of user CPU, 3.4 CPU seconds a simulated nanosecond (``signoff sim ... lock --corner tt`` on commit 7042efd's circuit). A 5 ns copy of that run with ngspice's ``rusage all`` held 2,857 time points and 9,985 Newton iterations, none rejected, and spent 13.3 of its 16.5 s loading the devices: 124 NMOS and 15 PMOS instances (84 of them the core's finger groups), 3 npn, 37 rppd and 40 MIM capacitors. The step sits at its 2 ps bound nearly throughout. With a 3 ps or 4 ps bound the same run held 2,061 or 1,347 time points and took 12.1 or 9.2 s, but trapezoidal integration lowers an LC tank's frequency by about (omega h)^2 / 12, some 6.7 MHz at 2 ps, 15 MHz at 3 ps and 27 MHz at 4 ps at 8 GHz (from the formula, not simulated), and the trim table and every phase hang on that frequency, so the bound stays at 2 ps. The schedules of the rows then set the CPU: the 40 mismatch runs of 85 ns alone come to 3,400 simulated nanoseconds, about 190 CPU minutes, the eight half-sweeps of the phase bench to 1,240 ns, about 70 minutes, and the start-up bench runs gear at a 0.5 ps bound (note on the planted ring fault).
+
+   From the tank start the lock run's output phase read 124.8 degrees at 3 ns, 111.99 at 10 ns, 109.88 at 15 ns and 109.62 at 20 ns, and stayed within 0.06 degree of 109.59 from 20 to 69 ns, while ``vvar`` rose 2.9 mV from its operating point and was within 0.1 mV of its final value from 10 ns on, and every other bias line moved by at most 2.5 mV and was within 0.1 mV of its final value from 5 ns on (scratch copy of the lock run at tt, 70 ns, bias lines saved). A first settle of 20 ns in place of 30 ns would therefore serve the lock bench at tt, and would save about 560 simulated nanoseconds of the CI run; it was not taken, because the mismatch bench's published ends moved by 1.0 degree with a first settle of 15 ns (note on settles) and no mismatch run with 20 ns was made.
