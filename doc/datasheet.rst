@@ -188,7 +188,7 @@ Mismatch
 
 Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of ``bash .ci/run`` on commit 7042efd, read while it ran, with 10 samples at tt and 9 each at slow_cold and slow_hot printed and none yet at fast_hot). Every sample printed locks at mid-range and at both published ends, with at least 24.8 dB of 8 GHz and 28.2 dB of 16 GHz rejection, and spans 241 to 263 degrees between the ends. The spacing sigma at tt reads 2.51 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.23 degrees makes the signed error of the furthest spacing bimodal.
 
-The model's population of 10,000 samples at each corner gives the yield (``make population``, ``doc/model.rst``). Its parameter files and the population were made for the circuit of commit a8b9cd4 (0.25 mA injection, 5 um fine bank) and were not repeated for this edition, so the following figures describe that circuit. With the common and per-core frequency spread of the transistor runs, 82.8 % of parts lock at all three published points at tt, 90.1 % at slow_cold, 80.0 % at slow_hot and 78.4 % at fast_hot, and every part that locks meets both rejection limits and the 240 degree span. A part that fails loses lock at a published end.
+The model's population of 10,000 samples at each corner gives the yield (``make population`` on the parameter files of commit 1042d26, ``doc/model.rst``), with the common and per-core frequency spread measured on the transistors of the earlier circuit (commit a8b9cd4, 5.9 MHz of common spread at tt), which was not measured again on this circuit, whose wider fine bank and injection pair add devices of their own. All 10,000 parts lock at all three published points at tt and slow_cold, and 9,999 at slow_hot and fast_hot, where one draw with a common offset of -19.2 MHz loses the lower end. Every part that locks meets both rejection limits (24.2 dB at 8 GHz and 28.8 dB at 16 GHz at worst, slow_hot) and the 240 degree span (250 degrees at worst, slow_cold). The model holds no mid-range spacing offset, so its spacing sigma (1.24 to 1.59 degrees) is not the transistors' figure.
 
 .. image:: population_tt.png
 
@@ -205,7 +205,7 @@ The trim table holds one ``vcoarse`` for each corner at that corner's temperatur
 Phase noise
 -----------
 
-The locked phase noise is an estimate from the model, on the parameter files of commit a8b9cd4 (0.25 mA injection), not repeated for this edition: Leeson's formula for one free-running core with the noise factor from ``.noise`` at the operating point, and the reference, 9.5 dB up, inside the lock bandwidth of 23 to 28 MHz. The reference is an assumed synthesizer (-110, -125 and -145 dBc/Hz at 100 kHz, 1 MHz and 10 MHz at 8 GHz), since the testbench's source is noiseless.
+The locked phase noise is an estimate from the model on the parameter files in ``doc/model/`` (``make model-parameters`` on commit 1042d26, this circuit): Leeson's formula for one free-running core with the noise factor from ``.noise`` at the operating point, and the reference, 9.5 dB up, inside the lock bandwidth of 67 to 82 MHz. The reference is an assumed synthesizer (-110, -125 and -145 dBc/Hz at 100 kHz, 1 MHz and 10 MHz at 8 GHz), since the testbench's source is noiseless (``python3 -m shifter.model noise doc/model/CORNER.toml``, mid-range).
 
 .. list-table::
    :header-rows: 1
@@ -213,11 +213,11 @@ The locked phase noise is an estimate from the model, on the parameter files of 
    * - offset
      - estimated output phase noise at 24 GHz (dBc/Hz), tt / slow_cold / slow_hot / fast_hot
    * - 100 kHz
-     - -100.2 / -100.3 / -100.3 / -100.2
+     - -100.4 / -100.4 / -100.4 / -100.4
    * - 1 MHz
-     - -111.3 / -111.8 / -111.6 / -110.8
+     - -114.7 / -114.8 / -114.7 / -114.5
    * - 10 MHz
-     - -114.1 / -114.8 / -114.6 / -113.3
+     - -122.2 / -123.0 / -122.6 / -121.5
 
 Layout
 ------

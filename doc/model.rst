@@ -43,7 +43,7 @@ Parameters
    * - reference noise
      - not simulated. The testbench's source is noiseless, so the estimate assumes an 8 GHz synthesizer of -100, -110, -125 and -145 dBc/Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, which a system replaces with its own reference.
 
-``make model-parameters`` runs the ``parameters`` bench at the four corners and keeps its files in ``doc/model/``. They gave:
+``make model-parameters`` runs the ``parameters`` bench at the four corners and keeps its files in ``doc/model/``. On commit 1042d26 (the circuit of commit c5d1717: tripled injection, 10.5 um fine bank, 6.5 um ``Rtrim``, extracted core) they gave:
 
 .. list-table::
    :header-rows: 1
@@ -54,52 +54,52 @@ Parameters
      - slow_hot
      - fast_hot
    * - ring lock range (MHz)
-     - 24.9
-     - 28.5
-     - 23.1
-     - 23.1
+     - 72.2
+     - 82.4
+     - 66.9
+     - 67.1
    * - single-core lock range L / 2 pi (MHz)
-     - 74.6
-     - 85.4
-     - 69.2
-     - 69.3
+     - 216.7
+     - 247.2
+     - 200.8
+     - 201.4
    * - injection phase psi (deg)
-     - 168.4
-     - 168.4
-     - 167.6
-     - 168.6
+     - 169.6
+     - 169.6
+     - 169.1
+     - 169.8
    * - ring coupling K / 2 pi (GHz)
-     - 0.675
-     - 0.672
-     - 0.536
-     - 0.648
+     - 0.710
+     - 0.706
+     - 0.583
+     - 0.688
    * - 1 / (2 R C) from the ring resistors (GHz)
      - 1.613
      - 1.657
      - 1.209
      - 1.586
    * - output phase (deg)
-     - -32.0
-     - -51.0
-     - -63.9
-     - -16.3
+     - -32.5
+     - -51.5
+     - -64.2
+     - -16.9
    * - r_1, r_2 (dB)
-     - -4.7, -20.3
-     - -4.3, -16.6
-     - -2.7, -13.2
-     - -4.4, -19.7
+     - -4.7, -20.7
+     - -4.2, -16.9
+     - -2.6, -13.5
+     - -4.4, -19.9
    * - core 1 swing (V)
-     - 0.266
-     - 0.233
-     - 0.304
-     - 0.287
+     - 0.264
+     - 0.231
+     - 0.301
+     - 0.286
    * - noise factor, inductor Q
-     - 24.7, 15.0
-     - 29.6, 18.4
-     - 17.0, 12.2
-     - 20.6, 12.2
+     - 26.3, 15.0
+     - 31.5, 18.4
+     - 18.3, 12.2
+     - 21.9, 12.2
 
-The measured ring coupling is 2.4 times weaker than the ring resistors give. The phase equations leave out that a core's swing follows the in-phase part of its ring currents and its frequency follows its swing, and the measured figure takes that in (design notes, Adler model).
+The measured ring coupling is 2.1 to 2.3 times weaker than the ring resistors give. The phase equations leave out that a core's swing follows the in-phase part of its ring currents and its frequency follows its swing, and the measured figure takes that in (design notes, Adler model).
 
 Agreement with the transistors
 ------------------------------
@@ -131,7 +131,7 @@ The ``model`` bench runs the whole circuit at mid-range and at both published en
 Dense sweeps
 ------------
 
-``make sweep`` solves the model at 1 mV steps from 0.10 to 1.00 V at each corner on the files in ``doc/model/`` (``python3 -m shifter.model sweep doc/model/CORNER.toml --step 0.001``). The model reads a point as locked up to the true lock edge, where the phase bench's 35 ns of settling does not, so its range is wider than the transistors' (377 to 499 degrees).
+``make sweep`` solves the model at 1 mV steps from 0.10 to 1.00 V at each corner on the files in ``doc/model/`` (``python3 -m shifter.model sweep doc/model/CORNER.toml --step 0.001``). With the tripled injection the fine bank reaches less than the lock range, so the model stays locked over the whole control range at every corner, and its output range is that of the fine bank.
 
 .. list-table::
    :header-rows: 1
@@ -142,37 +142,37 @@ Dense sweeps
      - slow_hot
      - fast_hot
    * - locked control range (V)
-     - 0.148 to 0.641
-     - 0.100 to 0.816
-     - 0.188 to 0.655
-     - 0.172 to 0.648
+     - 0.10 to 1.00
+     - 0.10 to 1.00
+     - 0.10 to 1.00
+     - 0.10 to 1.00
    * - output phase range (deg)
-     - 539
-     - 536
-     - 542
-     - 542
+     - 402
+     - 349
+     - 466
+     - 441
    * - worst 8 GHz rejection (dB)
-     - 36.5
-     - 35.0
-     - 33.0
-     - 36.2
+     - 28.5
+     - 27.7
+     - 24.5
+     - 28.1
    * - worst 16 GHz rejection (dB)
-     - 46.0
-     - 41.2
+     - 38.3
+     - 34.2
+     - 29.0
      - 37.5
-     - 45.5
    * - worst spacing error (deg)
-     - -4.50
-     - -5.10
-     - -5.31
-     - -4.46
+     - -11.34
+     - -11.70
+     - -14.17
+     - -11.41
 
-The worst rejection falls at the lock edges. At slow_cold the lower edge lies below 0.10 V, so the sweep ends there.
+The worst rejection and spacing error fall at 0.10 V, the far end of the fine range, where the ring carries the largest detuning. The phase bench on the transistors reaches only 0.30 V either side of mid-range.
 
 Mismatch population
 -------------------
 
-``make population`` draws 10,000 samples at each corner (seed 1), each with one offset common to the three cores and one of each core's own, and solves them at mid-range and at both published ends. The transistor runs give 5.9 MHz of common free-running spread (centre bench, 8 samples at tt) and 1.35 degrees of spacing sigma at mid-range (mismatch bench, 10 samples at tt). 5.5 MHz for each core's own offset and 5.0 MHz in common give both on the model at tt (5.9 MHz of total common spread and 1.24 degrees). The spread of the swings is not drawn. A sample that does not lock at a point reads 0 dB of rejection and 0 degrees of span.
+``make population`` draws 10,000 samples at each corner (seed 1), each with one offset common to the three cores and one of each core's own, and solves them at mid-range and at both published ends. The offsets are those chosen for the circuit of commit a8b9cd4, whose transistor runs gave 5.9 MHz of common free-running spread (centre bench, 8 samples at tt) and 1.35 degrees of spacing sigma at mid-range (mismatch bench, 10 samples at tt): 5.5 MHz for each core's own offset and 5.0 MHz in common. The spread was not measured again on this circuit, whose wider fine bank and injection pair add devices of their own. The model holds no mid-range spacing offset, so its spacing sigma does not show the transistors' bimodal 2.5 degrees (``spacing_sigma`` in ``signoff/pending``). The spread of the swings is not drawn. A sample that does not lock at a point reads 0 dB of rejection and 0 degrees of span. On the files of commit 1042d26:
 
 .. list-table::
    :header-rows: 1
@@ -183,32 +183,32 @@ Mismatch population
      - slow_hot
      - fast_hot
    * - samples locked at all three points
-     - 8,280
-     - 9,013
-     - 7,998
-     - 7,842
+     - 10,000
+     - 10,000
+     - 9,999
+     - 9,999
    * - samples meeting 20 dB at 8 and 16 GHz and a 240 degree span
-     - 8,280
-     - 9,013
-     - 7,998
-     - 7,842
+     - 10,000
+     - 10,000
+     - 9,999
+     - 9,999
    * - worst locked sample, 8 and 16 GHz rejection (dB)
-     - 34.7, 44.1
-     - 33.1, 39.3
-     - 31.0, 35.3
-     - 34.1, 43.3
+     - 27.5, 37.1
+     - 26.3, 32.6
+     - 24.2, 28.8
+     - 27.6, 37.0
    * - locked span of the locked samples (deg)
-     - 268 to 342
-     - 262 to 339
-     - 268 to 342
-     - 271 to 345
+     - 257 to 309
+     - 250 to 277
+     - 257 to 309
+     - 263 to 328
    * - spacing error sigma at mid-range (deg)
      - 1.24
-     - 1.25
-     - 1.56
-     - 1.32
+     - 1.24
+     - 1.59
+     - 1.29
 
-Every sample that fails does so by losing lock at a published end. The ends sit at 0.69 of the lock range on nominal devices, and a common shift of about 1.3 sigma takes one of them past the lock edge, so 78 to 90 % of parts lock over the published range. The transistor runs agree in kind: 1 of 10 samples at each corner lost lock at the lower end. Every locked sample meets both rejection rows and the span row.
+The one sample that fails at slow_hot and at fast_hot is the same draw, a common offset of -19.2 MHz (3.8 sigma of the common draw), which takes the lower end past the lock edge. On nominal devices the ends lie at 0.55 to 0.69 of the ring's lock range from its centre, as before the injection was tripled, but the tripled range leaves 21 to 36 MHz of common shift to the nearer edge (``python3 -m shifter.model margin``), against about 8 MHz then, when 78 to 90 % of parts locked over the published range.
 
 Phase noise estimate
 --------------------
@@ -223,16 +223,16 @@ Phase noise estimate
      - reference at 8 GHz (dBc/Hz)
      - locked output at 24 GHz, tt / slow_cold / slow_hot / fast_hot (dBc/Hz)
    * - 100 kHz
-     - -75.1 (tt)
+     - -74.7 (tt)
      - -110.0
-     - -100.2 / -100.3 / -100.3 / -100.2
+     - -100.4 / -100.4 / -100.4 / -100.4
    * - 1 MHz
-     - -95.1 (tt)
+     - -94.7 (tt)
      - -125.0
-     - -111.3 / -111.8 / -111.6 / -110.8
+     - -114.7 / -114.8 / -114.7 / -114.5
    * - 10 MHz
-     - -115.1 (tt)
+     - -114.7 (tt)
      - -145.0
-     - -114.1 / -114.8 / -114.6 / -113.3
+     - -122.2 / -123.0 / -122.6 / -121.5
 
-The lock bandwidth is 23 to 28 MHz, so the output follows the reference at the first two offsets, and at 10 MHz the free-running core already adds most of the noise.
+On the files of commit 1042d26 the lock bandwidth is 67 to 82 MHz, so the output follows the reference at the first two offsets, and at 10 MHz the free-running core, held down by about 17 dB by the lock, still sets most of the noise.
