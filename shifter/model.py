@@ -536,7 +536,7 @@ def population(parameters, count, seed, common_sigma_hz, core_sigma_hz, points=N
     return Population(common, core, spacing, reject_8g, reject_16g, span, locked)
 
 
-# phase noise estimates
+# common margin to the lock edge
 
 def common_margin_hz(parameters, vphase, direction, limit_hz, resolution_hz=0.1e6):
     """Largest common offset of all cores, up (direction +1) or down (-1), that keeps vphase locked.
@@ -562,6 +562,8 @@ def common_margin_hz(parameters, vphase, direction, limit_hz, resolution_hz=0.1e
         low, high = (middle, high) if locked(middle) else (low, middle)
     return low
 
+
+# phase noise estimates
 
 def leeson_dbc_hz(offset_hz, frequency_hz, tank_q, signal_power_w, noise_factor, temperature_k, flicker_corner_hz=0.0):
     """Leeson's estimate for one free-running core, in dBc/Hz."""
