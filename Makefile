@@ -54,7 +54,8 @@ layout-plot: build/layout/oscillator_core.gds
 unit:
 	python3 -m pytest -q tests
 
-CONFIGS := $(filter-out %.limits.toml signoff/trim.toml,$(wildcard signoff/*.toml))
+# the sign-off configurations; the other TOML files in signoff/ are the limits and the bench tables
+CONFIGS := signoff/oscillator_core.toml signoff/phase_shifter.toml
 
 signoff: netlists layout extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
