@@ -77,7 +77,7 @@ The output turns about 0.9 degrees per mV of ``vphase`` near mid-range at tt (tr
 Performance
 -----------
 
-Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic, for the circuit of commit c5d1717. The sign-off run on that circuit had not finished when this edition was written, so the source column names the run: (a) ``signoff run`` on commit c5d1717, stopped during its mismatch bench after 24 of the 40 samples, (c) ``signoff sim`` of the single bench on the same netlists, (d) ``signoff sim`` on commit 3a71f4f, which differs only in a 9.5 um ``Rtrim``, and (e) the single-core bench on commit 9c781e0, before the fine bank was widened.
+Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic, for the circuit of commit c5d1717. They come from the run of ``bash .ci/run`` on commit be2fa85 (fresh clone, a copy of the shared folder beside it, empty HOME), which changes no circuit, bench or table that the rows read. The single-core bench holds no drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -95,84 +95,84 @@ Whole-circuit figures are simulated with the oscillator core from its drawn layo
      - 0.001
      - 0.007
      - 0.005
-     - extracted core, (a)
+     - extracted core
    * - output phase range, contiguous locked steps (deg)
      - at least 240
      - 381
      - 358
      - 371
      - 353
-     - extracted core, (a)
+     - extracted core
    * - lowest 24 GHz output into 50 ohm (dBm)
      - at least -20
      - -9.3
      - -11.6
      - -11.8
      - -8.2
-     - extracted core, (a)
+     - extracted core
    * - output ripple over the range (dB)
      - at most 3
      - 0.39
      - 0.46
      - 0.45
      - 0.29
-     - extracted core, (a)
+     - extracted core
    * - 8 GHz rejection, worst locked step (dB)
      - at least 20
      - 26.3
      - 24.9
      - 24.6
      - 28.0
-     - extracted core, (a)
+     - extracted core
    * - 16 GHz rejection, worst locked step (dB)
      - at least 20
      - 37.4
      - 31.4
      - 28.6
      - 49.5
-     - extracted core, (a)
+     - extracted core
    * - start-up into the 120 degree mode (ns)
      - at most 30
      - 18.0
      - 24.8
      - 20.7
      - 18.9
-     - extracted core, (c)
+     - extracted core
    * - supply power (mW)
      - at most 50 at tt
      - 29.9
-     -
-     -
-     -
-     - extracted core, (a)
+     - 23.0
+     - 24.7
+     - 37.4
+     - extracted core
    * - spacing error sigma at mid-range, 10 samples (deg)
-     - at most 2
-     - 2.51
+     - at most 2 at tt
+     - 2.65
      -
      -
      -
-     - extracted core, (a)
+     - extracted core
    * - samples locked at all three published points
      - every one
      - 10 of 10
-     - 9 of 9 run
-     - 9 of 9 run
-     - not yet run
-     - extracted core, (a)
+     - 10 of 10
+     - 10 of 10
+     - 10 of 10
+     - extracted core
    * - ring lock range, single-core bench (MHz)
      - at least 60 (project)
-     - 79.8
-     - 91.5
-     - 71.7
-     - 73.3
-     - schematic, (e)
+     - 83.7
+     - 97.7
+     - 74.5
+     - 75.7
+     - schematic
    * - model minus transistor output phase, worst published point (deg)
      - at most 10 at tt
-     - 2.5
+     - 3.7
      -
      -
      -
-     - model and extracted core, (d)
+     - model and extracted core
 
 The output phase range counts the contiguous steps of 0.05 V that the phase bench reads as locked after 15 ns of settling, the run starting from the tanks' locked waveforms. Beyond about 180 degrees from mid-range at slow_cold and fast_hot the sweep reaches the end of the fine range rather than the lock edge.
 
@@ -181,12 +181,12 @@ Phase, rejection and power against control
 
 .. image:: phase_curve.png
 
-Points are the phase bench's steps on the transistors (``bash .ci/run`` on commit 7042efd, extracted core), hollow where the bench reads a step as unlocked. The rejection panel shows 8 GHz (circles) and 16 GHz (crosses) below the 24 GHz output, and the power panel the 24 GHz output into 50 ohm. The model's sweep is not drawn, because its parameter files are still those of commit a8b9cd4.
+Points are the phase bench's steps on the transistors (``bash .ci/run`` on commit be2fa85, extracted core), hollow where the bench reads a step as unlocked, and the lines the model's output phase at 1 mV steps on the parameter files in ``doc/model/`` (commit 1042d26). The rejection panel shows 8 GHz (circles) and 16 GHz (crosses) below the 24 GHz output, and the power panel the 24 GHz output into 50 ohm.
 
 Mismatch
 --------
 
-Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of ``bash .ci/run`` on commit 7042efd, read while it ran, with 10 samples at tt and 9 each at slow_cold and slow_hot printed and none yet at fast_hot). Every sample printed locks at mid-range and at both published ends, with at least 24.8 dB of 8 GHz and 28.2 dB of 16 GHz rejection, and spans 241 to 263 degrees between the ends. The spacing sigma at tt reads 2.51 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.23 degrees makes the signed error of the furthest spacing bimodal.
+Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of ``bash .ci/run`` on commit be2fa85). All 40 samples lock at mid-range and at both published ends, with at least 24.8 dB of 8 GHz and 28.1 dB of 16 GHz rejection (slow_hot sample 8), and span 241 to 265 degrees between the ends. The spacing sigma at tt reads 2.65 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.23 degrees makes the signed error of the furthest spacing bimodal.
 
 The model's population of 10,000 samples at each corner gives the yield (``make population`` on the parameter files of commit 1042d26, ``doc/model.rst``), with the common and per-core frequency spread measured on the transistors of the earlier circuit (commit a8b9cd4, 5.9 MHz of common spread at tt), which was not measured again on this circuit, whose wider fine bank and injection pair add devices of their own. All 10,000 parts lock at all three published points at tt and slow_cold, and 9,999 at slow_hot and fast_hot, where one draw with a common offset of -19.2 MHz loses the lower end. Every part that locks meets both rejection limits (24.2 dB at 8 GHz and 28.8 dB at 16 GHz at worst, slow_hot) and the 240 degree span (250 degrees at worst, slow_cold). The model holds no mid-range spacing offset, so its spacing sigma (1.24 to 1.59 degrees) is not the transistors' figure.
 
@@ -195,12 +195,38 @@ The model's population of 10,000 samples at each corner gives the yield (``make 
 Supply pushing
 --------------
 
-A 10 mV step of ``vdd`` at mid-range turns the output by 2.97 degrees at slow_hot (``signoff sim ... pushing`` on commit c5d1717), and by 0.96, 0.95 and 0.91 degrees at tt, slow_cold and fast_hot with the 9.5 um ``Rtrim`` of commit 3a71f4f, where slow_hot read 2.94 degrees. The output stays locked. The project's limit is 3 degrees.
+A 10 mV step of ``vdd`` at mid-range turns the output by 0.99, 1.05, 2.97 and 0.97 degrees at tt, slow_cold, slow_hot and fast_hot (``pushing`` bench of ``bash .ci/run`` on commit be2fa85), and the output stays locked. The project's limit is 3 degrees.
 
 Temperature span of one trim
 ----------------------------
 
-The trim table holds one ``vcoarse`` for each corner at that corner's temperature. For the circuit of commit a8b9cd4 (0.25 mA injection) the core bench read a free-running drift of 1.14 MHz/K at tt, 0.62 at slow_cold, 1.03 at slow_hot and 1.18 at fast_hot, and the model kept both published ends locked over the corner temperature plus or minus 6.9 K at tt, 15.3 K at slow_cold, 7.0 K at slow_hot and 6.0 K at fast_hot. With the 10.5 um fine bank the core bench read 0.81, 0.39, 0.93 and 0.94 MHz/K at tt, slow_cold, slow_hot and fast_hot (runs made while the fine bank was sized, with the earlier injection), and each end lies at about 0.69 of a lock range of 72 to 91 MHz, so about 19 to 24 MHz of common shift, or roughly 20 K at the hot corners and tt, separates an end from 0.95 of the lock range. That is a hand estimate from the two figures, not a run of the model, which was not repeated for this circuit. A part whose temperature moves further must have its coarse tune set again.
+The trim table holds one ``vcoarse`` for each corner at that corner's temperature. The core bench reads a free-running drift of -1.135 MHz/K at tt, -0.762 at slow_cold, -1.084 at slow_hot and -1.137 at fast_hot (``core`` bench of ``bash .ci/run`` on commit be2fa85, runs 10 K either side of the corner temperature). The model finds the common shift of the three cores that takes each published point to its lock edge (``python3 -m shifter.model margin doc/model/CORNER.toml --drift-mhz-per-k D``, parameter files of commit 1042d26), and the smaller of the three points' margins, over the drift, gives the span:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - common shift to the nearer lock edge, upper end / lower end (MHz)
+     - warmer than the corner (K)
+     - colder than the corner (K)
+   * - tt
+     - 30.5 / 25.0
+     - 22.0
+     - 26.8
+   * - slow_cold
+     - 35.7 / 31.2
+     - 41.0
+     - 46.9
+   * - slow_hot
+     - 30.1 / 22.0
+     - 20.3
+     - 27.8
+   * - fast_hot
+     - 28.7 / 20.8
+     - 18.3
+     - 25.3
+
+Warming lowers the cores' frequency, which carries the lower end towards its edge first. The span is counted to the model's lock edge with nominal devices and the drift of the free-running core alone; the lock range's own change with temperature is not counted, and a part's mismatch (5.9 MHz of common spread on the earlier circuit, ``doc/model.rst``) shortens it. A part whose temperature moves further must have its coarse tune set again.
 
 Phase noise
 -----------
@@ -256,4 +282,4 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
 Model
 -----
 
-The Adler model in ``shifter/model.py`` and its parameters are described in ``doc/model.rst``. Its output phase agrees with the transistors within 2.5 degrees at mid-range and both published ends at tt (``model`` bench on commit 3a71f4f, 9.5 um ``Rtrim``; 7.7 degrees on the circuit of commit a8b9cd4).
+The Adler model in ``shifter/model.py`` and its parameters are described in ``doc/model.rst``. Its output phase agrees with the transistors within 3.7 degrees at mid-range and both published ends at tt (``model`` bench of ``bash .ci/run`` on commit be2fa85).

@@ -167,7 +167,7 @@ Benches
 -------
 
 A recovered operating point failed a mismatch sample
-   In the run of ``bash .ci/run`` on commit 7042efd, mismatch sample 6 at slow_cold printed no figures, so ``locked_span`` had no value there and the sign-off failed. ngspice had met a singular matrix at ``xdut.vvar`` on the operating point's first Newton step, completed the operating point by dynamic gmin stepping, and then ran the whole 85 ns transient (47,665 rows written). The bench took any line with 'singular matrix' as a failed run. The operating point it reached put ``vvar`` at 0.8872 V, ``vbank`` at 0.8808 V and the core tail line at 0.6283 V, against 0.8866, 0.8804 and 0.6298 V in sample 5 and 0.8864, 0.8795 and 0.6296 V in sample 7 (the runs' operating point prints). The node is held only by gates and by the follower's source, which the all-zero start of Newton leaves off, so the start, not the circuit, was singular. The bench now takes a singular matrix as recovered only when ngspice's note that gmin or source stepping completed follows it, and any later singular matrix, 'timestep too small', an error line or an abort still fails the run (``shifter.bench.ngspice_errors``, unit tests with the recovered and four failing logs).
+   In the runs of ``bash .ci/run`` on commits 7042efd and d5b68c8 (the same circuit and benches), mismatch sample 6 at slow_cold printed no figures, so ``locked_span`` had no value there and the sign-off failed. ngspice had met a singular matrix at ``xdut.vvar`` on the operating point's first Newton step, completed the operating point by dynamic gmin stepping, and then ran the whole 85 ns transient (47,665 rows written). The bench took any line with 'singular matrix' as a failed run. The operating point it reached put ``vvar`` at 0.8872 V, ``vbank`` at 0.8808 V and the core tail line at 0.6283 V, against 0.8866, 0.8804 and 0.6298 V in sample 5 and 0.8864, 0.8795 and 0.6296 V in sample 7 (the runs' operating point prints). The node is held only by gates and by the follower's source, which the all-zero start of Newton leaves off, so the start, not the circuit, was singular. The bench now takes a singular matrix as recovered only when ngspice's note that gmin or source stepping completed follows it, and any later singular matrix, 'timestep too small', an error line or an abort still fails the run (``shifter.bench.ngspice_errors``, unit tests with the recovered and four failing logs).
 
 Planted ring fault stopped ngspice instead of failing the start-up row
    With the ring wired straight the in-phase mode wins and swings about 0.9 V per side, which drives the amplifier bases from 0.25 to 1.92 V while their collectors fall to 0.21 V. At a 1 ps maximum step ngspice stopped at 26 ns with 'timestep too small' in an npn13G2 of the amplifier, and a run that stops is no catch. Tighter iteration limits, a shunt resistance and trapezoidal integration did not help; reltol 1e-3 or a 0.5 ps maximum step did. The start-up bench now runs at 0.5 ps, and the other benches stay at 1 ps, because the trim table holds only for the step that it was searched with.
@@ -862,7 +862,9 @@ Design runs outside CI for the shielded core and the supply-rejecting bias block
 
 Design runs outside CI, for scale: ``make spread`` with four samples at tt took 14.4 minutes of wall time and 49.5 CPU minutes before these changes, and the trim search on the extracted core took 26 to 30 minutes a corner with the four corners side by side.
 
-Design runs outside CI for the tripled injection, wall time from the run folders (CPU was not timed separately): the coarse-only trim search took 20 to 25 minutes a corner with the new free-running runs and four corners side by side, the full search 28 minutes a corner, a lock run 3 to 7 minutes and a start-up run 5 to 8 minutes with up to twelve ngspice runs sharing the 8 cores. ``signoff run`` on commit 4de8f47, with ``make model-parameters`` niced beside it, had printed the lock, phase and 38 mismatch runs after 50 minutes and was stopped, and ``make model-parameters`` reached the signoff time-out of its bench (40 minutes) under that load twice, so the parameter files in ``doc/model/`` are still those of commit a8b9cd4. ``bash .ci/run`` on commit c5d1717 (fresh clone, empty HOME, a copy of the shared folder beside it) was stopped after 35 minutes, with 33 of its 40 mismatch runs started, once those runs showed the spacing sigma at tt over its row. The run on commit 7042efd, which lists that row, was still running when these notes were last written, so no wall or CPU minutes of a whole run of this circuit are recorded. Scaled by simulated time from the run on commit 35753eb, a whole run of this circuit comes to about 290 CPU minutes, against the 200 that a 2-core machine allows within CI's 120 minutes (an estimate, not a measurement).
+Design runs outside CI for the tripled injection, wall time from the run folders (CPU was not timed separately): the coarse-only trim search took 20 to 25 minutes a corner with the new free-running runs and four corners side by side, the full search 28 minutes a corner, a lock run 3 to 7 minutes and a start-up run 5 to 8 minutes with up to twelve ngspice runs sharing the 8 cores. ``signoff run`` on commit 4de8f47, with ``make model-parameters`` niced beside it, had printed the lock, phase and 38 mismatch runs after 50 minutes and was stopped, and ``make model-parameters`` reached the signoff time-out of its bench (40 minutes) under that load twice, so the parameter files in ``doc/model/`` are still those of commit a8b9cd4. ``bash .ci/run`` on commit c5d1717 (fresh clone, empty HOME, a copy of the shared folder beside it) was stopped after 35 minutes, with 33 of its 40 mismatch runs started, once those runs showed the spacing sigma at tt over its row. The run on commit 7042efd, which lists that row, was stopped unfinished after sample 6 at slow_cold had already failed as below, and a run on commit d5b68c8 (the same circuit and benches, documents changed) failed after 63.4 minutes because mismatch sample 6 at slow_cold printed no figures (note on the recovered operating point under Benches); its CPU minutes were not recorded. An estimate scaled by simulated time from the run on commit 35753eb had put a whole run of this circuit at about 290 CPU minutes; the measured run below took 388.6.
+
+The run of ``bash .ci/run`` on commit be2fa85 (tripled injection, 10.5 um fine bank, ``Rtrim`` 6.5 um, the bench that takes a recovered operating point, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 56.6 minutes of wall time and 388.6 CPU minutes on 8 cores (``time``: 386.9 user and 1.7 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, with the ring fault and the injection tail fault caught (``faults`` 6.4 minutes) and LVS catching the layout fault; the spec check took 49.2 minutes. ``make signoff`` then handed ``signoff/tank_start.toml`` to ``signoff run`` as a third configuration, because the Makefile took every TOML file in ``signoff/`` but the limits and the trim table, and signoff refused it, so the run exited 2. The Makefile now names the two configurations. From the run folders' file times, ``mismatch`` took 40 runs of 274 s on average, ``phase`` 4 runs of 797 s, ``core`` 476 s, ``startup`` 466 s, ``model`` 362 s at tt, ``pushing`` 257 s, ``lock`` 221 s, ``output_path`` 137 s, ``centre`` 135 s, ``lockrange`` 53 s and ``bias_loops`` 10 s a run. The CPU is 1.9 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes (listed in ``signoff/pending`` as ``ci_cpu_minutes``).
 
 Cost of one simulated nanosecond of the whole circuit
    On an idle machine the lock bench at tt (40 ns, trapezoidal at a 2 ps maximum step) took 134.6 s of wall time and 134.7 s of user CPU, 3.4 CPU seconds a simulated nanosecond (``signoff sim ... lock --corner tt`` on commit 7042efd's circuit). A 5 ns copy of that run with ngspice's ``rusage all`` held 2,857 time points and 9,985 Newton iterations, none rejected, and spent 13.3 of its 16.5 s loading the devices: 124 NMOS and 15 PMOS instances (84 of them the core's finger groups), 3 npn, 37 rppd and 40 MIM capacitors. The step sits at its 2 ps bound nearly throughout. With a 3 ps or 4 ps bound the same run held 2,061 or 1,347 time points and took 12.1 or 9.2 s, but trapezoidal integration lowers an LC tank's frequency by about (omega h)^2 / 12, some 6.7 MHz at 2 ps, 15 MHz at 3 ps and 27 MHz at 4 ps at 8 GHz (from the formula, not simulated), and the trim table and every phase hang on that frequency, so the bound stays at 2 ps. The schedules of the rows then set the CPU: the 40 mismatch runs of 85 ns alone come to 3,400 simulated nanoseconds, about 190 CPU minutes, the eight half-sweeps of the phase bench to 1,240 ns, about 70 minutes, and the start-up bench runs gear at a 0.5 ps bound (note on the planted ring fault).

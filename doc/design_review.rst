@@ -166,12 +166,12 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - The injected current follows the pair's gm, and the ratio of core tail to swing differs by 1.27 between slow_cold and slow_hot, so 0.28 mA of injection gives about +-76 MHz at slow_cold and +-60 MHz at slow_hot. A 50 to 55 MHz fine bank then puts one end outside the fine range, and a pair wide enough to switch fully loads the 150 fF input capacitor down to 0.11 to 0.14 V.
      - high
      - Fine bank sized for slow_cold with margin (about +-58 MHz), input coupling capacitor of at least 0.6 pF.
-     - Built. The injection pair is 28 um on a 0.7 mA tail with a 0.6 pF input capacitor, and the injection bench reads 282 to 296 uA per node at the four corners. The fine bank is 10.5 um with 143 fF coupling capacitors and reaches 58 to 65 MHz either side of 8 GHz (``core`` bench), and the trim search finds both published ends inside the fine range at every corner (trim table of commit 4de8f47). The single-core bench reads a ring lock range of 80, 91, 72 and 73 MHz at tt, slow_cold, slow_hot and fast_hot (``lockrange``, project row ``lock_range`` at 60 MHz or more).
+     - Built. The injection pair is 28 um on a 0.7 mA tail with a 0.6 pF input capacitor, and the injection bench reads 282 to 296 uA per node at the four corners. The fine bank is 10.5 um with 143 fF coupling capacitors and reaches 56 to 67 MHz either side of 8 GHz (``centre`` bench), and the trim search finds both published ends inside the fine range at every corner (trim table of commit 4de8f47). The single-core bench reads a ring lock range of 83.7, 97.7, 74.5 and 75.7 MHz at tt, slow_cold, slow_hot and fast_hot (``lockrange``, project row ``lock_range`` at 60 MHz or more), and every mismatch sample locks at all three published points (``bash .ci/run`` on commit be2fa85).
    * - R22
      - Tripling the lock range triples the carried detuning and the spacing error at the ends, which costs the tuned load's 16 GHz gain, so 16 GHz would become the binding row.
      - high
      - A series trap at 16 GHz from ``sum`` to vss, and the 24 GHz resonance tuned with it in place.
-     - ``output_path`` with one core 3 degrees off: 16 GHz rejection 42.6 to 62.6 dB and 8 GHz 37.6 to 39.2 dB over the corners (40 dB aimed at for each). ``phase.reject_16g_db`` 39.3 dB or more at today's injection (run on commit 1c1d5c1). With the tripled injection the phase bench's worst locked point reads 28.6 to 49.5 dB at 16 GHz and 24.6 to 28.0 dB at 8 GHz over the corners, and the mismatch samples run at least 28.5 and 25.7 dB (``signoff run`` on commit c5d1717, stopped after 24 of the 40 mismatch samples had printed).
+     - ``output_path`` with one core 3 degrees off: 16 GHz rejection 42.7 to 66.8 dB and 8 GHz 37.4 to 39.0 dB over the corners (40 dB aimed at for each). With the tripled injection the phase bench's worst locked point reads 28.6 to 49.5 dB at 16 GHz and 24.6 to 28.0 dB at 8 GHz over the corners, and the mismatch samples at least 28.1 and 24.8 dB (``bash .ci/run`` on commit be2fa85). 16 GHz did not become the binding row; both rows are met and both stretch rows (30 dB) missed at slow_hot.
    * - R23
      - The follower's sink, mirrored from vdd through a resistor, kept about 2 mA in triode at the 1.08 V corners, so the output cut off near -16 dBm, and a follower driving a capacitive load shows a negative input conductance.
      - medium
@@ -181,7 +181,7 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - About 15 ns of the first settle is core start-up, and reading an end near the lock edge as locked needs about 20 ns, so settling does not fall to a third with the lock range.
      - medium
      - Start the locked benches from a tank initial condition, settle each jump for about 20 ns, and hold a run at 200 CPU minutes.
-     - Built. The locked benches start from the tanks' locked waveforms (``signoff/tank_start.toml``), and the settles (30 ns first, 15 ns a sweep step, 20 ns a mismatch jump, 40 ns after the pushing step) were chosen from lock time constants of 2.5 to 3.5 ns (design notes). The CPU minutes of each sign-off run are in the design notes.
+     - Built. The locked benches start from the tanks' locked waveforms (``signoff/tank_start.toml``), and the settles (30 ns first, 15 ns a sweep step, 20 ns a mismatch jump, 40 ns after the pushing step) were chosen from lock time constants of 2.5 to 3.5 ns (design notes). Not met: ``bash .ci/run`` on commit be2fa85 took 388.6 CPU minutes (56.6 minutes of wall time on 8 cores), against 200. One simulated nanosecond of the whole circuit costs 3.4 CPU seconds at the 2 ps step that the trim table rests on, and the 40 mismatch runs alone come to about 190 CPU minutes (design notes, cost of one simulated nanosecond); listed in ``signoff/pending``.
    * - R25
      - The tail loop is positive feedback with a DC gain far below one, so a phase-margin row cannot show it stable, and ``XMtailfeed`` near triode would let the loop set the tails.
      - medium
@@ -201,4 +201,4 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - The mismatch rows' 40 samples are 10 draws repeated at four corners, so they say little about yield.
      - medium
      - Size the lock range for the population, and take the yield from the model's population.
-     - ``make population`` (10,000 samples at each corner on the model, offsets drawn to give the transistor runs' 5.9 MHz of common spread and 1.35 degrees of spacing sigma) puts 78 to 90 % of parts locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``). These figures are for the circuit of commit a8b9cd4. The lock range is now 72 to 91 MHz with the ends at about 0.69 of it, which leaves 19 to 24 MHz, 3 to 4 sigma of the common spread, to 0.95 of the lock range, and every mismatch sample run on commit c5d1717 (24 of the 40, none at fast_hot) locks at all three points. The population was not repeated for this circuit. The design notes say that the 40 samples are 10 draws.
+     - ``make population`` on this circuit's parameter files (10,000 samples at each corner, offsets drawn to give the earlier circuit's 5.9 MHz of common spread) puts 100 % of parts at tt and slow_cold and 99.99 % at slow_hot and fast_hot locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``, datasheet). The tripled lock range leaves 21 to 36 MHz of common shift between a published end and its lock edge. All 40 transistor samples lock at all three points (``bash .ci/run`` on commit be2fa85). The design notes say that the 40 samples are 10 draws.

@@ -104,7 +104,7 @@ The measured ring coupling is 2.1 to 2.3 times weaker than the ring resistors gi
 Agreement with the transistors
 ------------------------------
 
-The ``model`` bench runs the whole circuit at mid-range and at both published ends from one power-up (40 ns of settling after each jump) and compares the output phase. At tt (``model`` bench of the sign-off run on commit a8b9cd4, extracted core, the same figures as a ``signoff sim`` run on commit 37c6140):
+The ``model`` bench runs the whole circuit at mid-range and at both published ends from one start (the tanks' locked waveforms, 30 ns before the first point and 20 ns after each jump) and compares the output phase. At tt (``model`` bench of ``bash .ci/run`` on commit be2fa85, extracted core; its parameter file is the same as ``doc/model/tt.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -113,20 +113,20 @@ The ``model`` bench runs the whole circuit at mid-range and at both published en
      - output phase, transistors / model (deg)
      - spacing error, transistors / model (deg)
      - 8 GHz rejection, transistors / model (dB)
-   * - mid (0.388 V)
-     - 110.5 / 112.2
-     - 0.19 / -0.19
-     - 56.4 / 64.1
-   * - high (0.505 V)
-     - -120.1 / -112.4
-     - -3.41 / -2.75
-     - 40.5 / 40.8
-   * - low (0.270 V)
-     - -18.6 / -20.7
-     - -3.67 / -3.08
-     - 38.9 / 39.8
+   * - mid (0.3925 V)
+     - 109.6 / 108.2
+     - -2.22 / -0.38
+     - 42.3 / 57.9
+   * - high (0.5387 V)
+     - -127.6 / -123.9
+     - 7.24 / -7.16
+     - 33.2 / 32.5
+   * - low (0.2475 V)
+     - -18.7 / -21.5
+     - -9.47 / -7.89
+     - 29.9 / 31.7
 
-``agreement_deg`` is 7.7 degrees against the specification's 10. The model's phase moves about 4 % less than the transistors' between the ends, which is most of the difference.
+``agreement_deg`` is 3.7 degrees against the specification's 10. The spacing error is that of the spacing furthest from 120 degrees, signed; at the upper end the two read about the same size with opposite signs. At mid-range the model holds no part of the transistors' -2.2 degree offset (design notes, spacing offset), which shows in the 8 GHz rejection there.
 
 Dense sweeps
 ------------

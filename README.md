@@ -36,47 +36,47 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-The figures below are for the circuit of commit c5d1717 (injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47), with the oscillator core simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. A `bash .ci/run` on that circuit (commit 7042efd, fresh clone with a copy of `shared/` beside it and an empty HOME) had not finished when this table was written, so each row names the run it comes from: (a) `signoff run` on commit c5d1717, stopped during its mismatch bench after 24 of the 40 samples had printed, (b) the run on commit 7042efd in progress, read at 18:25 UTC with 28 of its 40 mismatch samples printed, (c) `signoff sim` runs of single benches on the same netlists, (d) `signoff sim` runs on commit 3a71f4f, whose only difference is a 9.5 um ``Rtrim``, and (e) runs on commit 9c781e0 with the 5 um fine bank. Only a last line of SIGNOFF PASS is signed off, and this edition is not.
+The figures below come from one run of `bash .ci/run` on commit be2fa85 (fresh clone with a copy of `shared/` beside it, empty HOME, machine otherwise idle), for the circuit of commit c5d1717: injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47. The oscillator core is simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`, every failing row being listed in `signoff/pending`; `make` then stopped on the tank start table, which the Makefile took for a third configuration (design notes). Only a last line of SIGNOFF PASS is signed off, and this edition is not.
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot | state | run |
-|---|---|---|---|---|---|---|---|
-| lock frequency error (MHz) | at most 1 | 0.004 | 0.001 | 0.007 | 0.005 | met | (a), (b) |
-| output phase range (deg) | at least 240 (stretch 300) | 381 | 358 | 371 | 353 | met, stretch met | (a) |
-| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.3 | -11.6 | -11.8 | -8.2 | met, target met | (a) |
-| output ripple over the range (dB) | at most 3 | 0.39 | 0.46 | 0.45 | 0.29 | met | (a) |
-| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 26.3 | 24.9 | 24.6 | 28.0 | met, stretch missed | (a) |
-| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 37.4 | 31.4 | 28.6 | 49.5 | met, stretch missed at slow_hot | (a) |
-| start-up into the 120 degree mode (ns) | at most 30 | 18.0 | 24.8 | 20.7 | 18.9 | met | (c) |
-| supply power (mW) | at most 50 at tt (project target 40) | 29.9 | | | | met, target met | (a), (b) |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 (9 samples) | 24.8 (9 samples) | not yet run | met by the samples run | (b), 18:25 |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 (9 samples) | 28.2 (9 samples) | not yet run | met by the samples run | (b), 18:25 |
-| spacing error sigma, 10 samples (deg) | at most 2 | 2.51 | | | | missed, pending | (a) |
-| model agreement, worst of mid-range and both published ends (deg) | at most 10 | 2.5 | | | | met | (d) |
-| ring lock range from the single-core bench (MHz), project row | at least 60 | 79.8 | 91.5 | 71.7 | 73.3 | met | (e) |
-| iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met | (a), (b) |
-| spacing offset at mid-range (deg), project row | at most 0.5 | 2.23 | 2.33 | 3.56 | 2.77 | missed, pending | (a), (b) |
-| supply pushing, 10 mV step (deg), project row | at most 3 | 0.96 | 0.95 | 2.97 | 0.91 | met | slow_hot (c), the others (d) |
-| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 (9 samples) | 245 to 263 (9 samples) | not yet run | met by the samples run | (b), 18:25 |
-| trim centre error (MHz), project row | at most 5 | 2.58 | | | | met at tt, the other corners not run | (d) |
-| sum-side npn collector-emitter voltage (V), project row | at least 0.35 | | | | 0.37 | met at fast_hot, the lowest before | (d) |
-| XMtailfeed saturation margin (V), project row | above 0 | 0.069 | 0.087 | 0.053 | 0.046 | met | `signoff sim ... bias_loops` on commit a32d58f |
-| tails after a 1 ns supply ramp (fraction of final), project row | at least 0.9 | -0.0016 | | -0.0015 | | missed, pending | `signoff sim ... bias_loops` on commits a32d58f (tt) and 9c781e0 (slow_hot) |
+| row | limit | tt | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|
+| lock frequency error (MHz) | at most 1 | 0.004 | 0.001 | 0.007 | 0.005 | met |
+| output phase range (deg) | at least 240 (stretch 300) | 381 | 358 | 371 | 353 | met, stretch met |
+| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.3 | -11.6 | -11.8 | -8.2 | met, target met |
+| output ripple over the range (dB) | at most 3 | 0.39 | 0.46 | 0.45 | 0.29 | met |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 26.3 | 24.9 | 24.6 | 28.0 | met, stretch missed |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 37.4 | 31.4 | 28.6 | 49.5 | met, stretch missed at slow_hot |
+| start-up into the 120 degree mode (ns) | at most 30 | 18.0 | 24.8 | 20.7 | 18.9 | met |
+| supply power (mW) | at most 50 at tt (project target 40) | 29.9 | 23.0 | 24.7 | 37.4 | met, target met |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 | 24.8 | 28.3 | met |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 | 28.1 | 42.0 | met |
+| spacing error sigma, 10 samples (deg) | at most 2 at tt | 2.65 | | | | missed, pending |
+| model agreement, worst of mid-range and both published ends (deg) | at most 10 at tt | 3.7 | | | | met |
+| ring lock range from the single-core bench (MHz), project row | at least 60 | 83.7 | 97.7 | 74.5 | 75.7 | met |
+| iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met |
+| spacing offset at mid-range (deg), project row | at most 0.5 | 2.23 | 2.33 | 3.56 | 2.77 | missed, pending |
+| supply pushing, 10 mV step (deg), project row | at most 3 | 0.99 | 1.05 | 2.97 | 0.97 | met |
+| locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 | 245 to 263 | 247 to 265 | met |
+| trim centre error (MHz), project row | at most 5 | 3.52 | 2.71 | 4.86 | 4.57 | met |
+| sum-side npn collector-emitter voltage (V), project row | at least 0.35 | 0.43 | 0.50 | 0.44 | 0.37 | met |
+| XMtailfeed saturation margin (V), project row | above 0 | 0.069 | 0.087 | 0.053 | 0.046 | met |
+| tails after a 1 ns supply ramp (fraction of final), project row | at least 0.9 | -0.0016 | -0.0021 | -0.0016 | -0.0067 | missed, pending |
 
-Rows not shown (fine and coarse varactor stress, fine reach balance, sum node conductance, the bias loop margins and gains, the 1 us ramp) were met at every corner in the run on commit a8b9cd4 and in the block runs of this edition that touched them (design notes), and are not restated until a whole run of this circuit has finished. Mismatch rows give the worst sample at each corner, the 40 samples being 10 draws, each at the four corners. The start-up bench catches the planted fault that wires the ring straight, the single-core bench's lock-range row catches the one that draws the injection tail copy at a quarter of its width, and LVS of the drawn core catches the one that draws a ring resistor to the wrong core node (run on commit a8b9cd4; the faults of this circuit are judged in the run in progress).
+Supply power is bounded at tt; the other corners are shown for scale. Rows not shown were met at every corner in the same run: fine and coarse varactor stress (0.97 and 0.59 V at worst, against 1.32 V), fine reach balance (0.85 at worst), sum node conductance (3.19 mS at worst), the vbank and vvar loops' phase margins (65.8 and 58.1 degrees at worst), the tail loop's gain (0.039 at worst) and the tails after a 1 us ramp (0.996 of final at worst). Mismatch rows give the worst sample at each corner, the 40 samples being 10 draws, each at the four corners; all 40 lock at all three published points. In the same run the start-up bench caught the planted fault that wires the ring straight (40 ns, never settled, at every corner), the single-core bench's lock-range row caught the one that draws the injection tail copy at a quarter of its width (25.6 to 31.8 MHz), and LVS of the drawn core caught the one that draws a ring resistor to the wrong core node.
 
-The output path block bench (`signoff sim signoff/phase_shifter.toml output_path`, run on commit a8b9cd4, before the amplifier tails grew from 44 to 46 fingers) gives, with the cores driven at 0.27 V per side:
+The output path block bench (`output_path`, same run) gives, with the cores driven at 0.27 V per side:
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| 24 GHz output (dBm) | -9.2 | -11.2 | -11.8 | -8.5 |
-| 8 GHz rejection, one core 3 degrees off (dB) | 38.9 | 38.2 | 37.6 | 39.2 |
-| 16 GHz rejection, one core 3 degrees off (dB) | 51.3 | 44.3 | 42.6 | 62.6 |
+| 24 GHz output (dBm) | -8.9 | -10.9 | -11.4 | -8.1 |
+| 8 GHz rejection, one core 3 degrees off (dB) | 38.8 | 38.0 | 37.4 | 39.0 |
+| 16 GHz rejection, one core 3 degrees off (dB) | 51.7 | 44.5 | 42.7 | 66.8 |
 | sum node resonance (GHz) and loaded Q | 24.8, 3.8 | 24.1, 3.9 | 23.6, 3.5 | 25.5, 3.5 |
 | follower sink current (mA) | 4.5 | 3.6 | 3.9 | 5.2 |
 
 ![output phase, rejection and output power against vphase](doc/phase_curve.png)
 
-The plot shows the phase bench of `bash .ci/run` on commit 7042efd at the four corners (points, hollow where the bench reads a step as unlocked, extracted core): output phase from mid-range, 8 and 16 GHz rejection, and output power. The model's lines are left out, because its parameter files in `doc/model/` are still those of the earlier circuit. It is generated by `python3 -m shifter.plot RUN doc/phase_curve.png` (matplotlib) from the run folder.
+The plot shows the phase bench of `bash .ci/run` on commit be2fa85 at the four corners (points, hollow where the bench reads a step as unlocked, extracted core): output phase from mid-range, 8 and 16 GHz rejection, and output power, with the model's output phase at 1 mV steps beside the points (lines, parameter files of commit 1042d26 in `doc/model/`). It is generated by `python3 -m shifter.plot RUN doc/phase_curve.png --model doc/model` (matplotlib) from the run folder.
 
 ## Tools
 
@@ -94,7 +94,7 @@ Run every bench of the IP at the typical corner and print its figures (about 40 
 
     make typical
 
-Run the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the measurement tests, then `signoff run` on `signoff/oscillator_core.toml` and `signoff/phase_shifter.toml`):
 
     make test
 
