@@ -88,7 +88,7 @@ See the IP work at the typical corner in under three minutes:
 
     make demo
 
-It locks the whole circuit at mid-range and at both published ends, each from its own power-up, and runs the block simulations of the Adler model beside them. Each result is printed as its simulation ends, and a last table sets the model's output phase and 8 GHz rejection beside the transistors' at each point. It runs ten ngspice processes side by side (about 14 CPU minutes).
+It locks the whole circuit at mid-range and at both published ends, each in its own run started from the tanks' locked waveforms, and runs the block simulations of the Adler model beside them. Each result is printed as its simulation ends, and a last table sets the model's output phase and 8 GHz rejection beside the transistors' at each point. It runs ten ngspice processes side by side (2.2 minutes of wall time and 14.1 CPU minutes on commit bb72da9, 8 cores).
 
 Run every bench of the IP at the typical corner and print its figures (about 40 minutes, from the benches' run times in the design notes):
 
