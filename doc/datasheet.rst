@@ -77,7 +77,7 @@ The output turns about 0.9 degrees per mV of ``vphase`` near mid-range at tt (tr
 Performance
 -----------
 
-Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic, for the circuit of commit c5d1717. They come from the run of ``bash .ci/run`` on commit be2fa85 (fresh clone, a copy of the shared folder beside it, empty HOME), which changes no circuit, bench or table that the rows read. The single-core bench holds no drawn block.
+Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic, for the circuit of commit c5d1717. They come from the run of ``bash .ci/run`` on commit be2fa85 (fresh clone, a copy of the shared folder beside it, empty HOME), whose commits after c5d1717 change the benches only in taking a recovered operating point as such, and no circuit or table. The single-core bench holds no drawn block.
 
 .. list-table::
    :header-rows: 1

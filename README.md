@@ -36,7 +36,7 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on commit be2fa85 (fresh clone with a copy of `shared/` beside it, empty HOME, machine otherwise idle), for the circuit of commit c5d1717: injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47. The oscillator core is simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`, every failing row being listed in `signoff/pending`; `make` then stopped on the tank start table, which the Makefile took for a third configuration (design notes). Only a last line of SIGNOFF PASS is signed off, and this edition is not.
+The figures below come from one run of `bash .ci/run` on commit be2fa85 (fresh clone with a copy of `shared/` beside it, empty HOME, machine otherwise idle), for the circuit of commit c5d1717: injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47. The oscillator core is simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`, every failing row being listed in `signoff/pending`; `make` then stopped on the tank start table, which the Makefile took for a third configuration (design notes). The run on commit bb72da9, whose Makefile names the two configurations, is green and printed the same figures. Only a last line of SIGNOFF PASS is signed off, and this edition is not.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
