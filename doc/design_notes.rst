@@ -58,7 +58,7 @@ Free-running start-up missed at slow_cold with the lower core 1 tail
    With ``Rtrim`` at 9.5 um the start-up bench at slow_cold never settled: without the reference core 1 swung 18 % below cores 2 and 3 (0.39 against 0.47 V peak across the tank at 38 ns), and the spacings held at -114.4 and -131.6 degrees, outside the row's 10 degree band (``signoff sim ... startup``, 40 ns). ``Rtrim`` was shortened to 6.5 um, and the start-up bench settles in 18.0, 24.8, 20.7 and 18.9 ns at tt, slow_cold, slow_hot and fast_hot. The lock bench then reads a mid-range spacing error of -2.23, -2.33, -3.56 and -2.77 degrees, and pushing at slow_hot 2.97 degrees against 2.94 at 9.5 um. One core 1 tail line cannot serve both the locked and the free-running state, so the ``spacing_offset`` row stays listed. A second trim that tracks it (such as a frequency offset of core 1, or a correction taken from the injection current) would be needed to meet the ``spacing_offset`` row.
 
 Which spacing carries the mid-range error
-   The lock bench prints each core's phase against the reference, so the three spacing errors can be read apart: e12, e23 and e31, each spacing's size less 120 degrees, which sum to zero. They split into two patterns, a times (-1, +2, -1), core 1 against the other two, and b times (0, -1, +1), core 3 displaced between its neighbours. At ``Rtrim`` 6.5 um (lock bench of the run on commit 7042efd) a is -0.43, -0.53, -0.19 and -0.32 degree and b +1.37, +1.27, +3.18 and +2.13 degrees at tt, slow_cold, slow_hot and fast_hot, core 1 swinging 2.3 to 3.5 % above the mean of the three, core 2 1.9 to 3.0 % below and core 3 0.4 to 0.5 % below. With ``Rtrim`` at 7.5 um (scratch copy of the whole circuit, same trim table, lock bench at the four corners) a comes to -0.01 to +0.21 degree, and b stays at +1.36, +1.27, +2.85 and +2.09 degrees: core 1's tail line moves a alone, by 0.38 to 0.54 degree per um. A 1 fF capacitor to vss on both nodes of one core (ideal capacitors in scratch copies, lock bench at tt, vcoarse raised 2.9 mV for the common shift) moves a by -1.08, +0.07 and -0.54 degree and b by -2.07, -0.43 and -0.46 degree for core 1, core 2 and core 3; at the four corners the core 1 capacitor moved the reported error, that of the furthest spacing e23, by -0.03 to -0.13 degree.
+   The lock bench prints each core's phase against the reference, so the three spacing errors can be read apart: e12, e23 and e31, each spacing's size less 120 degrees, which sum to zero. They split into two patterns, a times (-1, +2, -1), core 1 against the other two, and b times (0, -1, +1), core 3 displaced between its neighbours. At ``Rtrim`` 6.5 um (lock bench of the run on commit 7042efd) a is -0.43, -0.53, -0.19 and -0.32 degree and b +1.37, +1.27, +3.18 and +2.13 degrees at tt, slow_cold, slow_hot and fast_hot, core 1 swinging 2.3 to 3.5 % above the mean of the three, core 2 1.9 to 3.0 % below and core 3 0.4 to 0.5 % below. With ``Rtrim`` at 7.5 um (scratch copy of the whole circuit, same trim table, lock bench at the four corners) a comes to +0.01 to +0.21 degree, and b stays at +1.39, +1.28, +3.16 and +2.18 degrees: core 1's tail line moves a alone, by 0.38 to 0.54 degree per um. A 1 fF capacitor to vss on both nodes of one core (ideal capacitors in scratch copies, lock bench at tt, vcoarse raised 2.9 mV for the common shift) moves a by -1.08, +0.07 and -0.54 degree and b by -2.07, -0.43 and -0.46 degree for core 1, core 2 and core 3; at the four corners the core 1 capacitor moved the reported error, that of the furthest spacing e23, by -0.03 to -0.13 degree.
 
    A fixed detuning of one core therefore cancels b at one corner only, and b differs by 1.9 degrees between slow_cold and slow_hot, against a row of 0.5 degree either side. b grows with the swing (0.24 V per side at slow_cold, 0.31 V at slow_hot), more than in proportion, which points at the swing's pull on each core's frequency through the varactors and the pair rather than at the phase of the injection. A knob that follows the swing, such as a level loop that holds the three swings equal, was not tried. This is the fourth attempt recorded on the row with the tripled injection; ``spacing_offset`` and ``spacing_sigma``, which the same b makes bimodal, stay listed.
 
