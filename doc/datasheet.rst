@@ -8,7 +8,7 @@ Operation
 
 The reference at ``ref_in`` is terminated in 50 ohm and drives a differential pair with a 0.7 mA tail that injects about 0.28 mA of 8 GHz current into each node of the first of three LC oscillators. That oscillator's own tail runs below the others', so that the injection does not lift its swing above theirs at mid-range. Matched dummy pairs load the other two. A ring of six 126 ohm rsil resistors couples each oscillator's positive node to the next oscillator's negative node, which makes the mode with the three oscillators in phase the lossiest one and holds them 120 degrees apart. ``vphase`` detunes all three oscillators together through MOS varactors. The injected oscillator then moves through its Adler lock characteristic, and the other two follow it. Each oscillator drives an npn13G2 differential pair (nx=1, 1.1 mA). The three collector currents are summed in one load, where the 8 and 16 GHz components cancel and the 24 GHz components add, so the phase moves three times as far at the output as at the oscillators. The load is a 0.82 nH spiral to ``vdd`` with 533 ohm in parallel, resonant at 24 GHz with a loaded Q of 3.5 to 3.9, and a series trap at 16 GHz (22 fF and a 4.5 nH spiral) to ``vss``, so that what the cancellation leaves at 8 and 16 GHz is attenuated again. Both spirals are lumped models with a stated Q and lie outside the drawn blocks, like the tank inductors. An npn13G2 emitter follower (nx=6, 55 ohm base stopper, 3.6 to 5.2 mA sink) drives ``out`` through a 0.6 pF DC block.
 
-``vcoarse`` sets the free-running frequency once for each corner. Its value, the mid-range control ``vphase_mid`` at which the oscillators run free at 8 GHz, and the ends ``vphase_low`` and ``vphase_high`` that turn the output by minus and plus 130 degrees on nominal devices are found by ``make trim`` and kept in ``signoff/trim.toml``. The varactor gate biases come from the reference current and a replica of the varactor's threshold, with no resistive path from ``vdd``, so the fine C-V step sits near the same control voltage at every corner.
+``vcoarse`` sets the free-running frequency. It is set on each part so that the fine range is centred on 8 GHz, as ``make trim`` does in simulation. Its simulated value, the mid-range control ``vphase_mid`` at which the oscillators run free at 8 GHz, and the ends ``vphase_low`` and ``vphase_high`` that turn the output by minus and plus 130 degrees on nominal devices are found by ``make trim`` and kept in ``signoff/trim.toml``. The varactor gate biases come from the reference current and a replica of the varactor's threshold, with no resistive path from ``vdd``, so the fine C-V step sits near the same control voltage at every corner.
 
 Ports
 -----
@@ -33,7 +33,7 @@ Ports
      - within 0.10 to 1.00 V; operating range ``vphase_low`` to ``vphase_high`` of the corner (below)
    * - ``vcoarse``
      - input
-     - static, from the trim table
+     - static, set on each part to centre the fine range on 8 GHz; the trim table's values, found in simulation, are a starting point for the trim
    * - ``iref``
      - input
      - 100 uA into a diode; the pin sits at 0.39 to 0.47 V, at least 0.6 V below ``vdd``
@@ -41,7 +41,7 @@ Ports
 Published control range
 -----------------------
 
-The operating range of ``vphase`` turns the output by minus and plus 130 degrees from mid-range on nominal devices. The values come from the trim search on the extracted core (``make trim``) at each corner.
+The operating range of ``vphase`` turns the output by minus and plus 130 degrees from mid-range on nominal devices. ``vcoarse`` is set on each part so that the fine range is centred on 8 GHz, as ``make trim`` does. The values below are those that the trim search found at each corner on the core's extraction with the fingers of each transistor merged into four groups. The extra groups carry outer fringe capacitance that the drawn devices do not have, so at these values the drawn devices run free above 8 GHz, and each part takes its own ``vcoarse`` from its trim.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ The output turns about 0.9 degrees per mV of ``vphase`` near mid-range at tt (tr
 Performance
 -----------
 
-Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic, for the circuit of commit c5d1717. They come from the run of ``bash .ci/run`` on commit be2fa85 (fresh clone, a copy of the shared folder beside it, empty HOME), whose commits after c5d1717 change the benches only in taking a recovered operating point as such, and no circuit or table. The single-core bench holds no drawn block.
+Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic. The merge also sets the cores' frequency: the kit divides a transistor's outer fringe capacitance by its finger count, so an extraction with every finger a device of its own carries that fringe once for every finger; simulated from it, the cores run free below the reach of the coarse tune and the circuit does not lock. The figures are for the circuit of commit c5d1717. They come from the run of ``bash .ci/run`` on commit be2fa85 (fresh clone, a copy of the shared folder beside it, empty HOME), whose commits after c5d1717 change the benches only in taking a recovered operating point as such, and no circuit or table. The single-core bench holds no drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +173,8 @@ Whole-circuit figures are simulated with the oscillator core from its drawn layo
      -
      -
      - model and extracted core
+
+The start-up row is read with the cores running free: with the reference present, lock after power-up, or after ``iref`` returns from an interruption, takes longer, because the injection pair's gate bias ``vinj`` charges slowly through its feeds (0.41 V of its final 0.77 V 25 to 30 ns after a 1 ns supply ramp, injection bench run on to 80 ns outside CI, design notes), and the project has no figure for the time to lock read with a stated criterion, which no row bounds.
 
 The output phase range counts the contiguous steps of 0.05 V that the phase bench reads as locked after 15 ns of settling, the run starting from the tanks' locked waveforms. Beyond about 180 degrees from mid-range at slow_cold and fast_hot the sweep reaches the end of the fine range rather than the lock edge.
 
@@ -274,7 +276,7 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
      - sg13_lv NMOS cross-coupled pairs and AC-coupled sg13_lv NMOS varactors, which the layout extraction handles
    * - tank swing
      - several hundred mV per side at 3 V
-     - 0.21 to 0.30 V per side over the corners at about 4.2 mA per core, which keeps the varactors and pairs below the 1.32 V stress limit
+     - 0.21 to 0.30 V per side over the corners at about 4.2 mA per core, which keeps the varactors' gate to channel and the pairs' gate to source, gate to drain and drain to source below the 1.32 V stress limit; the pairs' gates and drains reach ``vdd`` plus the swing against the grounded bulk
    * - output stage
      - emitter followers into one node
      - collector currents summed in one load tuned to 24 GHz with a 16 GHz trap, then one follower, because followers on one emitter node select the highest base instead of adding, and the tuned load attenuates the 8 and 16 GHz residuals that the cancellation leaves

@@ -202,3 +202,8 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - medium
      - Size the lock range for the population, and take the yield from the model's population.
      - ``make population`` on this circuit's parameter files (10,000 samples at each corner, offsets drawn to give the earlier circuit's 5.9 MHz of common spread) puts 100 % of parts at tt and slow_cold and 99.99 % at slow_hot and fast_hot locked at all three published points, every locked part meeting both rejection rows and the span row (``doc/model.rst``, datasheet). The tripled lock range leaves 21 to 36 MHz of common shift between a published end and its lock edge. All 40 transistor samples lock at all three points (``bash .ci/run`` on commit be2fa85). The design notes say that the 40 samples are 10 draws.
+   * - R29
+     - Documents omitted that the finger merge sets tank frequency, the trim table fits only the merged extraction and locking outlasts start-up, and overstated pair stress margin.
+     - medium
+     - README and datasheet now say so.
+     - Documents only, no run.

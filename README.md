@@ -22,10 +22,10 @@ The architecture is carried from a published 0.25 um SiGe:C BiCMOS design at 3 V
 | `ref_in` | input | 8.000 GHz, -5 dBm available from 50 ohm, terminated in 50 ohm, AC-coupled |
 | `out` | output | 24.000 GHz into an external 50 ohm load, AC-coupled |
 | `vphase` | input | phase control within 0.10 to 1.00 V; the operating range and mid-range of each corner are in the table below |
-| `vcoarse` | input | coarse tune, static, from `signoff/trim.toml` (0.538 to 0.588 V over the four corners); a trim for each part, because a part between the named corners may need another value |
+| `vcoarse` | input | coarse tune, static, set on each part so that the fine range is centred on 8 GHz; the simulated values of `signoff/trim.toml` (0.540 to 0.588 V over the four corners) are a starting point for the trim, not a setting |
 | `iref` | input | 100 uA reference current into a diode; the pin sits at 0.39 to 0.47 V |
 
-The published control range runs from `vphase_low` to `vphase_high`, which turn the output by minus and plus 130 degrees from mid-range on nominal devices. The values are those of `signoff/trim.toml`, searched by `make trim` on the extracted core at each corner.
+The published control range runs from `vphase_low` to `vphase_high`, which turn the output by minus and plus 130 degrees from mid-range on nominal devices. `vcoarse` is set on each part so that the fine range is centred on 8 GHz, as `make trim` does in simulation. The table gives the values of `signoff/trim.toml`, which `make trim` found at each corner on the core's extraction with the fingers of each transistor merged into four groups. The extra groups carry outer fringe that the drawn devices do not have, so at these values the drawn devices run free above 8 GHz, and each part takes its own `vcoarse` from its trim rather than from the table.
 
 | corner | `vcoarse` (V) | `vphase_low` (V) | `vphase_mid` (V) | `vphase_high` (V) |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ Run the tests (the measurement tests, then `signoff run` on `signoff/oscillator_
 
 `make trim` searches, at one corner (`CORNER=tt` by default), the coarse-tune value that centres the fine range on 8 GHz, the mid-range control at which the cores run free at 8 GHz, and the two ends of the published control range (the output turned by minus and plus 130 degrees from mid-range), and writes them to `signoff/trim.toml`. It takes about 30 minutes a corner.
 
-`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py` into four interleaved groups, so that the kit's length mismatch, drawn once for each instance, is not laid on all the fingers of a transistor at once (design notes). `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
+`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py` into four interleaved groups, so that the kit's length mismatch, drawn once for each instance, is not laid on all the fingers of a transistor at once (design notes). The merge also sets the cores' frequency: the kit divides a transistor's outer fringe capacitance by its finger count, so a plain extraction, with every finger a device of its own, carries that fringe once for every finger. Simulated that way, the cores run free below the reach of the coarse tune and the circuit does not lock. `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
 
 Run one block bench at one corner:
 
