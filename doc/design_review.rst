@@ -181,7 +181,7 @@ The plan for a tuned output and a wider lock range was read with the netlists, t
      - About 15 ns of the first settle is core start-up, and reading an end near the lock edge as locked needs about 20 ns, so settling does not fall to a third with the lock range.
      - medium
      - Start the locked benches from a tank initial condition, settle each jump for about 20 ns, and hold a run at 200 CPU minutes.
-     - Built. The locked benches start from the tanks' locked waveforms (``signoff/tank_start.toml``), and the settles (30 ns first, 15 ns a sweep step, 20 ns a mismatch jump, 40 ns after the pushing step) were chosen from lock time constants of 2.5 to 3.5 ns (design notes). Not met: ``bash .ci/run`` on commit be2fa85 took 388.6 CPU minutes (56.6 minutes of wall time on 8 cores), against 200. One simulated nanosecond of the whole circuit costs 3.4 CPU seconds at the 2 ps step that the trim table rests on, and the 40 mismatch runs alone come to about 190 CPU minutes (design notes, cost of one simulated nanosecond); listed in ``signoff/pending``.
+     - Built. The locked benches start from the tanks' locked waveforms (``signoff/tank_start.toml``), and the settles (30 ns first, 15 ns a sweep step, 20 ns a mismatch jump, 40 ns after the pushing step) were chosen from lock time constants of 2.5 to 3.5 ns (design notes). Not met: ``bash .ci/run`` on commit be2fa85 took 388.6 CPU minutes (56.6 minutes of wall time on 8 cores), against 200; the same circuit and benches took 169.5 CPU minutes on commit b7ba059 on a faster machine, so the budget holds only on a machine as fast as that. One simulated nanosecond of the whole circuit costs 3.4 CPU seconds at the 2 ps step that the trim table rests on, and the 40 mismatch runs alone come to about 190 CPU minutes (design notes, cost of one simulated nanosecond); listed in ``signoff/pending``.
    * - R25
      - The tail loop is positive feedback with a DC gain far below one, so a phase-margin row cannot show it stable, and ``XMtailfeed`` near triode would let the loop set the tails.
      - medium
