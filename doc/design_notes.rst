@@ -864,11 +864,11 @@ Design runs outside CI, for scale: ``make spread`` with four samples at tt took 
 
 Design runs outside CI for the tripled injection, wall time from the run folders (CPU was not timed separately): the coarse-only trim search took 20 to 25 minutes a corner with the new free-running runs and four corners side by side, the full search 28 minutes a corner, a lock run 3 to 7 minutes and a start-up run 5 to 8 minutes with up to twelve ngspice runs sharing the 8 cores. ``signoff run`` on commit 4de8f47, with ``make model-parameters`` niced beside it, had printed the lock, phase and 38 mismatch runs after 50 minutes and was stopped, and ``make model-parameters`` reached the signoff time-out of its bench (40 minutes) under that load twice. On an otherwise idle machine it ran through (commit 1042d26, the four corners side by side, about 13 minutes of wall time), and ``doc/model/`` now holds this circuit's files. ``bash .ci/run`` on commit c5d1717 (fresh clone, empty HOME, a copy of the shared folder beside it) was stopped after 35 minutes, with 33 of its 40 mismatch runs started, once those runs showed the spacing sigma at tt over its row. The run on commit 7042efd, which lists that row, was stopped unfinished after sample 6 at slow_cold had already failed as below, and a run on commit d5b68c8 (the same circuit and benches, documents changed) failed after 63.4 minutes because mismatch sample 6 at slow_cold printed no figures (note on the recovered operating point under Benches); its CPU minutes were not recorded. An estimate scaled by simulated time from the run on commit 35753eb had put a whole run of this circuit at about 290 CPU minutes; the measured run below took 388.6.
 
-The run of ``bash .ci/run`` on commit be2fa85 (tripled injection, 10.5 um fine bank, ``Rtrim`` 6.5 um, the bench that takes a recovered operating point, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 56.6 minutes of wall time and 388.6 CPU minutes on 8 cores (``time``: 386.9 user and 1.7 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, with the ring fault and the injection tail fault caught (``faults`` 6.4 minutes) and LVS catching the layout fault; the spec check took 49.2 minutes. ``make signoff`` then handed ``signoff/tank_start.toml`` to ``signoff run`` as a third configuration, because the Makefile took every TOML file in ``signoff/`` but the limits and the trim table, and signoff refused it, so the run exited 2. The Makefile now names the two configurations. From the run folders' file times, ``mismatch`` took 40 runs of 274 s on average, ``phase`` 4 runs of 797 s, ``core`` 476 s, ``startup`` 466 s, ``model`` 362 s at tt, ``pushing`` 257 s, ``lock`` 221 s, ``output_path`` 137 s, ``centre`` 135 s, ``lockrange`` 53 s and ``bias_loops`` 10 s a run. The CPU is 1.9 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes (listed in ``signoff/pending`` as ``ci_cpu_minutes``).
+The run of ``bash .ci/run`` on commit be2fa85 (tripled injection, 10.5 um fine bank, ``Rtrim`` 6.5 um, the bench that takes a recovered operating point, fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) took 56.6 minutes of wall time and 388.6 CPU minutes on 8 cores (``time``: 386.9 user and 1.7 system). It ended SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, with the ring fault and the injection tail fault caught (``faults`` 6.4 minutes) and LVS catching the layout fault; the spec check took 49.2 minutes. ``make signoff`` then handed ``signoff/tank_start.toml`` to ``signoff run`` as a third configuration, because the Makefile took every TOML file in ``signoff/`` but the limits and the trim table, and signoff refused it, so the run exited 2. The Makefile now names the two configurations. From the run folders' file times, ``mismatch`` took 40 runs of 274 s on average, ``phase`` 4 runs of 797 s, ``core`` 476 s, ``startup`` 466 s, ``model`` 362 s at tt, ``pushing`` 257 s, ``lock`` 221 s, ``output_path`` 137 s, ``centre`` 135 s, ``lockrange`` 53 s and ``bias_loops`` 10 s a run. That CPU is 1.9 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes (listed then in ``signoff/pending`` as ``ci_cpu_minutes``).
 
 The run of ``bash .ci/run`` on commit bb72da9 (the Makefile naming its two configurations, documents brought to the run above, the same circuit, benches and tables; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) is green: SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter``, every failing row listed, the lock equal, all three planted faults caught, and every figure the same as in the run on commit be2fa85. It took 54.9 minutes of wall time and 379.2 CPU minutes on 8 cores (``time``: 377.5 user and 1.7 system); the spec check took 47.5 minutes and the faults 6.6 minutes. ``make demo`` on the same commit took 2.2 minutes of wall time and 14.1 CPU minutes.
 
-The run on commit bc22116 (documents and one pending reason changed since bb72da9) was green as well, with every figure the same, and took 57.2 minutes of wall time and 391.2 CPU minutes (``time``: 389.4 user and 1.8 system), again about twice the 200 CPU minutes. The run on commit 577bdd1 (documents only since bc22116) was green with every figure the same and took 57.9 minutes of wall time and 399.4 CPU minutes. The run on commit b7ba059 (documents only since 577bdd1; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green with every figure the same, on a machine that ``lscpu`` names an 8-core AMD EPYC (family 25, model 1) under KVM, and took 24.5 minutes of wall time and 169.5 CPU minutes (``time``: 168.7 user and 0.8 system); the spec check took 21.1 minutes and the faults 3.0 minutes. The same circuit and benches therefore cost 379.2 to 399.4 CPU minutes on the machine of the four runs before it, whose processor was not recorded, and 169.5 on this one, so the 200 CPU minutes hold only on a machine at least as fast as this one.
+The run on commit bc22116 (documents and one pending reason changed since bb72da9) was green as well, with every figure the same, and took 57.2 minutes of wall time and 391.2 CPU minutes (``time``: 389.4 user and 1.8 system), again about twice the 200 CPU minutes. The run on commit 577bdd1 (documents only since bc22116) was green with every figure the same and took 57.9 minutes of wall time and 399.4 CPU minutes. The run on commit b7ba059 (documents only since 577bdd1; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green with every figure the same, on a machine that ``lscpu`` names an 8-core AMD EPYC (family 25, model 1) under KVM, and took 24.5 minutes of wall time and 169.5 CPU minutes (``time``: 168.7 user and 0.8 system); the spec check took 21.1 minutes and the faults 3.0 minutes. The run on commit 5ff8edb (documents and the pending list changed since b7ba059, same machine and conditions) was green with every figure the same and took 25.8 minutes of wall time and 178.0 CPU minutes (``time``: 177.2 user and 0.8 system). The same circuit and benches therefore cost 379.2 to 399.4 CPU minutes on the machine of the four runs before them, whose processor was not recorded, and 169.5 to 178.0 on this one. On this machine the run is within the 200 CPU minutes, and a 2-core machine of this kind would need about 90 minutes of CI's 120, so ``ci_cpu_minutes`` leaves ``signoff/pending``; a 2-core machine of the slower kind would need about 195 minutes, and the margin of 11 to 15 % is smaller than the spread between the two machines.
 
 Cost of one simulated nanosecond of the whole circuit
    On an idle machine the lock bench at tt (40 ns, trapezoidal at a 2 ps maximum step) took 134.6 s of wall time and 134.7 s of user CPU, 3.4 CPU seconds a simulated nanosecond (``signoff sim ... lock --corner tt`` on commit 7042efd's circuit). A 5 ns copy of that run with ngspice's ``rusage all`` held 2,857 time points and 9,985 Newton iterations, none rejected, and spent 13.3 of its 16.5 s loading the devices: 124 NMOS and 15 PMOS instances (84 of them the core's finger groups), 3 npn, 37 rppd and 40 MIM capacitors. The step sits at its 2 ps bound nearly throughout. With a 3 ps or 4 ps bound the same run held 2,061 or 1,347 time points and took 12.1 or 9.2 s, but trapezoidal integration lowers an LC tank's frequency by about (omega h)^2 / 12, some 6.7 MHz at 2 ps, 15 MHz at 3 ps and 27 MHz at 4 ps at 8 GHz (from the formula, not simulated), and the trim table and every phase hang on that frequency, so the bound stays at 2 ps. The schedules of the rows then set the CPU: the 40 mismatch runs of 85 ns alone come to 3,400 simulated nanoseconds, about 190 CPU minutes, the eight half-sweeps of the phase bench to 1,240 ns, about 70 minutes, and the start-up bench runs gear at a 0.5 ps bound (note on the planted ring fault).
