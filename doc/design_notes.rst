@@ -62,6 +62,25 @@ Which spacing carries the mid-range error
 
    A fixed detuning of one core therefore cancels b at one corner only, and b differs by 1.9 degrees between slow_cold and slow_hot, against a row of 0.5 degree either side. b grows with the swing (0.24 V per side at slow_cold, 0.31 V at slow_hot), more than in proportion, which points at the swing's pull on each core's frequency through the varactors and the pair rather than at the phase of the injection. A knob that follows the swing, such as a level loop that holds the three swings equal, was not tried. This is the fourth attempt recorded on the row with the tripled injection; ``spacing_offset`` and ``spacing_sigma``, which the same b makes bimodal, stay listed.
 
+The two patterns read again: core 1's swing and a carried detuning
+   The split into a and b above mixes two causes. Scratch lock runs at the four corners (a scratch copy of the whole circuit at ``Rtrim`` 6.5 um with bench-only elements, table of the run on commit be2fa85) took 50 uA from core 1's tail node or added 50 uA to core 2's or core 3's, or moved ``vphase`` 10 mV either side of mid-range. Moving ``vphase`` turned e12 and e31 in opposite senses by 0.55 to 0.57 degree per 10 mV and left e23 within 0.1 degree: a detuning carried by the ring moves core 1 against cores 2 and 3, d = (e31 - e12) / 2, which is b / 2 above. e23 instead followed core 1's swing against the mean of the three, -0.49 to -0.51 degree per percent at every corner (core 1 2.30, 2.38, 3.50 and 2.82 % above the mean, e23 -2.23, -2.33, -3.56 and -2.77 degrees at tt, slow_cold, slow_hot and fast_hot), and each 50 uA taken from core 1's tail moved e23 by +0.69 to +0.88 degree (50 uA added to core 2 or core 3 moved it by +0.32 to +0.55). Cancelling e23 would have taken a further 132 uA (slow_cold) to 222 uA (slow_hot) from core 1's tail, so no fixed cut serves the four corners: the in-phase current that the injection adds follows the injection pair's gm rather than the core tail (R21). And at the table's mid-range, the free-running 8 GHz point, the locked ring still carried a detuning, d being +0.64 to +1.59 degrees, because free-running core 1 swung 5.6 % below the others (0.251 against 0.266 V, note on the model under Adler model) with its tail cut, and its frequency with it.
+
+   In a scratch copy with an ideal level loop (a squarer on each core's differential voltage into a 0.2 ns low-pass, an integrator of core 1's mean square less the mean of cores 2 and 3, and a current taken from core 1's tail node in proportion), searched again for the free-running 8 GHz point at each corner, the lock bench read e23 within 0.12 degree and the three swings within 0.08 %, and d was -0.43 to -0.52 degree at every corner. With the drawn level loop below, d at the free-running 8 GHz point was -1.06 to -1.62 degrees (first lock run of each corner in the first trim search with the loop, before the change in the next note but one), and a ``vphase`` 15 to 25 mV lower cancels it.
+
+Level loop on core 1 and mid-range searched locked (fifth attempt, not taken in)
+   A ``level_loop`` block, drawn as an xschem leaf in a working copy and not committed, held core 1's swing at the mean of cores 2 and 3, free-running and locked. Each output amplifier's common emitter follows the higher of its bases, so its mean rises 0.63 V per volt of tank swing per side (0.514 V at 0.27 V, amplifier alone at tt); the three emitters were the loop's detectors and added no load to the tanks. Two 10 kohm rppd in parallel carry core 1's emitter to a 0.1 pF capacitor, and one from each of cores 2 and 3 to a second, so both sides saw 5 kohm and 0.5 ns. A PMOS pair in weak inversion (20 um by 1 um, its tail mirrored from one 1 um unit on the master's line), PMOS because the emitters sit a base-emitter voltage below vdd (0.51 V at tt with the cores swinging), drove a mirror load, and its output node with 0.3 pF was the integrator. An NMOS there sank the trim current from ``bias_mirror``'s core-1 gate line through ``Rtrim`` (452 ohm, unchanged); in place of ``Mtrim`` and its fixed 25 uA. The trim search of that copy took mid-range as the ``vphase`` at which core 1, locked, sits midway between cores 3 and 2 (``core1_offset_deg`` within 0.05 degree, a secant on lock runs started from the free-running 8 GHz point), and searched the published ends from there.
+
+   The copy's last table was searched (``make trim`` at the four corners, three lock runs each for mid-range) with ``Msource`` in place and ``Mtrim`` six load devices wide (note below). Mid-range moved from 0.3925 to 0.3639 V at tt, 20 to 43 mV below the free-running 8 GHz point at the four corners, and the coarse tune rose 4.3 to 9.1 mV, because free-running core 1 then swung as the others do. At six devices the pair's finite gain left locked core 1 0.6 to 0.8 % high and the spacing error at -0.65 degree at slow_hot, so ``Mtrim`` was widened to nine, which puts the locked state near the pair's balance. With that circuit and the same table the lock bench read a worst spacing error of +0.29, +0.35, +0.16 and +0.20 degree at tt, slow_cold, slow_hot and fast_hot, ``core1_offset_deg`` -0.06 to -0.15 degree, and the three swings within 0.8 % of each other (``signoff sim ... lock`` at each corner, extracted core, other blocks on the schematic); the tank start table was copied from those runs.
+
+Level loop without a standing trim current settled slowly towards free-running
+   In the first cut ``Mtrim`` alone sank the trim current, about 40 uA with the pair balanced. Free-running, core 1 needs no cut, so the loop had to take ``Mtrim`` towards zero current, where its gm and with it the loop gain vanish. After a powered start core 1 swung 5.6 % below the others at 20 ns and 3.9 % at 60 ns (free-running curve of the trim search at tt). ``signoff run signoff/phase_shifter.toml`` on that circuit (working tree, table searched with it, not committed) failed where the loop had to move far: the model bench at tt read 31.3 degrees of disagreement (free-running core 1 4.3 % low in its parameter runs), and 3 of 10 mismatch samples at slow_hot lost lock at the upper published end, where the injection's in-phase current and so the needed cut are smallest; every other row it ran held (``spacing_offset`` 0.23 to 0.33 degree, start-up 17.2 to 19.8 ns, pushing 0.88 to 2.50 degrees). ``Msource`` then fed three times the pair's tail (about 84 uA) into the trim line, so that ``Mtrim`` kept its gain in both states. With ``Mtrim`` six load devices wide, free-running core 1 came within 0.6 % of the others 8 ns after a powered start and stayed there (scratch copy, free-running curve at tt), and the table was searched again.
+
+The level loop's detectors set the spacing sigma
+   The mismatch samples of that run read a spacing sigma of 2.53 degrees at tt (mean +0.32 degree, no longer bimodal). Read core by core from the samples' waveforms, core 1 swung -3.7 to +3.2 % from the mean of the three while the loop held its emitter level at the others' mean, and in the four samples furthest out the worst spacing was e23, the one that core 1's swing sets. With the loop's PMOS pair at twice the length and its load at four times the area (scratch copy, same draws) e23 moved by 0.8 degree or less in every sample and the sigma read 2.63 degrees, so the pair is not the source. The amplifiers' npn pairs are: the kit draws an area mismatch of about 10 % on every npn13G2 whatever its size (comment on the pair in ``xschem/output_amplifier.sch``), about 2.5 mV of base-emitter voltage, so by hand the emitter level of one amplifier against the mean of the other two carries about 2.2 mV, some 1.3 % of swing at 0.63 V per volt of swing, before the amplifier tails' own mismatch. A detector that the kit draws more closely (MOS followers on the tank nodes, which add tank capacitance to be trimmed out) was not tried. ``spacing_sigma`` stays listed.
+
+Why the level loop was not taken in
+   With ``Msource`` and the nine-device ``Mtrim``, and the table searched as above, the rows that the loop had to move far still failed, and both had passed on the committed circuit: the model bench at tt read 36.8 degrees of disagreement (transistors 124.7, -104.4 and -5.5 degrees of output phase at mid-range, the upper and the lower end, model 94.5, -141.2 and -29.9; free-running core 1 1.2 % below the others in its parameter runs), and 2 of the first 8 mismatch samples at slow_hot lost lock at one published end (``signoff sim ... model --corner tt`` and ``mismatch --corner slow_hot --samples 10``, stopped after 8 samples). Mid-range searched locked lies 20 to 43 mV below the free-running 8 GHz point, which is where the model centres its lock range and where the published ends sat before, so the loop's gain for ``spacing_offset`` comes with a mid-range that the model and the lock margins were not built for. Which of the two moves the model by 30 degrees was not isolated. The circuit stays that of commit c5d1717 and ``spacing_offset`` and ``spacing_sigma`` stay listed, with this as the fifth recorded attempt on them with the tripled injection. The lock bench now prints ``core1_offset_deg``, d above, so that the two causes can be read apart in every run. The next attempt needs a detector with less mismatch than the npn pairs, and either a model and published ends centred on the locked mid-range or a way to cut core 1's swing that leaves its frequency where it was.
+
 Bias
 ----
 

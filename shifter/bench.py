@@ -324,6 +324,7 @@ def lock(settings):
             "pout_dbm": figures["pout_dbm"],
             "spacing_error_deg": figures["spacing_error_deg"],
             "spacing_offset_deg": abs(figures["spacing_error_deg"]),
+            "core1_offset_deg": figures["core1_offset_deg"],
             **swing, **phase})
 
 

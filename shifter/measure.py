@@ -230,6 +230,9 @@ def window_figures(wave, start, stop, f_ref=F_REF):
         "spacing_deg": spacings,
         "rotation": rotation,
         "spacing_error_deg": max(errors, key=abs),
+        # half the difference of the two spacings beside core 1: zero when the injected core sits
+        # midway between the other two, as it does when the ring carries no detuning to them
+        "core1_offset_deg": (errors[2] - errors[0]) / 2,
         "pout_dbm": dbm(amplitudes["out_24g"]),
         "reject_8g_db": ratio_db(amplitudes["out_24g"], amplitudes["out_8g"]),
         "reject_16g_db": ratio_db(amplitudes["out_24g"], amplitudes["out_16g"]),

@@ -134,6 +134,19 @@ def test_worst_spacing_and_its_sign(errors, rotation):
         assert figures["spacing_deg"][key] == pytest.approx(wrap_deg(rotation * (120.0 + error)), abs=0.1)
 
 
+@pytest.mark.parametrize("rotation", [1, -1])
+@pytest.mark.parametrize("shift", [-2.0, 0.0, 1.5])
+def test_core1_offset_reads_core1_moved_alone(shift, rotation):
+    # core 1 moved by shift against cores 2 and 3 at 120 degrees: the spacing after it shrinks by
+    # shift and the one before grows by it, and the pattern of core 1's own amplitude, which
+    # widens core 2 to core 3 and narrows both spacings beside core 1 alike, reads zero
+    time = uneven_time(0.0, 3e-9, seed=3)
+    for spread in (0.0, 0.8):
+        phases = (-65.0 + rotation * (shift + spread), -65.0 + rotation * 120.0, -65.0 + rotation * (240.0 + 2 * spread))
+        figures = window_figures(three_phase(time, phases), 0.5e-9, 2.5e-9)
+        assert figures["core1_offset_deg"] == pytest.approx(shift, abs=0.1)
+
+
 # truncated, missing and garbled input
 
 def test_window_past_the_data():
