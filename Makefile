@@ -6,7 +6,7 @@ XSCHEM_HOME := build/xschem-home
 CORNER ?= tt
 SAMPLES ?= 4
 
-.PHONY: all netlists layout extracted layout-plot test unit signoff demo typical trim spread plot model-parameters sweep population clean
+.PHONY: all netlists layout extracted latchup layout-plot test unit signoff demo typical trim spread plot model-parameters sweep population clean
 
 all: netlists layout extracted
 
@@ -46,6 +46,10 @@ build/layout/oscillator_core.extracted.spice: build/layout/oscillator_core.gds b
 	  > build/layout/extract.log 2>&1 || (cat build/layout/extract.log; exit 1)
 	python3 layout/merge_fingers.py build/layout/magic/oscillator_core.spice $@
 
+# LU.b on each part of N+Activ: the kit's deck, which signoff's drc runs, judges whole shapes
+latchup: build/layout/oscillator_core.gds
+	$(PYTHON_EXE) layout/latchup.py $<
+
 # layout picture for the documentation
 layout-plot: build/layout/oscillator_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
@@ -60,7 +64,7 @@ CONFIGS := signoff/oscillator_core.toml signoff/phase_shifter.toml
 signoff: netlists layout extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: unit signoff
+test: unit latchup signoff
 
 # the IP at tt in a few minutes: each published point locked, with the model's prediction beside it
 DEMO := build/demo

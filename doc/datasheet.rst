@@ -252,7 +252,7 @@ Layout
 
 .. image:: oscillator_core_layout.png
 
-The drawn ``oscillator_core`` holds the three cores side by side in one orientation, with the six ring resistors in one row between dummies. The tank inductors, the output spirals and every other block lie outside it.
+The drawn ``oscillator_core`` holds the three cores side by side in one orientation, with the six ring resistors in one row between dummies. The tank inductors, the output spirals and every other block lie outside it. Substrate ties run down both sides of each core, between its two tail rows and down its middle above the coarse varactors, so that every part of N+Activ lies within 15.40 um of a tie (rule LU.b allows 20 um; ``make latchup``).
 
 Changes from the published design
 ---------------------------------

@@ -350,6 +350,9 @@ Unequal coupling between the ring-linked tank nodes
 
    The layout now runs a vss shield on either side of every track, and a vss wire on M2 and on M4 between every two resistors of the row, because the row is a line and not a ring, so its middle link had the most neighbouring leads. With those alone the links read 3.26, 3.29 and 2.71 fF, and the rest came from the facing halves of neighbouring cores (n1 beside p2 and n2 beside p3, 2 um apart). The cores now sit 8 um apart (a 72 um pitch), and the three links read 2.70, 2.73 and 2.71 fF, each node carrying 78.1 fF of wiring (extraction of ``make extracted``, read by summing the wiring capacitors between each pair of tank nodes). DRC, LVS and the block's rows pass (``signoff run signoff/oscillator_core.toml``). The extra 11 fF per node lowered the free-running frequency by about 1.7 %, and the trim search on the new extraction moved vcoarse up by 32 to 42 mV at the four corners. With that table the lock bench read a spacing error of +0.37, +0.45, +0.51 and -0.28 degree at tt, slow_cold, slow_hot and fast_hot (``signoff sim ... lock`` at each corner), the swings of the three cores within 0.9 % of each other at every corner. The phase bench at slow_hot stayed locked from -170 to +165 degrees about mid-range and read 20.3 dB of 8 GHz and 24.0 dB of 16 GHz rejection at the outermost locked points, against 15.7 and 19.3 dB with the unequal links.
 
+Substrate ties beyond the reach of LU.b
+   Rule LU.b of the kit's layout rules holds every part of N+Activ outside NWell within 20 um of a substrate tie. With ties only down the two sides of each core (x = -31.5 and +31.5 um), 24 parts lay further: the middle of each side of the cross-coupled pair, of both tail rows and of the inner ends of both coarse varactor rows, up to about 31 um away. The kit's KLayout deck, which signoff's DRC runs, flags an N+Activ shape only when no part of it lies within that reach, so it passed them. Each core now has a tie between its two tail rows, under the vss bar from side tap to side tap, and one down its middle from y = 72 um up to the vss bus, between the two coarse bias resistors. ``make latchup`` (``layout/latchup.py``, which measures each part) reads every part within 15.40 um, the furthest being the middle of each coarse varactor row. A tie between the two coarse varactor rows, tried first, lay beside the varactors' gate ends and added 4.8 fF from each coarse gate to vss, in series with the coarse capacitor across the tank, so it is drawn down the middle instead. In the extraction the ties as drawn add 13 fF to each core's vtail line and 0.05 fF to each pair's common source, and leave the tank nodes as they were; DRC, LVS and the block's rows pass (``signoff run signoff/oscillator_core.toml``). The lock bench at tt (``signoff sim signoff/phase_shifter.toml lock --corner tt``, extracted core) read a spacing offset of 2.243 degrees, a frequency error of 0.0035 MHz and 29.85 mW, against 2.230 degrees, 0.0040 MHz and 29.85 mW on the core without them, run the same way.
+
 Common frequency spread
 -----------------------
 

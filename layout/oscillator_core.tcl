@@ -132,9 +132,11 @@ proc bias_resistor {cell x y0 length bus} {
 
 # substrate tap strip
 proc tap {x0 y0 x1 y1} {
-    rect psd [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
-    rect psc $x0 $y0 $x1 $y1
-    rect m1 $x0 $y0 $x1 $y1
+    set left [expr {min($x0, $x1)}]
+    set right [expr {max($x0, $x1)}]
+    rect psd [expr {$left - 0.1}] [expr {$y0 - 0.1}] [expr {$right + 0.1}] [expr {$y1 + 0.1}]
+    rect psc $left $y0 $right $y1
+    rect m1 $left $y0 $right $y1
 }
 
 # devices
@@ -233,6 +235,13 @@ set bus_y {vcoarse 83 vbank 85 vvar 87 vphase 89 vtail 91 vss 93}
 half -1
 half 1
 
+# substrate tie down the middle, between the two coarse bias resistors, up to the vss bus:
+# the coarse varactors' inner ends lie 25 um from the side taps, past the 20 um of LU.b.
+# Between the varactor rows a tie would lie beside their gate ends and add 4.8 fF from each
+# coarse gate to vss, in series with the coarse capacitor across the tank
+tap -0.25 72 0.25 93.5
+stack 0 [dict get $bus_y vss] 1 3
+
 # tail in two rows sharing the vss bar; gates at the left end, supply and taps at the right
 set row1 [mos $tail 0 12.2 $tail_row_nf $tail_l $tail_finger down up bottom -1]
 set row2 [mos $tail 0 14.84 $tail_row_nf $tail_l $tail_finger up down top -1]
@@ -247,6 +256,10 @@ stack $gate_x [dict get $bus_y vtail] 3 4
 # an open vtail stub on the n side, so that both coarse banks see the same line under them
 vwire m4 [expr {-$gate_x}] 17 [dict get $bus_y vtail] 0.6
 stack [expr {-$gate_x}] [dict get $bus_y vtail] 3 4
+
+# substrate tie between the rows under the vss bar, side tap to side tap: without it the
+# middle of the tail and of the pair lie up to 31 um from a tie, past the 20 um of LU.b
+tap -31.25 [expr {[dict get $row1 source] - 0.25}] 31.25 [expr {[dict get $row1 source] + 0.25}]
 
 # tail drains joined at the right end, vss bar out to the taps
 foreach bar [list [dict get $row1 drain] [dict get $row2 drain]] {

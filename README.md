@@ -94,13 +94,13 @@ Run every bench of the IP at the typical corner and print its figures (about 40 
 
     make typical
 
-Run the tests (the measurement tests, then `signoff run` on `signoff/oscillator_core.toml` and `signoff/phase_shifter.toml`):
+Run the tests (the measurement tests, the latch-up tie spacing of the drawn core, then `signoff run` on `signoff/oscillator_core.toml` and `signoff/phase_shifter.toml`):
 
     make test
 
 `make trim` searches, at one corner (`CORNER=tt` by default), the coarse-tune value that centres the fine range on 8 GHz, the mid-range control at which the cores run free at 8 GHz, and the two ends of the published control range (the output turned by minus and plus 130 degrees from mid-range), and writes them to `signoff/trim.toml`. It takes about 30 minutes a corner.
 
-`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py` into four interleaved groups, so that the kit's length mismatch, drawn once for each instance, is not laid on all the fingers of a transistor at once (design notes). The merge also sets the cores' frequency: the kit divides a transistor's outer fringe capacitance by its finger count, so a plain extraction, with every finger a device of its own, carries that fringe once for every finger. Simulated that way, the cores run free below the reach of the coarse tune and the circuit does not lock. `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
+`make layout` draws `oscillator_core` with Magic into `build/layout/`, and `signoff run signoff/oscillator_core.toml` signs the drawn core off on its own (DRC, LVS, C extraction and the tank capacitance spread). `make latchup` measures rule LU.b of the kit's layout rules on the drawn core, every part of N+Activ outside NWell within 20 um of a substrate tie, with `layout/latchup.py`: the kit's KLayout deck, which signoff's DRC runs, flags an N+Activ shape only when no part of it lies within that reach, so it stands in for that rule (row `latchup_each_part` in `signoff/pending`). Each core is tied down both sides, between its two tail rows and down its middle above the coarse varactors. `make extracted` writes the netlist that the main configuration simulates in place of the core's schematic: Magic's C-only extraction (`signoff extract`) with the fingers of each transistor merged by `layout/merge_fingers.py` into four interleaved groups, so that the kit's length mismatch, drawn once for each instance, is not laid on all the fingers of a transistor at once (design notes). The merge also sets the cores' frequency: the kit divides a transistor's outer fringe capacitance by its finger count, so a plain extraction, with every finger a device of its own, carries that fringe once for every finger. Simulated that way, the cores run free below the reach of the coarse tune and the circuit does not lock. `signoff sim ... --schematic` runs a bench on the core's schematic instead, which no longer carries an estimate of the tank wiring. `make spread` runs the cores free with one block at a time mismatched (`SPREAD_BLOCKS` narrows it, `SAMPLES` sets the count).
 
 Run one block bench at one corner:
 
