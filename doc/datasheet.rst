@@ -77,7 +77,7 @@ The output turns about 0.9 degrees per mV of ``vphase`` near mid-range at tt (tr
 Performance
 -----------
 
-Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic. The merge also sets the cores' frequency: the kit divides a transistor's outer fringe capacitance by its finger count, so an extraction with every finger a device of its own carries that fringe once for every finger; simulated from it, the cores run free below the reach of the coarse tune and the circuit does not lock. The figures are for the circuit of commit c5d1717. They come from the run of ``bash .ci/run`` on commit be2fa85 (fresh clone, a copy of the shared folder beside it, empty HOME), whose commits after c5d1717 change the benches only in taking a recovered operating point as such, and no circuit or table. The single-core bench holds no drawn block.
+Whole-circuit figures are simulated with the oscillator core from its drawn layout (Magic's C-only extraction, the fingers of each transistor merged into four groups) and every other block from its schematic. The merge also sets the cores' frequency: the kit divides a transistor's outer fringe capacitance by its finger count, so an extraction with every finger a device of its own carries that fringe once for every finger; simulated from it, the cores run free below the reach of the coarse tune and the circuit does not lock. The figures are for the circuit of commit c5d1717 with the drawn core's substrate ties of commit fa049a5. They come from the run of ``bash .ci/run`` on commit fa049a5 (fresh clone, a copy of the shared folder beside it, empty HOME); the commits between c5d1717 and fa049a5 change no other circuit or table, and change the benches only in taking a recovered operating point as such. The single-core bench holds no drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -92,49 +92,49 @@ Whole-circuit figures are simulated with the oscillator core from its drawn layo
    * - output frequency error, locked at mid-range (MHz)
      - at most 1
      - 0.004
-     - 0.001
-     - 0.007
      - 0.005
+     - 0.004
+     - 0.004
      - extracted core
    * - output phase range, contiguous locked steps (deg)
      - at least 240
-     - 381
+     - 411
      - 358
      - 371
      - 353
      - extracted core
    * - lowest 24 GHz output into 50 ohm (dBm)
      - at least -20
-     - -9.3
+     - -9.4
      - -11.6
      - -11.8
      - -8.2
      - extracted core
    * - output ripple over the range (dB)
      - at most 3
-     - 0.39
-     - 0.46
+     - 0.53
      - 0.45
-     - 0.29
+     - 0.44
+     - 0.28
      - extracted core
    * - 8 GHz rejection, worst locked step (dB)
      - at least 20
-     - 26.3
-     - 24.9
-     - 24.6
-     - 28.0
+     - 25.1
+     - 25.0
+     - 24.7
+     - 28.1
      - extracted core
    * - 16 GHz rejection, worst locked step (dB)
      - at least 20
-     - 37.4
-     - 31.4
-     - 28.6
+     - 36.0
+     - 31.5
+     - 28.7
      - 49.5
      - extracted core
    * - start-up into the 120 degree mode (ns)
      - at most 30
      - 18.0
-     - 24.8
+     - 19.7
      - 20.7
      - 18.9
      - extracted core
@@ -147,7 +147,7 @@ Whole-circuit figures are simulated with the oscillator core from its drawn layo
      - extracted core
    * - spacing error sigma at mid-range, 10 samples (deg)
      - at most 2 at tt
-     - 2.65
+     - 2.64
      -
      -
      -
@@ -183,12 +183,12 @@ Phase, rejection and power against control
 
 .. image:: phase_curve.png
 
-Points are the phase bench's steps on the transistors (``bash .ci/run`` on commit be2fa85, extracted core), hollow where the bench reads a step as unlocked, and the lines the model's output phase at 1 mV steps on the parameter files in ``doc/model/`` (commit 1042d26). The rejection panel shows 8 GHz (circles) and 16 GHz (crosses) below the 24 GHz output, and the power panel the 24 GHz output into 50 ohm.
+Points are the phase bench's steps on the transistors (``bash .ci/run`` on commit fa049a5, extracted core), hollow where the bench reads a step as unlocked, and the lines the model's output phase at 1 mV steps on the parameter files in ``doc/model/`` (commit 1042d26). The rejection panel shows 8 GHz (circles) and 16 GHz (crosses) below the 24 GHz output, and the power panel the 24 GHz output into 50 ohm.
 
 Mismatch
 --------
 
-Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of ``bash .ci/run`` on commit be2fa85). All 40 samples lock at mid-range and at both published ends, with at least 24.8 dB of 8 GHz and 28.1 dB of 16 GHz rejection (slow_hot sample 8), and span 241 to 265 degrees between the ends. The spacing sigma at tt reads 2.65 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.23 degrees makes the signed error of the furthest spacing bimodal.
+Ten mismatch draws are run at each of the four corners, the same ten draws at every corner (mismatch bench of ``bash .ci/run`` on commit fa049a5). All 40 samples lock at mid-range and at both published ends, with at least 24.8 dB of 8 GHz and 28.2 dB of 16 GHz rejection (slow_hot sample 8), and span 241 to 265 degrees between the ends. The spacing sigma at tt reads 2.64 degrees against 2 (``signoff/pending``): the nominal mid-range error of -2.24 degrees makes the signed error of the furthest spacing bimodal.
 
 The model's population of 10,000 samples at each corner gives the yield (``make population`` on the parameter files of commit 1042d26, ``doc/model.rst``), with the common and per-core frequency spread measured on the transistors of the earlier circuit (commit a8b9cd4, 5.9 MHz of common spread at tt), which was not measured again on this circuit, whose wider fine bank and injection pair add devices of their own. All 10,000 parts lock at all three published points at tt and slow_cold, and 9,999 at slow_hot and fast_hot, where one draw with a common offset of -19.2 MHz loses the lower end. Every part that locks meets both rejection limits (24.2 dB at 8 GHz and 28.8 dB at 16 GHz at worst, slow_hot) and the 240 degree span (250 degrees at worst, slow_cold). The model holds no mid-range spacing offset, so its spacing sigma (1.24 to 1.59 degrees) is not the transistors' figure.
 
@@ -197,12 +197,12 @@ The model's population of 10,000 samples at each corner gives the yield (``make 
 Supply pushing
 --------------
 
-A 10 mV step of ``vdd`` at mid-range turns the output by 0.99, 1.05, 2.97 and 0.97 degrees at tt, slow_cold, slow_hot and fast_hot (``pushing`` bench of ``bash .ci/run`` on commit be2fa85), and the output stays locked. The project's limit is 3 degrees.
+A 10 mV step of ``vdd`` at mid-range turns the output by 0.97, 1.00, 2.97 and 0.96 degrees at tt, slow_cold, slow_hot and fast_hot (``pushing`` bench of ``bash .ci/run`` on commit fa049a5), and the output stays locked. The project's limit is 3 degrees.
 
 Temperature span of one trim
 ----------------------------
 
-The trim table holds one ``vcoarse`` for each corner at that corner's temperature. The core bench reads a free-running drift of -1.135 MHz/K at tt, -0.762 at slow_cold, -1.084 at slow_hot and -1.137 at fast_hot (``core`` bench of ``bash .ci/run`` on commit be2fa85, runs 10 K either side of the corner temperature). The model finds the common shift of the three cores that takes each published point to its lock edge (``python3 -m shifter.model margin doc/model/CORNER.toml --drift-mhz-per-k D``, parameter files of commit 1042d26), and the smaller of the three points' margins, over the drift, gives the span:
+The trim table holds one ``vcoarse`` for each corner at that corner's temperature. The core bench reads a free-running drift of -1.136 MHz/K at tt, -0.762 at slow_cold, -1.085 at slow_hot and -1.138 at fast_hot (``core`` bench of ``bash .ci/run`` on commit fa049a5, runs 10 K either side of the corner temperature). The model finds the common shift of the three cores that takes each published point to its lock edge (``python3 -m shifter.model margin doc/model/CORNER.toml --drift-mhz-per-k D``, parameter files of commit 1042d26), and the smaller of the three points' margins, over the drift, gives the span:
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,7 @@ Warming lowers the cores' frequency, which carries the lower end towards its edg
 Phase noise
 -----------
 
-The locked phase noise is an estimate from the model on the parameter files in ``doc/model/`` (``make model-parameters`` on commit 1042d26, this circuit): Leeson's formula for one free-running core with the noise factor from ``.noise`` at the operating point, and the reference, 9.5 dB up, inside the lock bandwidth of 67 to 82 MHz. The reference is an assumed synthesizer (-110, -125 and -145 dBc/Hz at 100 kHz, 1 MHz and 10 MHz at 8 GHz), since the testbench's source is noiseless (``python3 -m shifter.model noise doc/model/CORNER.toml``, mid-range).
+The locked phase noise is an estimate from the model on the parameter files in ``doc/model/`` (``make model-parameters`` on commit 1042d26, this circuit with the drawn core before its substrate ties of commit fa049a5, which were not run through the parameter bench again): Leeson's formula for one free-running core with the noise factor from ``.noise`` at the operating point, and the reference, 9.5 dB up, inside the lock bandwidth of 67 to 82 MHz. The reference is an assumed synthesizer (-110, -125 and -145 dBc/Hz at 100 kHz, 1 MHz and 10 MHz at 8 GHz), since the testbench's source is noiseless (``python3 -m shifter.model noise doc/model/CORNER.toml``, mid-range).
 
 .. list-table::
    :header-rows: 1
@@ -284,4 +284,4 @@ The architecture is carried from *Analysis and Design of a New 24 GHz Active Pha
 Model
 -----
 
-The Adler model in ``shifter/model.py`` and its parameters are described in ``doc/model.rst``. Its output phase agrees with the transistors within 3.7 degrees at mid-range and both published ends at tt (``model`` bench of ``bash .ci/run`` on commit be2fa85).
+The Adler model in ``shifter/model.py`` and its parameters are described in ``doc/model.rst``. Its output phase agrees with the transistors within 3.7 degrees at mid-range and both published ends at tt (``model`` bench of ``bash .ci/run`` on commit fa049a5).

@@ -351,7 +351,7 @@ Unequal coupling between the ring-linked tank nodes
    The layout now runs a vss shield on either side of every track, and a vss wire on M2 and on M4 between every two resistors of the row, because the row is a line and not a ring, so its middle link had the most neighbouring leads. With those alone the links read 3.26, 3.29 and 2.71 fF, and the rest came from the facing halves of neighbouring cores (n1 beside p2 and n2 beside p3, 2 um apart). The cores now sit 8 um apart (a 72 um pitch), and the three links read 2.70, 2.73 and 2.71 fF, each node carrying 78.1 fF of wiring (extraction of ``make extracted``, read by summing the wiring capacitors between each pair of tank nodes). DRC, LVS and the block's rows pass (``signoff run signoff/oscillator_core.toml``). The extra 11 fF per node lowered the free-running frequency by about 1.7 %, and the trim search on the new extraction moved vcoarse up by 32 to 42 mV at the four corners. With that table the lock bench read a spacing error of +0.37, +0.45, +0.51 and -0.28 degree at tt, slow_cold, slow_hot and fast_hot (``signoff sim ... lock`` at each corner), the swings of the three cores within 0.9 % of each other at every corner. The phase bench at slow_hot stayed locked from -170 to +165 degrees about mid-range and read 20.3 dB of 8 GHz and 24.0 dB of 16 GHz rejection at the outermost locked points, against 15.7 and 19.3 dB with the unequal links.
 
 Substrate ties beyond the reach of LU.b
-   Rule LU.b of the kit's layout rules holds every part of N+Activ outside NWell within 20 um of a substrate tie. With ties only down the two sides of each core (x = -31.5 and +31.5 um), 24 parts lay further: the middle of each side of the cross-coupled pair, of both tail rows and of the inner ends of both coarse varactor rows, up to about 31 um away. The kit's KLayout deck, which signoff's DRC runs, flags an N+Activ shape only when no part of it lies within that reach, so it passed them. Each core now has a tie between its two tail rows, under the vss bar from side tap to side tap, and one down its middle from y = 72 um up to the vss bus, between the two coarse bias resistors. ``make latchup`` (``layout/latchup.py``, which measures each part) reads every part within 15.40 um, the furthest being the middle of each coarse varactor row. A tie between the two coarse varactor rows, tried first, lay beside the varactors' gate ends and added 4.8 fF from each coarse gate to vss, in series with the coarse capacitor across the tank, so it is drawn down the middle instead. In the extraction the ties as drawn add 13 fF to each core's vtail line and 0.05 fF to each pair's common source, and leave the tank nodes as they were; DRC, LVS and the block's rows pass (``signoff run signoff/oscillator_core.toml``). The lock bench at tt (``signoff sim signoff/phase_shifter.toml lock --corner tt``, extracted core) read a spacing offset of 2.243 degrees, a frequency error of 0.0035 MHz and 29.85 mW, against 2.230 degrees, 0.0040 MHz and 29.85 mW on the core without them, run the same way.
+   Rule LU.b of the kit's layout rules holds every part of N+Activ outside NWell within 20 um of a substrate tie. With ties only down the two sides of each core (x = -31.5 and +31.5 um), 24 parts lay further: the middle of each side of the cross-coupled pair, of both tail rows and of the inner ends of both coarse varactor rows, up to about 31 um away. The kit's KLayout deck, which signoff's DRC runs, flags an N+Activ shape only when no part of it lies within that reach, so it passed them. Each core now has a tie between its two tail rows, under the vss bar from side tap to side tap, and one down its middle from y = 72 um up to the vss bus, between the two coarse bias resistors. ``make latchup`` (``layout/latchup.py``, which measures each part) reads every part within 15.40 um, the furthest being the middle of each coarse varactor row. A tie between the two coarse varactor rows, tried first, lay beside the varactors' gate ends and added 4.8 fF from each coarse gate to vss, in series with the coarse capacitor across the tank, so it is drawn down the middle instead. In the extraction the ties as drawn add 13 fF to each core's vtail line and 0.05 fF to each pair's common source, and leave the tank nodes as they were; DRC, LVS and the block's rows pass (``signoff run signoff/oscillator_core.toml``). The lock bench at tt (``signoff sim signoff/phase_shifter.toml lock --corner tt``, extracted core) read a spacing offset of 2.243 degrees, a frequency error of 0.0035 MHz and 29.85 mW, against 2.230 degrees, 0.0040 MHz and 29.85 mW on the core without them, run the same way. In ``bash .ci/run`` on commit fa049a5 every row kept its state. The phase bench at tt read one more contiguous locked step at its edge than the run on commit be2fa85 (411 against 381 degrees), and with that step the worst rejection at tt reads 25.1 dB at 8 GHz and 36.0 dB at 16 GHz against 26.3 and 37.4, and the ripple 0.53 dB against 0.39; start-up at slow_cold read 19.7 ns against 24.8, and the other figures of the README's table moved by at most 0.4 MHz, 0.06 degree, 0.2 dB or 0.01 in the spacing sigma.
 
 Common frequency spread
 -----------------------
@@ -893,6 +893,8 @@ The run of ``bash .ci/run`` on commit bb72da9 (the Makefile naming its two confi
 The run on commit bc22116 (documents and one pending reason changed since bb72da9) was green as well, with every figure the same, and took 57.2 minutes of wall time and 391.2 CPU minutes (``time``: 389.4 user and 1.8 system), again about twice the 200 CPU minutes. The run on commit 577bdd1 (documents only since bc22116) was green with every figure the same and took 57.9 minutes of wall time and 399.4 CPU minutes. The run on commit b7ba059 (documents only since 577bdd1; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green with every figure the same, on a machine that ``lscpu`` names an 8-core AMD EPYC (family 25, model 1) under KVM, and took 24.5 minutes of wall time and 169.5 CPU minutes (``time``: 168.7 user and 0.8 system); the spec check took 21.1 minutes and the faults 3.0 minutes. The run on commit 5ff8edb (documents and the pending list changed since b7ba059, same machine and conditions) was green with every figure the same and took 25.8 minutes of wall time and 178.0 CPU minutes (``time``: 177.2 user and 0.8 system). The same circuit and benches therefore cost 379.2 to 399.4 CPU minutes on the machine of the four runs before them, whose processor was not recorded, and 169.5 to 178.0 on this one. On this machine the run is within the 200 CPU minutes, and a 2-core machine of this kind would need about 90 minutes of CI's 120, so ``ci_cpu_minutes`` leaves ``signoff/pending``; a 2-core machine of the slower kind would need about 195 minutes, and the margin of 11 to 15 % is smaller than the spread between the two machines.
 
 The run on commit 78a9bf9 (the lock bench prints ``core1_offset_deg`` and the design notes and pending list changed since 138091f, no circuit, table or row changed; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green with every figure the same (168 unit tests passed and the listed miss; SIGNOFF PASS for ``oscillator_core``, SIGNOFF OPEN for ``phase_shifter`` with 29 of 32 rows met, the three failing rows listed, both faults caught). It ran on a machine that ``lscpu`` names an 8-core AMD EPYC (family 23) under KVM and took 46.8 minutes of wall time and 329.9 CPU minutes (``time``: 328.8 user and 1.1 system); the spec check took 41.2 minutes. That is 1.65 times the 200 CPU minutes, so ``ci_cpu_minutes`` is listed in ``signoff/pending`` again: the budget holds on the family-25 machine and not on this one or the one before it. Design runs for the level loop on the same machine, outside CI: ``signoff run signoff/phase_shifter.toml`` on the working tree of the first cut took 55.8 minutes of wall time and 378.1 CPU minutes (``time``: 376.9 user and 1.2 system), with a 10-sample mismatch run beside it for its last 15 minutes; each of the two trim searches took 25 to 26 minutes of wall time a corner with the four corners side by side, and a lock run about 2.5 minutes with four beside it (CPU not timed separately).
+
+The run of ``bash .ci/run`` on commit fa049a5 (the drawn core's substrate ties and the latch-up measurement with its tests; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green: 178 unit tests passed and the listed miss, ``make latchup`` read every part within 15.40 um, SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter`` with 29 of 32 rows met and the three failing rows listed, every fault caught. It ran on an 8-core AMD EPYC that ``lscpu`` names family 25, model 1, under KVM, and took 30.0 minutes of wall time and 204.1 CPU minutes (``time``: 203.2 user and 0.9 system); the spec check took 25.9 minutes and the faults 3.4 minutes. That is over the 200 CPU minutes, and 15 to 20 % over the 169.5 to 178.0 that the runs on b7ba059 and 5ff8edb took on a machine of the same family; the latch-up measurement and its tests take seconds, and what else made the difference was not found.
 
 Cost of one simulated nanosecond of the whole circuit
    On an idle machine the lock bench at tt (40 ns, trapezoidal at a 2 ps maximum step) took 134.6 s of wall time and 134.7 s of user CPU, 3.4 CPU seconds a simulated nanosecond (``signoff sim ... lock --corner tt`` on commit 7042efd's circuit). A 5 ns copy of that run with ngspice's ``rusage all`` held 2,857 time points and 9,985 Newton iterations, none rejected, and spent 13.3 of its 16.5 s loading the devices: 124 NMOS and 15 PMOS instances (84 of them the core's finger groups), 3 npn, 37 rppd and 40 MIM capacitors. The step sits at its 2 ps bound nearly throughout. With a 3 ps or 4 ps bound the same run held 2,061 or 1,347 time points and took 12.1 or 9.2 s, but trapezoidal integration lowers an LC tank's frequency by about (omega h)^2 / 12, some 6.7 MHz at 2 ps, 15 MHz at 3 ps and 27 MHz at 4 ps at 8 GHz (from the formula, not simulated), and the trim table and every phase hang on that frequency, so the bound stays at 2 ps. The schedules of the rows then set the CPU: the 40 mismatch runs of 85 ns alone come to 3,400 simulated nanoseconds, about 190 CPU minutes, the eight half-sweeps of the phase bench to 1,240 ns, about 70 minutes, and the start-up bench runs gear at a 0.5 ps bound (note on the planted ring fault).

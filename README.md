@@ -36,33 +36,33 @@ The published control range runs from `vphase_low` to `vphase_high`, which turn 
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on commit be2fa85 (fresh clone with a copy of `shared/` beside it, empty HOME, machine otherwise idle), for the circuit of commit c5d1717: injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47. The oscillator core is simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`, every failing row being listed in `signoff/pending`; `make` then stopped on the tank start table, which the Makefile took for a third configuration (design notes). The run on commit bb72da9, whose Makefile names the two configurations, is green and printed the same figures. Only a last line of SIGNOFF PASS is signed off, and this edition is not.
+The figures below come from one run of `bash .ci/run` on commit fa049a5 (fresh clone with a copy of `shared/` beside it, empty HOME, machine otherwise idle), for the circuit of commit c5d1717 with the drawn core's substrate ties of commit fa049a5: injection tripled to 0.28 mA per node, 10.5 um fine bank, 2.4 um fixed capacitor, 46-finger amplifier tails, ``Rtrim`` 6.5 um, trim table of commit 4de8f47. The oscillator core is simulated from its drawn layout (Magic's C-only extraction, fingers merged into four groups) and every other block from its schematic, so signoff's own table labels the rows as schematic. That run ended SIGNOFF PASS for `oscillator_core` and SIGNOFF OPEN for `phase_shifter`, every failing row being listed in `signoff/pending`. Only a last line of SIGNOFF PASS is signed off, and this edition is not.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state | source |
 |---|---|---|---|---|---|---|---|
-| lock frequency error (MHz) | at most 1 | 0.004 | 0.001 | 0.007 | 0.005 | met | extracted core, other blocks schematic |
-| output phase range (deg) | at least 240 (stretch 300) | 381 | 358 | 371 | 353 | met, stretch met | extracted core, other blocks schematic |
-| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.3 | -11.6 | -11.8 | -8.2 | met, target met | extracted core, other blocks schematic |
-| output ripple over the range (dB) | at most 3 | 0.39 | 0.46 | 0.45 | 0.29 | met | extracted core, other blocks schematic |
-| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 26.3 | 24.9 | 24.6 | 28.0 | met, stretch missed | extracted core, other blocks schematic |
-| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 37.4 | 31.4 | 28.6 | 49.5 | met, stretch missed at slow_hot | extracted core, other blocks schematic |
-| start-up into the 120 degree mode (ns) | at most 30 | 18.0 | 24.8 | 20.7 | 18.9 | met | extracted core, other blocks schematic |
+| lock frequency error (MHz) | at most 1 | 0.004 | 0.005 | 0.004 | 0.004 | met | extracted core, other blocks schematic |
+| output phase range (deg) | at least 240 (stretch 300) | 411 | 358 | 371 | 353 | met, stretch met | extracted core, other blocks schematic |
+| lowest 24 GHz output (dBm) | at least -20 (project target -12) | -9.4 | -11.6 | -11.8 | -8.2 | met, target met | extracted core, other blocks schematic |
+| output ripple over the range (dB) | at most 3 | 0.53 | 0.45 | 0.44 | 0.28 | met | extracted core, other blocks schematic |
+| 8 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 25.1 | 25.0 | 24.7 | 28.1 | met, stretch missed | extracted core, other blocks schematic |
+| 16 GHz rejection, worst locked point (dB) | at least 20 (stretch 30) | 36.0 | 31.5 | 28.7 | 49.5 | met, stretch missed at slow_hot | extracted core, other blocks schematic |
+| start-up into the 120 degree mode (ns) | at most 30 | 18.0 | 19.7 | 20.7 | 18.9 | met | extracted core, other blocks schematic |
 | supply power (mW) | at most 50 at tt (project target 40) | 29.9 | 23.0 | 24.7 | 37.4 | met, target met | extracted core, other blocks schematic |
-| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.4 | 27.1 | 24.8 | 28.3 | met | extracted core, other blocks schematic |
-| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.5 | 31.2 | 28.1 | 42.0 | met | extracted core, other blocks schematic |
-| spacing error sigma, 10 samples (deg) | at most 2 at tt | 2.65 | | | | missed, pending | extracted core, other blocks schematic |
+| 8 GHz rejection, 10 samples each (dB) | at least 20 | 28.5 | 27.1 | 24.8 | 28.4 | met | extracted core, other blocks schematic |
+| 16 GHz rejection, 10 samples each (dB) | at least 20 | 35.4 | 31.2 | 28.2 | 42.0 | met | extracted core, other blocks schematic |
+| spacing error sigma, 10 samples (deg) | at most 2 at tt | 2.64 | | | | missed, pending | extracted core, other blocks schematic |
 | model agreement, worst of mid-range and both published ends (deg) | at most 10 at tt | 3.7 | | | | met | model against the extracted core |
 | ring lock range from the single-core bench (MHz), project row | at least 60 | 83.7 | 97.7 | 74.5 | 75.7 | met | schematic core 1 with the injection stage (single-core bench) |
 | iref pin headroom (V), project row | at least 0.25 | 0.77 | 0.61 | 0.61 | 0.93 | met | extracted core, other blocks schematic |
-| spacing offset at mid-range (deg), project row | at most 0.5 | 2.23 | 2.33 | 3.56 | 2.77 | missed, pending | extracted core, other blocks schematic |
-| supply pushing, 10 mV step (deg), project row | at most 3 | 0.99 | 1.05 | 2.97 | 0.97 | met | extracted core, other blocks schematic |
+| spacing offset at mid-range (deg), project row | at most 0.5 | 2.24 | 2.35 | 3.57 | 2.78 | missed, pending | extracted core, other blocks schematic |
+| supply pushing, 10 mV step (deg), project row | at most 3 | 0.97 | 1.00 | 2.97 | 0.96 | met | extracted core, other blocks schematic |
 | locked span between the published ends, 10 samples each (deg), project row | at least 240 | 244 to 260 | 241 to 258 | 245 to 263 | 247 to 265 | met | extracted core, other blocks schematic |
-| trim centre error (MHz), project row | at most 5 | 3.52 | 2.71 | 4.86 | 4.57 | met | extracted core, other blocks schematic |
+| trim centre error (MHz), project row | at most 5 | 3.19 | 2.40 | 4.59 | 4.27 | met | extracted core, other blocks schematic |
 | sum-side npn collector-emitter voltage (V), project row | at least 0.35 | 0.43 | 0.50 | 0.44 | 0.37 | met | output path block bench, schematic |
 | XMtailfeed saturation margin (V), project row | above 0 | 0.069 | 0.087 | 0.053 | 0.046 | met | bias block bench, schematic |
 | tails after a 1 ns supply ramp (fraction of final), project row | at least 0.9 | -0.0016 | -0.0021 | -0.0016 | -0.0067 | missed, pending | bias block bench, schematic |
 
-Supply power is bounded at tt; the other corners are shown for scale. Rows not shown were met at every corner in the same run: fine and coarse varactor stress (0.97 and 0.59 V at worst, against 1.32 V), fine reach balance (0.85 at worst), sum node conductance (3.19 mS at worst), the vbank and vvar loops' phase margins (65.8 and 58.1 degrees at worst), the tail loop's gain (0.039 at worst) and the tails after a 1 us ramp (0.996 of final at worst). Mismatch rows give the worst sample at each corner, the 40 samples being 10 draws, each at the four corners; all 40 lock at all three published points. In the same run the start-up bench caught the planted fault that wires the ring straight (40 ns, never settled, at every corner), the single-core bench's lock-range row caught the one that draws the injection tail copy at a quarter of its width (25.6 to 31.8 MHz), and LVS of the drawn core caught the one that draws a ring resistor to the wrong core node.
+Supply power is bounded at tt; the other corners are shown for scale. Rows not shown were met at every corner in the same run: fine and coarse varactor stress (0.97 and 0.59 V at worst, against 1.32 V), fine reach balance (0.86 at worst), sum node conductance (3.19 mS at worst), the vbank and vvar loops' phase margins (65.8 and 58.1 degrees at worst), the tail loop's gain (0.039 at worst) and the tails after a 1 us ramp (0.996 of final at worst). Mismatch rows give the worst sample at each corner, the 40 samples being 10 draws, each at the four corners; all 40 lock at all three published points. In the same run the start-up bench caught the planted fault that wires the ring straight (40 ns, never settled, at every corner), the single-core bench's lock-range row caught the one that draws the injection tail copy at a quarter of its width (25.6 to 31.8 MHz), and LVS of the drawn core caught the one that draws a ring resistor to the wrong core node.
 
 The output path block bench (`output_path`, same run, schematic blocks with the cores replaced by sources) gives, with the cores driven at 0.27 V per side:
 
@@ -76,7 +76,7 @@ The output path block bench (`output_path`, same run, schematic blocks with the 
 
 ![output phase, rejection and output power against vphase](doc/phase_curve.png)
 
-The plot shows the phase bench of `bash .ci/run` on commit be2fa85 at the four corners (points, hollow where the bench reads a step as unlocked, extracted core): output phase from mid-range, 8 and 16 GHz rejection, and output power, with the model's output phase at 1 mV steps beside the points (lines, parameter files of commit 1042d26 in `doc/model/`). It is generated by `python3 -m shifter.plot RUN doc/phase_curve.png --model doc/model` (matplotlib) from the run folder.
+The plot shows the phase bench of `bash .ci/run` on commit fa049a5 at the four corners (points, hollow where the bench reads a step as unlocked, extracted core): output phase from mid-range, 8 and 16 GHz rejection, and output power, with the model's output phase at 1 mV steps beside the points (lines, parameter files of commit 1042d26 in `doc/model/`). It is generated by `python3 -m shifter.plot RUN doc/phase_curve.png --model doc/model` (matplotlib) from the run folder.
 
 ## Tools
 
