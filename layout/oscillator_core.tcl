@@ -132,11 +132,9 @@ proc bias_resistor {cell x y0 length bus} {
 
 # substrate tap strip
 proc tap {x0 y0 x1 y1} {
-    set left [expr {min($x0, $x1)}]
-    set right [expr {max($x0, $x1)}]
-    rect psd [expr {$left - 0.1}] [expr {$y0 - 0.1}] [expr {$right + 0.1}] [expr {$y1 + 0.1}]
-    rect psc $left $y0 $right $y1
-    rect m1 $left $y0 $right $y1
+    rect psd [expr {$x0 - 0.1}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}]
+    rect psc $x0 $y0 $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
 }
 
 # devices
