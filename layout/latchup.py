@@ -4,14 +4,14 @@ Every part of N+Activ outside NWell must lie within 20 um of a substrate tie (pS
 outside NWell). The kit's KLayout deck, which signoff's drc runs, flags an N+Activ shape
 only when no part of it is within that reach, so a long device with one end near a tie
 passes there. This measures each part: N+Activ less the ties grown by 20 um, the growth
-being a Minkowski sum with a 64-sided polygon whose corners lie on the 20 um circle, so
-that a part within 20 um of a tie but off every corner's direction may read up to
-0.1 % further than it is, never nearer.
+being a Minkowski sum with a 64-sided polygon whose corners lie on the 20 um circle. Between
+its corners the polygon reaches cos(pi/64) of the radius, so a distance may read up to
+0.12 % longer than it is, never shorter.
 
 usage: latchup.py GDS [CELL]
-Prints the largest distance from any part of N+Activ to its nearest tie, to 0.05 um.
-Exit 0 when it is at most 20 um, 1 when parts lie further (each listed by its centre),
-2 when the file can't be read, the cell is not found or it holds no N+Activ.
+Exit 0 when every part lies within 20 um, printing the largest distance from any part to
+its nearest tie, rounded up to 0.05 um; 1 when parts lie further, each listed by its
+centre; 2 when the file can't be read, the cell is not found or it holds no N+Activ.
 """
 import math
 import sys
