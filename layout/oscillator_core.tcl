@@ -255,10 +255,6 @@ stack $gate_x [dict get $bus_y vtail] 3 4
 vwire m4 [expr {-$gate_x}] 17 [dict get $bus_y vtail] 0.6
 stack [expr {-$gate_x}] [dict get $bus_y vtail] 3 4
 
-# substrate tie between the rows under the vss bar, side tap to side tap: without it the
-# middle of the tail and of the pair lie up to 31 um from a tie, past the 20 um of LU.b
-tap -31.25 [expr {[dict get $row1 source] - 0.25}] 31.25 [expr {[dict get $row1 source] + 0.25}]
-
 # tail drains joined at the right end, vss bar out to the taps
 foreach bar [list [dict get $row1 drain] [dict get $row2 drain]] {
     hwire m2 $last 29.3 $bar 0.4
@@ -267,6 +263,11 @@ foreach bar [list [dict get $row1 drain] [dict get $row2 drain]] {
 vwire m4 29 [dict get $row1 drain] [dict get $row2 drain] 0.6
 set vss_bar [dict get $row1 source]
 hwire m2 -31.7 31.7 $vss_bar 0.4
+
+# substrate tie between the rows under the vss bar, side tap to side tap: without it the
+# middle of the tail and of the pair lie up to 31 um from a tie, past the 20 um of LU.b
+tap -31.25 [expr {$vss_bar - 0.25}] 31.25 [expr {$vss_bar + 0.25}]
+
 foreach x {-31.5 31.5} {
     tap [expr {$x - 0.25}] 2 [expr {$x + 0.25}] 93.5
     stack $x $vss_bar 1 2

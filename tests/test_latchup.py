@@ -1,5 +1,4 @@
 import importlib.util
-import os
 import shutil
 import subprocess
 import sys
@@ -93,15 +92,16 @@ def test_unknown_cell_and_missing_argument_are_refused(tmp_path):
 
 
 def test_planted_fault_without_the_tail_tie_is_caught(tmp_path):
-    """Draws the core from a copy of layout/ with tests/faults/tail_tie_removed.patch applied."""
+    """Draws the core, by the Makefile's own rule, from a copy of layout/ with
+    tests/faults/tail_tie_removed.patch applied."""
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    shutil.copy(ROOT / "Makefile", tmp_path)
     subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "tail_tie_removed.patch")],
                    cwd=tmp_path, check=True)
-    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    magic = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "layout/oscillator_core.tcl"],
-                           cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert magic.returncode == 0, magic.stdout[-2000:]
-    result = run(tmp_path / "build" / "layout" / "oscillator_core.gds")
+    gds = Path("build") / "layout" / "oscillator_core.gds"
+    build = subprocess.run(["make", str(gds)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert build.returncode == 0, build.stdout[-2000:] + build.stderr[-2000:]
+    result = run(tmp_path / gds)
     assert result.returncode == 1
     # the pair and both tail rows of each of the three cores
     assert "12 parts of N+Activ outside NWell lie more than 20 um" in result.stdout
