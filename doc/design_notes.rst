@@ -894,7 +894,7 @@ The run on commit bc22116 (documents and one pending reason changed since bb72da
 
 The run on commit 78a9bf9 (the lock bench prints ``core1_offset_deg`` and the design notes and pending list changed since 138091f, no circuit, table or row changed; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green with every figure the same (168 unit tests passed and the listed miss; SIGNOFF PASS for ``oscillator_core``, SIGNOFF OPEN for ``phase_shifter`` with 29 of 32 rows met, the three failing rows listed, both faults caught). It ran on a machine that ``lscpu`` names an 8-core AMD EPYC (family 23) under KVM and took 46.8 minutes of wall time and 329.9 CPU minutes (``time``: 328.8 user and 1.1 system); the spec check took 41.2 minutes. That is 1.65 times the 200 CPU minutes, so ``ci_cpu_minutes`` is listed in ``signoff/pending`` again: the budget holds on the family-25 machine and not on this one or the one before it. Design runs for the level loop on the same machine, outside CI: ``signoff run signoff/phase_shifter.toml`` on the working tree of the first cut took 55.8 minutes of wall time and 378.1 CPU minutes (``time``: 376.9 user and 1.2 system), with a 10-sample mismatch run beside it for its last 15 minutes; each of the two trim searches took 25 to 26 minutes of wall time a corner with the four corners side by side, and a lock run about 2.5 minutes with four beside it (CPU not timed separately).
 
-The run of ``bash .ci/run`` on commit fa049a5 (the drawn core's substrate ties and the latch-up measurement with its tests; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green: 178 unit tests passed and the listed miss, ``make latchup`` read every part within 15.40 um, SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter`` with 29 of 32 rows met and the three failing rows listed, every fault caught. It ran on an 8-core AMD EPYC that ``lscpu`` names family 25, model 1, under KVM, and took 30.0 minutes of wall time and 204.1 CPU minutes (``time``: 203.2 user and 0.9 system); the spec check took 25.9 minutes and the faults 3.4 minutes. That is over the 200 CPU minutes, and 15 to 20 % over the 169.5 to 178.0 that the runs on b7ba059 and 5ff8edb took on a machine of the same family; the latch-up measurement and its tests take seconds, and what else made the difference was not found. The run on commit 4c62e2f (the tap procedure simplified, the same GDS; same machine and conditions) was green with every figure the same and took 31.2 minutes of wall time and 215.1 CPU minutes (``time``: 214.1 user and 1.0 system), with the spec check 26.9 minutes. The run on commit 08623bd (a docstring of ``layout/latchup.py`` changed; same machine and conditions) was green with every figure the same and took 32.5 minutes of wall time and 220.4 CPU minutes (``time``: 219.4 user and 1.0 system), with the spec check 27.8 minutes. Design runs for the substrate ties, on the same machine outside CI: ``signoff run signoff/oscillator_core.toml`` took 27.7 s of wall time and 1.3 CPU minutes (``time``: 75.2 s user and 5.5 s system), the kit's latch-up table alone (``run_drc.py --table=latchup``) 3.5 s, ``make latchup`` under 1 s, and each of the two lock runs at tt about 2 minutes of wall time as the only ngspice run (CPU not timed separately).
+The run of ``bash .ci/run`` on commit fa049a5 (the drawn core's substrate ties and the latch-up measurement with its tests; fresh clone, empty HOME, a copy of the shared folder beside it, machine otherwise idle) was green: 178 unit tests passed and the listed miss, ``make latchup`` read every part within 15.40 um, SIGNOFF PASS for ``oscillator_core`` and SIGNOFF OPEN for ``phase_shifter`` with 29 of 32 rows met and the three failing rows listed, every fault caught. It ran on an 8-core AMD EPYC that ``lscpu`` names family 25, model 1, under KVM, and took 30.0 minutes of wall time and 204.1 CPU minutes (``time``: 203.2 user and 0.9 system); the spec check took 25.9 minutes and the faults 3.4 minutes. That is over the 200 CPU minutes, and 15 to 20 % over the 169.5 to 178.0 that the runs on b7ba059 and 5ff8edb took on a machine of the same family; the latch-up measurement and its tests take seconds, and what else made the difference was not found. The run on commit 4c62e2f (the tap procedure simplified, the same GDS; same machine and conditions) was green with every figure the same and took 31.2 minutes of wall time and 215.1 CPU minutes (``time``: 214.1 user and 1.0 system), with the spec check 26.9 minutes. The run on commit 08623bd (a docstring of ``layout/latchup.py`` changed; same machine and conditions) was green with every figure the same and took 32.5 minutes of wall time and 220.4 CPU minutes (``time``: 219.4 user and 1.0 system), with the spec check 27.8 minutes. Design runs for the substrate ties, on the same machine outside CI: ``signoff run signoff/oscillator_core.toml`` took 27.7 s of wall time and 1.3 CPU minutes (``time``: 75.2 s user and 5.5 s system), the kit's latch-up table alone (``run_drc.py --table=latchup``) 3.5 s, ``make latchup`` under 1 s, and each of the two lock runs at tt about 2 minutes of wall time as the only ngspice run (CPU not timed separately). The run on commit c4d6ed4 (the tail tie placed from the vss bar, the same GDS, and the fault test building through the Makefile; same machine and conditions) was green with every figure the same and took 28.7 minutes of wall time and 198.8 CPU minutes (``time``: 197.9 user and 0.9 system), with the spec check 24.9 minutes. Four runs of the same circuit on this machine, all with the machine otherwise idle, so read 198.8 to 220.4 CPU minutes, and three of the four lie over the 200; ``ci_cpu_minutes`` stays listed.
 
 Cost of one simulated nanosecond of the whole circuit
    On an idle machine the lock bench at tt (40 ns, trapezoidal at a 2 ps maximum step) took 134.6 s of wall time and 134.7 s of user CPU, 3.4 CPU seconds a simulated nanosecond (``signoff sim ... lock --corner tt`` on commit 7042efd's circuit). A 5 ns copy of that run with ngspice's ``rusage all`` held 2,857 time points and 9,985 Newton iterations, none rejected, and spent 13.3 of its 16.5 s loading the devices: 124 NMOS and 15 PMOS instances (84 of them the core's finger groups), 3 npn, 37 rppd and 40 MIM capacitors. The step sits at its 2 ps bound nearly throughout. With a 3 ps or 4 ps bound the same run held 2,061 or 1,347 time points and took 12.1 or 9.2 s, but trapezoidal integration lowers an LC tank's frequency by about (omega h)^2 / 12, some 6.7 MHz at 2 ps, 15 MHz at 3 ps and 27 MHz at 4 ps at 8 GHz (from the formula, not simulated), and the trim table and every phase hang on that frequency, so the bound stays at 2 ps. The schedules of the rows then set the CPU: the 40 mismatch runs of 85 ns alone come to 3,400 simulated nanoseconds, about 190 CPU minutes, the eight half-sweeps of the phase bench to 1,240 ns, about 70 minutes, and the start-up bench runs gear at a 0.5 ps bound (note on the planted ring fault).
